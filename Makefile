@@ -1,12 +1,15 @@
-# TACET build: xschem netlists, the Icarus image of the control logic, the estimate table
+# TACET build: xschem netlists, the Icarus image of the control logic, tests and sign-off
 
 CELLS := tia_amp tia_feedback bias sample_tg dac_switch cdac top_switch comparator sr_latch
 NETLISTS := $(CELLS:%=build/xschem/%.spice)
+CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 PYTHON ?= python3
+VENV := build/venv
 export PDK_ROOT ?= /opt/pdk
 export PDK ?= sky130A
+export PYTHONPATH := $(CURDIR)/model
 
-.PHONY: all netlists rtl table test clean
+.PHONY: all netlists channel test pytest signoff clean
 all: netlists rtl
 
 netlists: $(NETLISTS)
@@ -16,6 +19,27 @@ build/xschem/%.spice: xschem/%.sch $(wildcard xschem/*.sym) xschemrc
 	@mkdir -p $(@D) $(HOME)/.xschem
 	xschem --rcfile xschemrc -n -s -q -x -o $(@D) -N $(@F) --tcl 'set undo_type memory' $<
 	@test -s $@
+
+include rtl/rtl.mk
+
+$(VENV)/done: pyproject.toml
+	$(PYTHON) -m venv $(VENV)
+	$(VENV)/bin/pip install -q -e '.[test]'
+	touch $@
+
+# The transistor channel at typical, with its codes
+channel: all
+	signoff sim signoff/tacet.toml channel --corner tt
+
+pytest: all $(VENV)/done
+	$(VENV)/bin/python -m pytest -q
+
+# signoff's last line is the verdict; only SIGNOFF PASS is signed off
+signoff: all
+	@for config in $(CONFIGS); do signoff run $$config || exit 1; done
+
+test: pytest signoff
+	@echo "== signoff/pending"; cat signoff/pending
 
 clean:
 	rm -rf build

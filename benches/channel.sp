@@ -1,0 +1,119 @@
+TACET channel: 10/50/90 % of high-range full scale, transistor channel with the logic in cosim
+
+* Include
+.include ../spice/tacet.spice
+
+* Parameters
+.param vdd=1.8 vrefp=1.3 vrefn=0.4 vmid=0.85
+.param tclk=31.25n ifs=8u
+.param i10={0.1*ifs} i50={0.5*ifs} i90={0.9*ifs}
+
+* Supplies and references: 10 ohm to a 10 nF board decoupler
+Vvdd vdd 0 {vdd}
+Vrefp_s refp_s 0 {vrefp}
+Rrefp refp_s vrefp 10
+Crefp vrefp 0 10n
+Vrefn_s refn_s 0 {vrefn}
+Rrefn refn_s vrefn 10
+Crefn vrefn 0 10n
+Rrefn_tia refn_s vrefn_tia 10
+Crefn_tia vrefn_tia 0 10n
+Vmid_s mid_s 0 {vmid}
+Rmid mid_s vmid 10
+Cmid vmid 0 10n
+
+* Clock, reset and range: 50 ohm drivers with 200 ps edges
+Vclk clk_s 0 pulse(0 {vdd} 0 200p 200p {tclk/2-200p} {tclk})
+Rclk clk_s clk 50
+Vrst rst_s 0 pwl(0 0 100n 0 100.2n {vdd})
+Rrst rst_s rst_n 50
+Vrange range_s 0 {vdd}
+Rrange range_s range 50
+
+* Photodiode: 2 pF and its photocurrent, stepped while a discarded conversion runs
+Cpd ipd 0 2p
+Ipd ipd 0 pwl(0 {i10} 5u {i10} 5.01u {i50} 9u {i50} 9.01u {i90})
+
+* DUT
+Xdut vdd 0 ipd range vrefp vrefn vrefn_tia vmid clk rst_n
++ y14 y13 y12 y11 y10 y9 y8 y7 y6 y5 y4 y3 y2 y1 y0
++ code9 code8 code7 code6 code5 code4 code3 code2 code1 code0
++ count4 count3 count2 count1 count0 valid tacet
+
+* Output loads
+Cy14 y14 0 5f
+Cy13 y13 0 5f
+Cy12 y12 0 5f
+Cy11 y11 0 5f
+Cy10 y10 0 5f
+Cy9 y9 0 5f
+Cy8 y8 0 5f
+Cy7 y7 0 5f
+Cy6 y6 0 5f
+Cy5 y5 0 5f
+Cy4 y4 0 5f
+Cy3 y3 0 5f
+Cy2 y2 0 5f
+Cy1 y1 0 5f
+Cy0 y0 0 5f
+Cvalid valid 0 5f
+
+.save v(y14) v(y13) v(y12) v(y11) v(y10) v(y9) v(y8) v(y7) v(y6) v(y5) v(y4) v(y3) v(y2) v(y1) v(y0)
++ v(code9) v(code8) v(code7) v(code6) v(code5) v(code4) v(code3) v(code2) v(code1) v(code0)
++ v(count4) v(count3) v(count2) v(count1) v(count0) v(valid) v(vdd) v(vrefp) v(vrefn) v(vmid) v(refp_s) v(refn_s) v(mid_s)
++ v(xdut.out) i(vvdd) i(vrefp_s) i(vrefn_s) i(vmid_s) i(vclk) i(vrst) i(vrange)
+
+.tran 0.1n 12.3u 0 0.5n
+
+.control
+run
+
+* Output words as numbers
+meas tran vdd_dc avg v(vdd) from=0 to=100n
+let half = vdd_dc/2
+let yword = (v(y14) gt half)*16384 + (v(y13) gt half)*8192 + (v(y12) gt half)*4096 + (v(y11) gt half)*2048
++ + (v(y10) gt half)*1024 + (v(y9) gt half)*512 + (v(y8) gt half)*256 + (v(y7) gt half)*128
++ + (v(y6) gt half)*64 + (v(y5) gt half)*32 + (v(y4) gt half)*16 + (v(y3) gt half)*8
++ + (v(y2) gt half)*4 + (v(y1) gt half)*2 + (v(y0) gt half)
+let codeword = (v(code9) gt half)*512 + (v(code8) gt half)*256 + (v(code7) gt half)*128 + (v(code6) gt half)*64
++ + (v(code5) gt half)*32 + (v(code4) gt half)*16 + (v(code3) gt half)*8 + (v(code2) gt half)*4
++ + (v(code1) gt half)*2 + (v(code0) gt half)
+let countword = (v(count4) gt half)*16 + (v(count3) gt half)*8 + (v(count2) gt half)*4
++ + (v(count1) gt half)*2 + (v(count0) gt half)
+
+* Power from every bench source
+let psrc = -(v(vdd)*i(vvdd) + v(refp_s)*i(vrefp_s) + v(refn_s)*i(vrefn_s) + v(mid_s)*i(vmid_s))
+
+* Results strobes: the second, fourth and sixth conversions are settled
+meas tran t_v2 when v(valid)=$&half rise=2
+meas tran t_v3 when v(valid)=$&half rise=3
+meas tran t_v4 when v(valid)=$&half rise=4
+meas tran t_v6 when v(valid)=$&half rise=6
+let t_y10 = t_v2 + 15n
+let t_y50 = t_v4 + 15n
+let t_y90 = t_v6 + 15n
+meas tran y_10 find yword at=$&t_y10
+meas tran y_50 find yword at=$&t_y50
+meas tran y_90 find yword at=$&t_y90
+meas tran code_10 find codeword at=$&t_y10
+meas tran code_50 find codeword at=$&t_y50
+meas tran code_90 find codeword at=$&t_y90
+meas tran count_10 find countword at=$&t_y10
+meas tran count_50 find countword at=$&t_y50
+meas tran count_90 find countword at=$&t_y90
+meas tran p_avg avg psrc from=$&t_v3 to=$&t_v4
+
+* Figures, with Y in LSB (16 steps per LSB), against 100 kOhm and the 8 uA full scale
+meas tran vrefp_dc avg v(refp_s) from=0 to=100n
+meas tran vrefn_dc avg v(refn_s) from=0 to=100n
+let lsb = (vrefp_dc - vrefn_dc)/1024
+let ideal_span = 0.8*8e-6*100e3/lsb
+let mid_error_lsb = abs(y_50 - (y_10 + y_90)/2)/16
+let gain_error_pct = 100*((y_90 - y_10)/16/ideal_span - 1)
+let offset_lsb = y_10/16 - (y_90 - y_10)/16*(0.1/0.8)
+let power_mw = p_avg*1e3
+print code_10 code_50 code_90 count_10 count_50 count_90
+print y_10 y_50 y_90
+print mid_error_lsb gain_error_pct offset_lsb power_mw
+.endc
+.end

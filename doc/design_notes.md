@@ -1,0 +1,4 @@
+# Design notes
+
+Design failures met while building the channel, each with its cause and fix.
+
