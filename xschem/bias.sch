@@ -27,7 +27,7 @@ C {lab_pin.sym} -320 -400 0 0 {name=l2 lab=PG}
 C {lab_pin.sym} -280 -430 0 1 {name=l3 lab=VDD}
 C {lab_pin.sym} -280 -400 0 1 {name=l4 lab=VDD}
 T {bias unit 4/1:
-5.2 uA at tt} -240 -360 0 0 0.2 0.2 {}
+4.8 uA at tt} -240 -360 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_01v8.sym} 300 -400 0 0 {name=MPB
 L=1
 W=4

@@ -29,7 +29,7 @@ C {lab_pin.sym} 20 -370 0 1 {name=l1 lab=TAIL}
 C {lab_pin.sym} -20 -400 0 0 {name=l2 lab=VBP}
 C {lab_pin.sym} 20 -430 0 1 {name=l3 lab=VDD}
 C {lab_pin.sym} 20 -400 0 1 {name=l4 lab=VDD}
-T {6 bias units: 29 uA at tt} 60 -360 0 0 0.2 0.2 {}
+T {6 bias units: 28 uA at tt} 60 -360 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_01v8_lvt.sym} -300 -150 0 0 {name=MINN
 L=1
 W=60
@@ -48,7 +48,7 @@ C {lab_pin.sym} -280 -120 0 1 {name=l5 lab=D1}
 C {lab_pin.sym} -320 -150 0 0 {name=l6 lab=INN}
 C {lab_pin.sym} -280 -180 0 1 {name=l7 lab=TAIL}
 C {lab_pin.sym} -280 -150 0 1 {name=l8 lab=VDD}
-T {lvt 60/1: gm1 0.22 mS, en 13 nV/rtHz
+T {lvt 60/1: gm1 0.22 mS, white en 13.5 nV/rtHz
 well on VDD lifts TAIL, which the
 drains need at ff_hot} -240 -110 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_01v8_lvt.sym} 300 -150 0 0 {name=MINP
@@ -148,7 +148,7 @@ C {lab_pin.sym} 1220 70 0 1 {name=l27 lab=OUT}
 C {lab_pin.sym} 1180 100 0 0 {name=l28 lab=X}
 C {lab_pin.sym} 1220 130 0 1 {name=l29 lab=VSS}
 C {lab_pin.sym} 1220 100 0 1 {name=l30 lab=VSS}
-T {60/0.5: gm2 3.2 mS at tt,
+T {60/0.5: gm2 3.1 mS at tt,
 Vgs close to the mirror} 1260 140 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_01v8.sym} 1200 -400 0 0 {name=MOUTP
 L=1
