@@ -1,0 +1,1 @@
+"""Behavioural model, estimate table and conversion sequence of the TACET channel."""
