@@ -1,0 +1,21 @@
+# Control logic: the Icarus image that d_cosim loads, and the residue estimate table
+
+PYTHON ?= python3
+SIGMA_TT ?= 0.4
+SIGMA_SOURCE ?= the planned comparator noise at typical; to be replaced by the measured figure
+
+RTL_SOURCES := rtl/tacet_ctrl.sv rtl/tacet_cosim.sv
+RTL_INCLUDES := rtl/estimate_table.svh
+
+.PHONY: rtl table
+
+rtl: build/rtl/tacet_cosim.vvp
+
+build/rtl/tacet_cosim.vvp: $(RTL_SOURCES) $(RTL_INCLUDES)
+	@mkdir -p $(@D)
+	iverilog -g2012 -Wall -I rtl -s tacet_cosim -o $@ $(RTL_SOURCES)
+
+# The table is committed, so it is only rewritten on request (make table SIGMA_TT=...
+# SIGMA_SOURCE="...") and never as a side effect of a build.
+table:
+	PYTHONPATH=model $(PYTHON) -m tacet.table --sigma $(SIGMA_TT) --source "$(SIGMA_SOURCE)" -o rtl/estimate_table.svh

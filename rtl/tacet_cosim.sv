@@ -1,0 +1,25 @@
+`timescale 1ps/1ps
+
+// tacet_ctrl for ngspice's d_cosim, with ports in the pin order of the ctrl subcircuit,
+// each vector MSB first. The outputs take two vectors because the Icarus shim of d_cosim
+// carries at most 32 bits a port, and loops forever on a change above bit 31.
+module tacet_cosim (
+    input  logic [2:0]  ins,
+    output logic [13:0] controls,
+    output logic [30:0] results
+);
+
+    logic        sample, sample_top, cmp_clk, d_half, valid;
+    logic [9:0]  d, code;
+    logic [14:0] y;
+    logic [4:0]  count;
+
+    tacet_ctrl ctrl (
+        .clk(ins[2]), .rst_n(ins[1]), .cmp(ins[0]),
+        .sample, .sample_top, .cmp_clk, .d, .d_half, .y, .code, .count, .valid
+    );
+
+    assign controls = {sample, sample_top, cmp_clk, d, d_half};
+    assign results  = {y, code, count, valid};
+
+endmodule

@@ -1,0 +1,125 @@
+`timescale 1ps/1ps
+
+// Conversion control of the TACET SAR. One conversion is 64 cycles of CLK: 36 cycles
+// of sampling, ten bit trials MSB first, then 18 repeat firings of the comparator on
+// the frozen residue with the terminating unit moved up by half an LSB. At cycle 0 of
+// the next conversion the code, the count of ones and Y = 16*code + 8 + E(count) are
+// registered and VALID pulses for one cycle.
+module tacet_ctrl (
+    input  logic        clk,
+    input  logic        rst_n,
+    input  logic        cmp,
+    output logic        sample,
+    output logic        sample_top,
+    output logic        cmp_clk,
+    output logic [9:0]  d,
+    output logic        d_half,
+    output logic [14:0] y,
+    output logic [9:0]  code,
+    output logic [4:0]  count,
+    output logic        valid
+);
+
+    `include "estimate_table.svh"
+
+    localparam logic [5:0] LAST_SAMPLE = 6'd35;
+    localparam logic [5:0] FIRST_TRIAL = 6'd36;
+    localparam logic [5:0] LAST_TRIAL  = 6'd45;
+    localparam logic [5:0] LAST_CYCLE  = LAST_TRIAL + 6'(ESTIMATE_REPEATS);
+
+    // Reset synchroniser
+    // RST_N clears everything at once but is released through two flops, so no
+    // flop leaves reset near a clock edge.
+    logic [1:0] reset_pipe;
+    logic       run_n;
+
+    always_ff @(posedge clk or negedge rst_n) begin
+        if (!rst_n)
+            reset_pipe <= '0;
+        else
+            reset_pipe <= {reset_pipe[0], 1'b1};
+    end
+
+    assign run_n = reset_pipe[1];
+
+    // Cycle counter and phases
+    logic [5:0] cycle;
+    logic       fire_enable;
+    logic       top_open;
+
+    always_ff @(posedge clk or negedge run_n) begin
+        if (!run_n) begin
+            cycle       <= '0;
+            sample      <= 1'b1;
+            fire_enable <= 1'b0;
+        end else begin
+            cycle       <= cycle + 6'd1;
+            sample      <= cycle < LAST_SAMPLE || cycle == LAST_CYCLE;
+            fire_enable <= cycle >= LAST_SAMPLE && cycle != LAST_CYCLE;
+        end
+    end
+
+    // The top plate opens half a cycle before the bottom plates, so its flop runs
+    // on the falling edge. top_open clears again at the falling edge of cycle 36,
+    // when SAMPLE is already low, so the gate below cannot pulse.
+    always_ff @(negedge clk or negedge run_n) begin
+        if (!run_n)
+            top_open <= 1'b0;
+        else
+            top_open <= cycle == LAST_SAMPLE;
+    end
+
+    assign sample_top = sample & ~top_open;
+
+    // The enable changes just after the rising edge, while CLK is high, so the
+    // comparator clock is the whole low half or nothing.
+    assign cmp_clk = fire_enable & ~clk;
+
+    // Successive approximation and repeat count
+    logic [9:0] trial;
+    logic [4:0] ones;
+    logic [4:0] ones_final;
+    logic signed [4:0] residue_estimate;
+
+    always_comb begin
+        trial = '0;
+        if (cycle >= FIRST_TRIAL && cycle <= LAST_TRIAL)
+            trial = 10'b10_0000_0000 >> (cycle - FIRST_TRIAL);
+    end
+
+    assign ones_final = ones + {4'd0, cmp};
+    assign residue_estimate = estimate(ones_final);
+
+    always_ff @(posedge clk or negedge run_n) begin
+        if (!run_n) begin
+            d      <= '0;
+            d_half <= 1'b0;
+            ones   <= '0;
+            y      <= '0;
+            code   <= '0;
+            count  <= '0;
+            valid  <= 1'b0;
+        end else begin
+            valid <= 1'b0;
+            if (cycle == LAST_SAMPLE) begin
+                d <= 10'b10_0000_0000;
+            end else if (trial != '0) begin
+                // the decision clears the bit on trial when VIN is below the DAC
+                d <= (cmp ? d : d & ~trial) | (trial >> 1);
+                if (cycle == LAST_TRIAL)
+                    d_half <= 1'b1;
+            end else if (cycle == LAST_CYCLE) begin
+                y      <= {1'b0, d, 4'b1000} + {{10{residue_estimate[4]}}, residue_estimate};
+                code   <= d;
+                count  <= ones_final;
+                valid  <= 1'b1;
+                d      <= '0;
+                d_half <= 1'b0;
+                ones   <= '0;
+            end else if (d_half) begin
+                ones <= ones_final;
+            end
+        end
+    end
+
+endmodule
