@@ -1,0 +1,113 @@
+"""Self-checking Icarus bench of tacet_ctrl against the cycle reference."""
+
+import argparse
+import os
+import shutil
+import subprocess
+import sys
+from pathlib import Path
+
+from . import control, table
+
+# code and count of ones for each conversion: both ends, mid-scale, alternating bits
+CASES = [(0, 0), (1023, 18), (512, 9), (511, 10), (341, 12), (682, 3), (1, 17), (1022, 1)]
+
+# VIN = 1.00 V against the 0.85 V MSB trial (VIN, VREFN, VREFP): CMP = 1 keeps the MSB,
+# and the repeat firings round 682.67 LSB up to Y = 16 * 683
+ABOVE_MSB = (1.00, 0.4, 1.3)
+
+TESTBENCH = Path("tests/cases/tacet_ctrl_tb.sv")
+SOURCES = [Path("rtl/tacet_ctrl.sv"), Path("rtl/tacet_cosim.sv"), TESTBENCH]
+TABLE = Path("rtl/estimate_table.svh")
+
+
+class BenchError(RuntimeError):
+    """The bench could not run or its output could not be read."""
+
+
+def command(arguments, cwd, timeout=600):
+    if shutil.which(arguments[0]) is None:
+        raise BenchError(f"{arguments[0]} is not installed")
+    try:
+        process = subprocess.run(arguments, cwd=cwd, capture_output=True, text=True, timeout=timeout)
+    except subprocess.TimeoutExpired:
+        raise BenchError(f"{arguments[0]} did not finish in {timeout} s") from None
+    if process.returncode != 0:
+        raise BenchError(f"{' '.join(map(str, arguments))} exited with {process.returncode}\n"
+                         f"{process.stdout[-2000:]}{process.stderr[-2000:]}")
+    return process.stdout
+
+
+def build(root, folder):
+    for source in SOURCES:
+        if not (root / source).is_file():
+            raise BenchError(f"{root / source} is missing")
+    image = folder / "tacet_ctrl_tb.vvp"
+    command(["iverilog", "-g2012", "-Wall", "-I", str(root / "rtl"), "-s", "tacet_ctrl_tb", "-o", str(image),
+             *(str(root / source) for source in SOURCES)], folder)
+    return image
+
+
+def play(image, steps, path):
+    """Run one vector file; returns the counts that the testbench printed."""
+    control.write_vectors(steps, path)
+    log = command(["vvp", "-n", str(image), f"+vectors={path}"], path.parent)
+    path.with_suffix(".log").write_text(log)
+    counts = {}
+    for line in log.splitlines():
+        name, sign, value = line.partition(" = ")
+        if sign and name in ("steps", "unknown_outputs", "failures"):
+            counts[name] = int(value)
+    if len(counts) != 3:
+        raise BenchError(f"{path.name}: the testbench did not finish\n{log[-2000:]}")
+    if counts["steps"] != len(steps):
+        raise BenchError(f"{path.name}: {counts['steps']} of {len(steps)} half cycles were played")
+    return counts
+
+
+def conversion_steps(estimate):
+    conversions = [control.decisions_for(code, ones) for code, ones in CASES]
+    return control.trace(conversions + [control.ideal_decisions(*ABOVE_MSB)], estimate)
+
+
+def reset_steps(estimate):
+    """Two conversions, cut during the repeat firings of the second one by a new reset."""
+    first = control.trace([control.decisions_for(code, ones) for code, ones in CASES[1:3]], estimate)
+    second = control.trace([control.decisions_for(code, ones) for code, ones in CASES[3:5]], estimate)
+
+    # D, D_HALF, CMP_CLK and the held result all differ from their reset values here;
+    # the cut keeps whole clock cycles because every trace starts with CLK rising
+    cut = next(index for index, step in enumerate(first)
+               if step.outputs["valid"] == 0 and step.outputs["y"] > 0 and step.outputs["d_half"])
+    cut += 10 - cut % 2
+    return first[:cut] + second
+
+
+def main(argv=None):
+    parser = argparse.ArgumentParser(prog="python3 -m tacet.logic_bench", description=__doc__)
+    parser.add_argument("--root", default=".", help="project root")
+    arguments = parser.parse_args(argv)
+    root = Path(arguments.root).resolve()
+    folder = Path(os.environ.get("SIGNOFF_DIR", root / "build" / "logic")).resolve()
+    folder.mkdir(parents=True, exist_ok=True)
+
+    try:
+        estimate = table.read_table(root / TABLE)
+        image = build(root, folder)
+        runs = {"conversions": conversion_steps(estimate), "reset": reset_steps(estimate)}
+        failures = 0
+        for name, steps in runs.items():
+            counts = play(image, steps, folder / f"{name}.vec")
+            wrong = counts["failures"] - counts["unknown_outputs"]
+            print(f"{name}: {counts['steps']} half cycles, {counts['unknown_outputs']} with an unknown"
+                  f" output, {wrong} against the reference")
+            failures += counts["failures"]
+    except (BenchError, table.TableError) as error:
+        print(f"logic bench cannot run: {error}", file=sys.stderr)
+        return 1
+    print(f"failures = {failures}")
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())
