@@ -25,14 +25,16 @@ Cmid vmid 0 10n
 * Clock, reset and range: 50 ohm drivers with 200 ps edges
 Vclk clk_s 0 pulse(0 {vdd} 0 200p 200p {tclk/2-200p} {tclk})
 Rclk clk_s clk 50
-Vrst rst_s 0 pwl(0 0 100n 0 100.2n {vdd})
+Vrst rst_s 0 pwl(0 0 300n 0 300.2n {vdd})
 Rrst rst_s rst_n 50
 Vrange range_s 0 {vdd}
 Rrange range_s range 50
 
-* Photodiode: 2 pF and its photocurrent, stepped while a discarded conversion runs
+* Photodiode: 2 pF and its photocurrent
+* Each step comes during a conversion's repeat firings, while the sampling switch is open,
+* so the TIA has 2 us to settle before the next sample is taken.
 Cpd ipd 0 2p
-Ipd ipd 0 pwl(0 {i10} 5u {i10} 5.01u {i50} 9u {i50} 9.01u {i90})
+Ipd ipd 0 pwl(0 {i10} 2u {i10} 2.01u {i50} 4u {i50} 4.01u {i90})
 
 * DUT
 Xdut vdd 0 ipd range vrefp vrefn vrefn_tia vmid clk rst_n
@@ -61,9 +63,9 @@ Cvalid valid 0 5f
 .save v(y14) v(y13) v(y12) v(y11) v(y10) v(y9) v(y8) v(y7) v(y6) v(y5) v(y4) v(y3) v(y2) v(y1) v(y0)
 + v(code9) v(code8) v(code7) v(code6) v(code5) v(code4) v(code3) v(code2) v(code1) v(code0)
 + v(count4) v(count3) v(count2) v(count1) v(count0) v(valid) v(vdd) v(vrefp) v(vrefn) v(vmid) v(refp_s) v(refn_s) v(mid_s)
-+ v(xdut.out) i(vvdd) i(vrefp_s) i(vrefn_s) i(vmid_s) i(vclk) i(vrst) i(vrange)
++ v(xdut.out) v(xdut.sample) v(xdut.d_half) v(xdut.xsar.b9) v(xdut.xsar.bt) i(vvdd) i(vrefp_s) i(vrefn_s) i(vmid_s) i(vclk) i(vrst) i(vrange)
 
-.tran 0.1n 12.3u 0 0.5n
+.tran 0.1n 6.5u 0 1n
 
 .control
 run
@@ -84,14 +86,13 @@ let countword = (v(count4) gt half)*16 + (v(count3) gt half)*8 + (v(count2) gt h
 * Power from every bench source
 let psrc = -(v(vdd)*i(vvdd) + v(refp_s)*i(vrefp_s) + v(refn_s)*i(vrefn_s) + v(mid_s)*i(vmid_s))
 
-* Results strobes: the second, fourth and sixth conversions are settled
+* Result strobes of the three conversions
+meas tran t_v1 when v(valid)=$&half rise=1
 meas tran t_v2 when v(valid)=$&half rise=2
 meas tran t_v3 when v(valid)=$&half rise=3
-meas tran t_v4 when v(valid)=$&half rise=4
-meas tran t_v6 when v(valid)=$&half rise=6
-let t_y10 = t_v2 + 15n
-let t_y50 = t_v4 + 15n
-let t_y90 = t_v6 + 15n
+let t_y10 = t_v1 + 15n
+let t_y50 = t_v2 + 15n
+let t_y90 = t_v3 + 15n
 meas tran y_10 find yword at=$&t_y10
 meas tran y_50 find yword at=$&t_y50
 meas tran y_90 find yword at=$&t_y90
@@ -101,7 +102,17 @@ meas tran code_90 find codeword at=$&t_y90
 meas tran count_10 find countword at=$&t_y10
 meas tran count_50 find countword at=$&t_y50
 meas tran count_90 find countword at=$&t_y90
-meas tran p_avg avg psrc from=$&t_v3 to=$&t_v4
+meas tran p_avg avg psrc from=$&t_v1 to=$&t_v2
+
+* DAC levels where the comparator fires, 15.4 ns after the edge that set them (50 % conversion)
+meas tran t_trial when v(xdut.sample)=$&half fall=2
+meas tran t_half when v(xdut.d_half)=$&half rise=2
+let t_msb = t_trial + 15.4n
+let t_bt = t_half + 15.4n
+meas tran v_b9 find v(xdut.xsar.b9) at=$&t_msb
+meas tran v_refp_msb find v(vrefp) at=$&t_msb
+meas tran v_bt find v(xdut.xsar.bt) at=$&t_bt
+meas tran vmid_dc avg v(vmid) from=0 to=100n
 
 * Figures, with Y in LSB (16 steps per LSB), against 100 kOhm and the 8 uA full scale
 meas tran vrefp_dc avg v(refp_s) from=0 to=100n
@@ -112,8 +123,15 @@ let mid_error_lsb = abs(y_50 - (y_10 + y_90)/2)/16
 let gain_error_pct = 100*((y_90 - y_10)/16/ideal_span - 1)
 let offset_lsb = y_10/16 - (y_90 - y_10)/16*(0.1/0.8)
 let power_mw = p_avg*1e3
+
+* The MSB plate's shortfall, as the DAC level's error in LSB, and the terminating unit's step
+let msb_settle_lsb = (v_refp_msb - v_b9)*(512/1024)/lsb
+let half_step_lsb = 0.5*(v_bt - vrefn_dc)/(vmid_dc - vrefn_dc)
+
 print code_10 code_50 code_90 count_10 count_50 count_90
 print y_10 y_50 y_90
 print mid_error_lsb gain_error_pct offset_lsb power_mw
+print msb_settle_lsb half_step_lsb
+quit
 .endc
 .end
