@@ -16,7 +16,29 @@ TACET is a low-noise monitor-photodiode channel for optical-link transceiver chi
 
 ## Results
 
-RESULTS_TABLE
+Every figure below comes from one run of `signoff run signoff/tacet.toml` at the three locked corners (tt: 1.8 V, 27 °C; ss_cold: ss, 1.62 V, -40 °C, res and cap high; ff_hot: ff, 1.98 V, 85 °C, res and cap low), on the schematics with junction areas and estimated wire loads, with no mismatch sample. No block is drawn yet, so there is no layout column. The transistor channel converts with the control logic running in the same ngspice simulation through d_cosim.
+
+| Figure | Min | Max | tt | ss_cold | ff_hot | Unit | Bench |
+|---|---|---|---|---|---|---|---|
+| 50 % code against the line through the 10 % and 90 % codes (from Y) | | 3 | 0.50 | 0.50 | 0.31 | LSB | channel |
+| Codes at 10 / 50 / 90 % of high-range full scale | | | 94 / 461 / 827 | 103 / 506 / 909 | 85 / 410 / 735 | | channel |
+| Gain error, high range (reported, not bound) | | | 0.66 | 10.5 | -10.7 | % | channel |
+| Offset error, high range (reported, not bound) | | | 3.4 | 3.4 | 3.7 | LSB | channel |
+| Power, clock running | | 0.9 | 0.474 | 0.296 | 0.745 | mW | channel (bound at tt) |
+| TIA input noise at 125 kHz, 100 kOhm range | | 0.7 | 0.435 | 0.367 | 0.509 | pA/rtHz | tia_noise |
+| TIA input noise at 125 kHz, 10 kOhm range (stretch) | | 2.0 | 1.99 | 1.68 | **2.40** | pA/rtHz | tia_noise |
+| TIA output noise, 1 Hz to 100 MHz, 100 kOhm range | | | 125 | 103 | 145 | µV rms | tia_noise |
+| TIA phase margin, 100 kOhm range (worst of four cases) | 55 | | 77.9 | 78.4 | 76.6 | deg | tia_loop |
+| TIA phase margin, 10 kOhm range (worst of four cases) | 55 | | 77.4 | 75.5 | 77.1 | deg | tia_loop |
+| Start-up error of OUT 20 µs after the supply ramp | | 20 | 0.081 | 0.140 | 0.008 | % of span | startup |
+| Comparator input-referred noise (estimate from .noise) | 0.25 | 1.0 | 0.402 | 0.337 | 0.459 | LSB | comparator_noise |
+| Terminating unit's half-LSB step at the first repeat firing | 0.45 | 0.55 | 0.500 | 0.500 | 0.500 | LSB | channel |
+| MSB plate's distance from its reference at the firing edge | | 0.1 | 0.0006 | 0.0006 | 0.0001 | LSB | channel |
+| Logic bench failures (Icarus, no corner) | | 0 | 0 | | | | logic |
+
+The last two rows before the logic bench are the project's own. The converter's offset of about 3.4 LSB is the comparator's trip point on the floating top plate, which comes from its kickback (1.66 mV or 1.9 LSB at tt, from `signoff sim signoff/tacet.toml comparator_offset --corner tt`), plus the TIA's own offset and the top-plate pedestal. The gain error follows res_high_po's corners, because the channel has no trim.
+
+Not built yet, and listed in `signoff/pending`: the behavioural model and its SNDR rows (sndr, sndr_stretch), the agreement of the model with the transistor codes, the logic's OpenROAD flow (setup, hold, routing violations), the comparator's layout, and three of the four planted faults. The 10 kOhm noise stretch goal is missed at ff_hot, where the 8.9 kOhm resistor alone gives 1.5 pA/rtHz and the op-amp's 13.9 nV/rtHz adds the rest; a stretch row gates nothing.
 
 ## Pins
 

@@ -23,3 +23,13 @@ Design failures met while building the channel, each with its cause and fix.
 **`ngspice -b` ran the transient twice.** A deck with its own `run` in `.control` ran `.tran` again afterwards, which doubled the time and failed the measures on the second pass. The `.control` block ends with `quit`.
 
 **Kit buffers on all 45 outputs made the ctrl test slow.** They took over 7 minutes per corner. Only the 14 outputs that drive the SAR go through kit buffers; Y, CODE, COUNT and VALID carry wire-estimate capacitors.
+
+## SAR
+
+**The sampling switch could not settle near mid-span at ss_cold.** The first cut of sample_tg used standard-threshold devices (N 4/0.15, P 8/0.15). At ss_cold with 1.62 V and a 0.85 V input, the NMOS has 0.77 V of gate drive and the PMOS 0.85 V, both near threshold, and the gate measured 148 kOhm in a DC sweep. On the 3.54 pF array that is a time constant near 0.5 µs against a 1.125 µs sampling phase, and the whole-channel run at ss_cold put the 50 % code 9.5 LSB below the line through the other two. The switch now uses lvt devices (N 12/0.15, P 24/0.35), which measure 1.0 kOhm at worst in the same sweep.
+
+**The first firing after sampling saw a different charge.** With the comparator's tail node floating during precharge it recovered slowly, so the first firing of a conversion saw 0.21 mV (0.24 LSB) less on the top plate than later firings, an error at the MSB transition alone. A PMOS now precharges the tail to VDD. The price is a larger kickback offset, which is the same on every firing and shifts every code by about 2 LSB.
+
+**No usable operating point for the comparator's .noise.** With CLK high and balanced inputs the latch settles at its balance point with the input pair in triode, and a half-way clock level starves the tail (1.4 µA at ss_cold). The noise bench now holds the pair's drains at their mid-integration voltage and the latch nodes at VDD through 1 H inductors, which are open at the analysis frequencies. 1 MH inductors stopped the ss_cold transient with a time step too small.
+
+**Plain ngspice runs gave wrong device currents.** Without signoff's start-up file (`set ngbehavior=hsa`) the kit's models read some multi-finger devices far off (an NMOS of W = 6 µm in two fingers 8 times low). Scratch runs use the same start-up file as signoff.
