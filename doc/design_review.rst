@@ -16,7 +16,7 @@ The plan was reviewed before any design work by reviewers who had no part in it 
      - With TOP on the comparator's INP, VIN = 1.00 V against the 0.85 V MSB trial gives CMP = 0, so the MSB is cleared although VIN is above the trial.
      - serious
      - TOP drives INN and VMID drives INP, so CMP = 1 means VIN above the DAC level. The logic uses that sense.
-     - Channel bench: a reversed sense complements the codes, which shows as a gain error near -200 %. That figure is reported and gates nothing, and the linearity rows do not see a reversed sense. The agreement row, which will gate it, is not built yet.
+     - The logic bench's case of VIN = 1.00 V against the MSB trial, and the planted fault that reverses the sense in the logic, which the logic bench catches. In the channel bench a reversed sense would complement the codes and show as a gain error near -200 %, which is reported and gates nothing, and the linearity rows do not see it. The agreement row, which will gate it on the transistors, is not built yet.
    * - R2
      - Without noise all 18 firings agree, so ±1 LSB end entries made Y jump 2 LSB between the model and the transistors for an input 0.02 LSB above a trial level.
      - serious
@@ -53,15 +53,15 @@ The plan was reviewed before any design work by reviewers who had no part in it 
      - dBFS refers to the converter's span, and the tone's amplitude and centre are set from the transimpedance and offset measured at that corner. The 10/50/90 % points stay inside the span at every corner.
      - Linearity rows at every corner. The model's tone set-up and the runs at the crossings are not built yet.
    * - C1
-     - The terminating unit's PMOS has at most 0.85 V of gate drive towards VMID, below the kit's PMOS threshold, so the half-LSB step is lost and Y reads D + 1 for an input just above D while every row passes.
+     - The terminating unit's PMOS has at most 0.85 V of gate drive towards VMID, so the half-LSB step is lost and Y reads D + 1 for an input just above D while every row passes. A transient of a 2/0.15 PMOS from VMID onto one 2.65 fF unit showed it at ss_cold (the plate reached 0.66 V after 13.5 ns and 0.76 V after 40 ns) but not at tt, where it reached 0.85 V.
      - serious
-     - The terminating unit's upper switch is a transmission gate, which conducts at 0.85 V at every corner.
-     - The channel bench prints the half-LSB step seen on TOP, and a goal of the project's configuration holds it. The model's use of the measured step is not built yet.
+     - Every bottom-plate switch has a low-threshold transmission gate to its upper level, so the terminating unit reaches VMID at every corner.
+     - The project's row half_step holds the terminating unit's step at the first repeat firing between 0.45 and 0.55 LSB at every corner (channel bench). The model's use of the measured step is not built yet and stands on the pending list.
    * - C2
-     - With a 4 ns DAC time constant at ss_cold the MSB trial is 8.8 LSB short at the firing edge, and no row sees it because the model uses settled weights and the three channel codes miss the affected levels.
+     - With a 4 ns DAC time constant at ss_cold the MSB trial is 8.8 LSB short at the firing edge, and no row sees it because the model uses settled weights and the three channel codes miss the affected levels. In this design the MSB plate is within 0.001 LSB of its reference at the firing edge at every corner (channel bench), so the case does not hold now, but nothing else would have caught it.
      - serious
      - The DAC switch keeps τ at or below 1.45 ns on the MSB at ss_cold. The model's deck is to measure the trial steps at the firing edge and apply the remaining errors.
-     - Not covered yet: the model is not built. It stands on the pending list.
+     - The project's row msb_settling holds the MSB plate within 0.1 LSB of its reference at the firing edge, on the MSB trial and on the trial after the MSB is cleared, at every corner (channel bench). The model's part is not built yet and stands on the pending list.
    * - m1
      - Y was written two ways.
      - minor
