@@ -35,7 +35,7 @@ pytest: all $(VENV)/done
 	$(VENV)/bin/python -m pytest -q
 
 # signoff's last line is the verdict; only SIGNOFF PASS is signed off
-signoff: all
+signoff: all $(VENV)/done
 	@for config in $(CONFIGS); do signoff run $$config || exit 1; done
 
 test: pytest signoff

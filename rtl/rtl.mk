@@ -17,5 +17,5 @@ build/rtl/tacet_cosim.vvp: $(RTL_SOURCES) $(RTL_INCLUDES)
 
 # The table is committed, so it is only rewritten on request (make table SIGMA_TT=...
 # SIGMA_SOURCE="...") and never as a side effect of a build.
-table:
-	PYTHONPATH=model $(PYTHON) -m tacet.table --sigma $(SIGMA_TT) --source "$(SIGMA_SOURCE)" -o rtl/estimate_table.svh
+table: $(VENV)/done
+	PYTHONPATH=model $(VENV)/bin/python -m tacet.table --sigma $(SIGMA_TT) --source "$(SIGMA_SOURCE)" -o rtl/estimate_table.svh
