@@ -1,15 +1,14 @@
-# TACET build: xschem netlists, the Icarus image of the control logic, tests and sign-off
+# TACET build: xschem netlists, the Icarus image of the control logic, the Python tests
 
 CELLS := tia_amp tia_feedback bias sample_tg dac_switch cdac top_switch comparator sr_latch
 NETLISTS := $(CELLS:%=build/xschem/%.spice)
-CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 PYTHON ?= python3
 VENV := build/venv
 export PDK_ROOT ?= /opt/pdk
 export PDK ?= sky130A
 export PYTHONPATH := $(CURDIR)/model
 
-.PHONY: all netlists channel test pytest signoff clean
+.PHONY: all netlists channel pytest clean
 all: netlists rtl
 
 netlists: $(NETLISTS)
@@ -33,13 +32,6 @@ channel: all
 
 pytest: all $(VENV)/done
 	$(VENV)/bin/python -m pytest -q
-
-# signoff's last line is the verdict; only SIGNOFF PASS is signed off
-signoff: all $(VENV)/done
-	@for config in $(CONFIGS); do signoff run $$config || exit 1; done
-
-test: pytest signoff
-	@echo "== signoff/pending"; cat signoff/pending
 
 clean:
 	rm -rf build

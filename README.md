@@ -75,8 +75,8 @@ Run the transistor channel at typical and print its codes:
 
     make channel
 
-Run the tests, the whole sign-off and print the open items (this is what CI runs):
+Install what is missing, build everything, run the Python tests and the whole sign-off, and print the open items (this is what CI runs):
 
-    make test
+    bash .ci/run
 
-The Python package (`model/tacet`) needs numpy and scipy, and pytest for its tests. `make test` installs them in `build/venv`.
+The Python package (`model/tacet`) needs numpy and scipy, and pytest for its tests. The build installs them in `build/venv`. `make pytest` runs the Python tests alone.
