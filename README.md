@@ -38,7 +38,7 @@ Every figure below comes from one run of `signoff run signoff/tacet.toml` at the
 
 The last two rows before the logic bench are the project's own. The converter's offset of about 3.4 LSB is the comparator's trip point on the floating top plate, which comes from its kickback (1.66 mV or 1.9 LSB at tt, from `signoff sim signoff/tacet.toml comparator_offset --corner tt`), plus the TIA's own offset and the top-plate pedestal. The gain error follows res_high_po's corners, because the channel has no trim.
 
-Not built yet, and listed in `signoff/pending`: the behavioural model and its SNDR rows (sndr, sndr_stretch), the agreement of the model with the transistor codes, the logic's OpenROAD flow (setup, hold, routing violations), the comparator's layout, and two of the four planted faults (one in a circuit that moves a figure of the model, one in the layout). The two planted faults that exist are patches in `tests/faults/`: a reversed comparator sense in the logic, which the logic bench catches, and a mislabelled high-range feedback capacitor, which takes pm_high to 14 to 17 degrees at the three corners. The 10 kOhm noise stretch goal is missed at ff_hot, where the 8.9 kOhm resistor alone gives 1.5 pA/rtHz and the op-amp's 13.9 nV/rtHz adds the rest; a stretch row gates nothing.
+Not built yet, and listed in `signoff/pending`: the behavioural model and its SNDR rows (sndr, sndr_stretch), the agreement of the model with the transistor codes, the logic's OpenROAD flow (setup, hold, routing violations), the comparator's layout, and two of the four planted faults (one in a circuit that moves a figure of the model, one in the layout). The two planted faults that exist are patches in `tests/faults/`: a reversed comparator sense in the logic, which the logic bench catches, and a mislabelled high-range feedback capacitor, which takes pm_high to 14.4 to 16.5 degrees at the three corners in the faults check of the same run. The 10 kOhm noise stretch goal is missed at ff_hot, where the 8.9 kOhm resistor alone gives 1.5 pA/rtHz and the op-amp's input noise adds the rest; a stretch row gates nothing.
 
 ## Pins
 
