@@ -1,8 +1,6 @@
 # Control logic: the Icarus image that d_cosim loads, and the residue estimate table
 
 PYTHON ?= python3
-SIGMA_TT ?= 0.4
-SIGMA_SOURCE ?= the planned comparator noise at typical; to be replaced by the measured figure
 
 RTL_SOURCES := rtl/tacet_ctrl.sv rtl/tacet_cosim.sv
 RTL_INCLUDES := rtl/estimate_table.svh
@@ -18,4 +16,5 @@ build/rtl/tacet_cosim.vvp: $(RTL_SOURCES) $(RTL_INCLUDES)
 # The table is committed, so it is only rewritten on request (make table SIGMA_TT=...
 # SIGMA_SOURCE="...") and never as a side effect of a build.
 table: $(VENV)/done
+	@test -n "$(SIGMA_TT)" -a -n "$(SIGMA_SOURCE)" || { echo "give SIGMA_TT (LSB) and SIGMA_SOURCE (the run that measured it)" >&2; exit 1; }
 	PYTHONPATH=model $(VENV)/bin/python -m tacet.table --sigma $(SIGMA_TT) --source "$(SIGMA_SOURCE)" -o rtl/estimate_table.svh
