@@ -1,7 +1,5 @@
 # Control logic: the Icarus image that d_cosim loads, and the residue estimate table
 
-PYTHON ?= python3
-
 RTL_SOURCES := rtl/tacet_ctrl.sv rtl/tacet_cosim.sv
 RTL_INCLUDES := rtl/estimate_table.svh
 
