@@ -62,7 +62,7 @@ Cvalid valid 0 5f
 
 .save v(y14) v(y13) v(y12) v(y11) v(y10) v(y9) v(y8) v(y7) v(y6) v(y5) v(y4) v(y3) v(y2) v(y1) v(y0)
 + v(code9) v(code8) v(code7) v(code6) v(code5) v(code4) v(code3) v(code2) v(code1) v(code0)
-+ v(count4) v(count3) v(count2) v(count1) v(count0) v(valid) v(vdd) v(vrefp) v(vrefn) v(vmid) v(refp_s) v(refn_s) v(mid_s)
++ v(count4) v(count3) v(count2) v(count1) v(count0) v(valid) v(vdd) v(vrefp) v(vrefn) v(vmid) v(refp_s) v(refn_s) v(mid_s) v(clk_s) v(rst_s) v(range_s)
 + v(xdut.out) v(xdut.sample) v(xdut.d_half) v(xdut.xsar.b9) v(xdut.xsar.bt) i(vvdd) i(vrefp_s) i(vrefn_s) i(vmid_s) i(vclk) i(vrst) i(vrange)
 
 .tran 0.1n 6.5u 0 1n
@@ -84,7 +84,8 @@ let countword = (v(count4) gt half)*16 + (v(count3) gt half)*8 + (v(count2) gt h
 + + (v(count1) gt half)*2 + (v(count0) gt half)
 
 * Power from every bench source
-let psrc = -(v(vdd)*i(vvdd) + v(refp_s)*i(vrefp_s) + v(refn_s)*i(vrefn_s) + v(mid_s)*i(vmid_s))
+let psrc = -(v(vdd)*i(vvdd) + v(refp_s)*i(vrefp_s) + v(refn_s)*i(vrefn_s) + v(mid_s)*i(vmid_s)
++ + v(clk_s)*i(vclk) + v(rst_s)*i(vrst) + v(range_s)*i(vrange))
 
 * Result strobes of the three conversions
 meas tran t_v1 when v(valid)=$&half rise=1
