@@ -1,0 +1,179 @@
+"""Model bench: the converter's block parameters at one corner and mismatch sample."""
+
+import argparse
+import os
+import resource
+import sys
+from dataclasses import dataclass
+from pathlib import Path
+
+from . import blocks, converter
+from .converter import SearchError, find_trip
+from .ngspice import Session, SimulationError, pick, prepare, run_batch
+
+# Comparator memory: firings before the tested one, and the run's distance from it on the plates
+MEMORY_RUN = 8
+MEMORY_RUN_LSB = 16
+
+
+class BenchError(RuntimeError):
+    """The bench was started without what it needs."""
+
+
+@dataclass(frozen=True)
+class Sample:
+    folder: Path
+    header: Path
+    netlist: Path
+    vrefp: float
+    vrefn: float
+    vmid: float
+
+    @property
+    def lsb(self):
+        return converter.lsb(self.vrefp, self.vrefn)
+
+    def write(self, name, text):
+        path = self.folder / name
+        path.write_text(text)
+        return path
+
+
+def sample_from_environment():
+    names = ("SIGNOFF_DIR", "SIGNOFF_HEADER", "SIGNOFF_NETLIST", "SIGNOFF_VREFP", "SIGNOFF_VREFN", "SIGNOFF_VMID")
+    missing = [name for name in names if not os.environ.get(name)]
+    if missing:
+        raise BenchError(f"{', '.join(missing)} not set: the bench runs under signoff")
+    try:
+        references = [float(os.environ[name]) for name in names[3:]]
+    except ValueError:
+        raise BenchError("the corner's vrefp, vrefn and vmid must be numbers") from None
+    files = [Path(os.environ[name]).resolve() for name in names[1:3]]
+    for path in files:
+        if not path.is_file():
+            raise BenchError(f"{path} is missing")
+    return Sample(prepare(Path(os.environ["SIGNOFF_DIR"]).resolve()), *files, *references)
+
+
+# DAC
+
+def dac_figures(root, sample):
+    deck = sample.write("dac.sp", blocks.sar_deck(root, sample.header, sample.netlist))
+    with Session(deck, sample.folder / "dac.log") as session:
+        steps = blocks.DacBench(session).steps()
+
+    weights = [steps[f"b{bit}"] / sample.lsb for bit in range(blocks.BITS)]
+    half_step = steps["bt"] / sample.lsb
+    dnl = converter.carry_dnl(weights)
+    _, worst = converter.largest(dnl)
+
+    figures = {f"w{bit}_lsb": weights[bit] for bit in reversed(range(blocks.BITS))}
+    figures["half_step_lsb"] = half_step
+    figures["dac_gain"] = converter.array_gain(weights, half_step, sample.vrefp, sample.vrefn, sample.vmid)
+    figures.update({f"dnl_{code}_lsb": value for code, value in sorted(dnl.items(), reverse=True)})
+    figures["carry_dnl_lsb"] = abs(worst)
+    return figures
+
+
+# Comparator
+
+def search(bench, run_offset=0.0):
+    """Trip point, with the run (if any) that far from the tested level on the plates."""
+    return find_trip(lambda step: bench.trial(step, step + run_offset),
+                     -blocks.TRIP_BRACKET, blocks.TRIP_BRACKET, blocks.TRIP_HALVINGS, blocks.TRIP_SPAN)
+
+
+def comparator_figures(root, sample):
+    noise_text = blocks.noise_deck(root, sample.header, sample.netlist)
+    trip_text = blocks.comparator_deck(sample.header, sample.netlist)
+    blocks.check_draw_order(noise_text, trip_text)
+
+    deck = sample.write("trip.sp", trip_text)
+    with Session(deck, sample.folder / "trip.log") as session:
+        found = search(blocks.ComparatorBench(session))
+
+    noise = run_batch(sample.write("noise.sp", noise_text), sample.folder / "noise.log")
+    return {"trip_mv": found.trip * 1e3,
+            "pedestal_mv": found.one.pedestal * 1e3,
+            "noise_lsb": pick(noise, "sigma_lsb", "the noise deck")}
+
+
+def memory_figures(root, sample):
+    """Trip point after a run of ones and after a run of zeros, and when fresh."""
+    with Session(sample.write("trip.sp", blocks.comparator_deck(sample.header, sample.netlist)),
+                 sample.folder / "trip.log") as session:
+        fresh = search(blocks.ComparatorBench(session))
+
+    firings = blocks.Firings(MEMORY_RUN)
+    run_offset = MEMORY_RUN_LSB * sample.lsb
+    with Session(sample.write("memory.sp", blocks.comparator_deck(sample.header, sample.netlist, firings)),
+                 sample.folder / "memory.log") as session:
+        bench = blocks.ComparatorBench(session, firings)
+        after_ones = search(bench, -run_offset)
+        after_zeros = search(bench, run_offset)
+
+    for name, found, wanted in (("ones", after_ones, True), ("zeros", after_zeros, False)):
+        for trial in (found.one, found.zero):
+            if any(decision != wanted for decision in trial.run):
+                raise SearchError(f"the run of {name} decided {trial.run} at the last bracket")
+    return {"trip_mv": fresh.trip * 1e3,
+            "trip_after_ones_mv": after_ones.trip * 1e3,
+            "trip_after_zeros_mv": after_zeros.trip * 1e3,
+            "memory_lsb": (after_ones.trip - after_zeros.trip) / sample.lsb,
+            "resolution_lsb": max(found.resolution for found in (fresh, after_ones, after_zeros)) / sample.lsb}
+
+
+# TIA and the converter's offset
+
+def tia_figures(root, sample):
+    deck = sample.write("tia.sp", blocks.tia_deck(root, sample.header, sample.netlist))
+    with Session(deck, sample.folder / "tia.log") as session:
+        bench = blocks.TiaBench(session)
+        zero, vrefn = bench.output(0.0)
+        lit, _ = bench.output(blocks.TIA_TEST_CURRENT)
+    return {"tia_offset_mv": (zero - vrefn) * 1e3,
+            "transimpedance_kohm": (lit - zero) / blocks.TIA_TEST_CURRENT / 1e3}
+
+
+def offset_figures(figures, sample):
+    offset = converter.converter_offset(figures["trip_mv"] * 1e-3, figures["pedestal_mv"] * 1e-3,
+                                        figures["dac_gain"], figures["tia_offset_mv"] * 1e-3, sample.lsb)
+    dead_zone = converter.dead_zone(offset, sample.lsb, figures["transimpedance_kohm"] * 1e3)
+    return {"offset_lsb": offset, "dead_zone_ua": dead_zone * 1e6}
+
+
+def cpu_seconds():
+    own = resource.getrusage(resource.RUSAGE_SELF)
+    children = resource.getrusage(resource.RUSAGE_CHILDREN)
+    return own.ru_utime + own.ru_stime + children.ru_utime + children.ru_stime
+
+
+def main(argv=None):
+    parser = argparse.ArgumentParser(prog="python3 -m tacet.model_bench", description=__doc__)
+    parser.add_argument("--root", default=".", help="project root")
+    parser.add_argument("--memory", action="store_true",
+                        help="measure the comparator's memory instead of the block parameters")
+    arguments = parser.parse_args(argv)
+    root = Path(arguments.root).resolve()
+
+    try:
+        sample = sample_from_environment()
+        if arguments.memory:
+            figures = memory_figures(root, sample)
+        else:
+            figures = dac_figures(root, sample)
+            figures.update(comparator_figures(root, sample))
+            figures.update(tia_figures(root, sample))
+            figures.update(offset_figures(figures, sample))
+    except (BenchError, SimulationError, SearchError, OSError, ValueError) as error:
+        print(f"model bench cannot run: {error}", file=sys.stderr)
+        return 1
+
+    figures["cpu_s"] = cpu_seconds()
+    for name, value in figures.items():
+        print(f"{name} = {value:.6g}")
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())
