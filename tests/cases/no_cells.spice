@@ -1,0 +1,1 @@
+* Cell netlist for the model bench tests that holds no cell
