@@ -8,7 +8,7 @@ export PDK_ROOT ?= /opt/pdk
 export PDK ?= sky130A
 export PYTHONPATH := $(CURDIR)/model
 
-.PHONY: all netlists channel pytest clean
+.PHONY: all netlists channel comparator-memory pytest clean
 all: netlists rtl
 
 netlists: $(NETLISTS)
@@ -29,6 +29,11 @@ $(VENV)/done: pyproject.toml
 # The transistor channel at typical, with its codes
 channel: all
 	signoff sim signoff/tacet.toml channel --corner tt
+
+# The comparator's trip point after a run of ones and after a run of zeros, at typical
+# with the model bench's eight mismatch samples
+comparator-memory: all $(VENV)/done
+	signoff sim signoff/tacet.toml comparator_memory --corner tt --samples 8 -j 3
 
 pytest: all $(VENV)/done
 	$(VENV)/bin/python -m pytest -q
