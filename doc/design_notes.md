@@ -33,3 +33,21 @@ Design failures met while building the channel, each with its cause and fix.
 **No usable operating point for the comparator's .noise.** With CLK high and balanced inputs the latch settles at its balance point with the input pair in triode, and a half-way clock level starves the tail (1.4 µA at ss_cold). The noise bench now holds the pair's drains at their mid-integration voltage and the latch nodes at VDD through 1 H inductors, which are open at the analysis frequencies. 1 MH inductors stopped the ss_cold transient with a time step too small.
 
 **Plain ngspice runs gave wrong device currents.** Without signoff's start-up file (`set ngbehavior=hsa`) the kit's models read some multi-finger devices far off (an NMOS of W = 6 µm in two fingers 8 times low). Scratch runs use the same start-up file as signoff.
+
+## Model bench
+
+**The old offset bench found no trip point for most draws.** It ramped TOP from 0 to +8 mV, while the trip point spreads about ±15 mV over the kit's mismatch. The model bench searches ±30 mV by bisection and fails when either end of the search does not reach beyond it.
+
+**The trip point moved with the bottom plates' drive.** With every plate on one source, the trip point at typical went from 1.95 mV through 10 ohm to 4.00 mV through 500 ohm, and through the real dac_switch cells it was 1.57 to 2.36 mV depending on the code. A trial through the real switches costs about 6 s, against 0.15 s for the small deck, so the trip deck keeps one source through 10 ohm, which lies within 0.4 mV of the three codes tried. The code dependence is an open item of the model.
+
+**Steps read on the floating top plate moved with the time step.** At the default reltol, bit 7's step read 125.96 LSB with a 1 ns maximum step and 126.07 LSB with 5 ns. With reltol=3e-4 the steps agree with a reltol=1e-4 run within 0.003 LSB, so every model bench deck runs at 3e-4.
+
+**The DAC transient took 43 CPU-s.** The SAR holds about 650 transistors, 495 of them in the eleven dac_switch cells, and each Newton iteration costs 4 to 6 ms. A sequence that cleared and set every bit around code 511 needed 23 edges. The one in use moves one plate per cycle (13 edges, MSB step straddling VMID), and KLU brings the transient to about 17 s.
+
+**The TIA made every operating point of the SAR deck step gmin.** With the TIA driving the SAR, each operating point took over 500 iterations at 6 ms. The TIA's DC points now have a deck of their own, with the sampling switch and the CDAC as its load, and the DAC deck samples a bench source through 100 ohm.
+
+**A block's mismatch draw follows the instance order.** Putting one kit cell ahead of the comparator in the noise deck changed its pair current from 38.88 µA to 40.36 µA at the same seed, while cells placed after it changed nothing. The trip deck starts with the noise deck's own first two cells, and the bench checks that both decks still do.
+
+**G is 0.9795 at ff_hot.** The plan gave G ≥ 0.98 for top-plate parasitics below 50 fF, a figure worked out on the typical array. The parasitics come to about 43 fF at every corner, but the cap-low array of 2.03 pF gives 0.9795. G shows in the gain error, which is reported and not bound, and the weights and the half step carry it alike.
+
+**The SR latch's state moves the comparator's trip point.** After a run of ones the trip point rose by 1.36 mV (1.55 LSB) in mismatch sample 5 and by 1.02 mV in sample 6 at typical, against no shift without mismatch. The comparator was fully reset before the tested firing in both cases, and only Q differed, so the latch's state-dependent load on OUTP and OUTN is the cause. It is left to the comparator's redesign and stands as an open item.
