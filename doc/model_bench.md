@@ -29,7 +29,7 @@ so G drops out, and `carry_dnl_lsb` is the largest magnitude of the nine.
 
 ## Trip point, pedestal and offset
 
-The trip point is found by bisection on the step of the bottom plates. Each trial starts from the operating point with the top plate on VMID, opens top_switch, steps the plates half a cycle later (where SAMPLE falls in the channel), fires the comparator half a cycle after that, and reads CMP at the next rising edge. The steps of ±33 mV at the two ends must take TOP beyond ±30 mV, about ±5σ of the offset, and 12 halvings leave a bracket of 16 µV on TOP. `trip_mv` is TOP - VMID at the firing edge where CMP changes, and CMP = 1 below it. The operating point leaves the SR latch at Q = 0, so this is the trip point after a zero (see the comparator memory below). `pedestal_mv` is TOP - VMID after top_switch has opened, just before the plates move. A search takes about 2 s.
+The trip point is found by bisection on the step of the bottom plates. Each trial starts from the operating point with the top plate on VMID, opens top_switch, steps the plates half a cycle later (where SAMPLE falls in the channel), fires the comparator half a cycle after that, and reads CMP at the next rising edge. The steps of ±33 mV at the two ends must take TOP beyond ±30 mV, about ±5σ of the offset, and 12 halvings leave a bracket of 16 µV on TOP. `trip_mv` is TOP - VMID at the firing edge where CMP changes, and CMP = 1 below it. It lies within 0.04 mV of the trip point after a run of zeros in all eight samples at tt, because the operating point leaves the SR latch at Q = 0 (see the comparator memory below). `pedestal_mv` is TOP - VMID after top_switch has opened, just before the plates move. A search takes about 2 s.
 
 In conversion TOP - VMID = pedestal + DAC - G·(VIN - VREFN), and CMP = 1 keeps the bit under trial while TOP - VMID is below the trip point. The input therefore looks (trip - pedestal)/G higher than it is, and the TIA's output at zero current adds its own offset:
 
@@ -79,7 +79,7 @@ The residue estimate takes the 18 repeat firings as independent. `make comparato
 | 7 | 5.1297 mV | 5.1296 mV | 5.1296 mV | 0.000 LSB |
 | 8 | 1.6894 mV | 1.7051 mV | 1.6893 mV | 0.018 LSB |
 
-The nominal row comes from the same bench without `--samples`. A positive memory means that a one makes the next one more likely. Before the tested firing the comparator is fully reset in both cases (XP, XN, LP, LN and TAIL at VDD, and TOP the same within 10 µV), and only the SR latch's state differs, so its state-dependent load on OUTP and OUTN moves the trip point. In samples 5 and 6 this is over 1 LSB, against a comparator noise of 0.4 LSB, so there the repeat firings are far from independent. The operating point leaves the latch at Q = 0, so the first firing of the other decks sees the latch after a zero. The plates were on one source through 10 ohm, not on their own switches.
+The nominal row comes from the same bench without `--samples`. A positive memory means that a one makes the next one more likely. Before the tested firing the comparator is fully reset in both cases (XP, XN, LP, LN and TAIL at VDD, and TOP the same within 10 µV), and only the SR latch's state differs, so its state-dependent load on OUTP and OUTN moves the trip point. In samples 5 and 6 this is over 1 LSB, against a comparator noise of 0.4 LSB, so there the repeat firings are far from independent. The operating point left the latch at Q = 0 in the sample checked, and the first firing's trip point lies within 0.04 mV of the one after zeros in all eight. The plates were on one source through 10 ohm, not on their own switches.
 
 ## What the bench does not see yet
 
