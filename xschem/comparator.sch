@@ -14,7 +14,7 @@ C {opin.sym} -300 -300 0 1 {name=p6 lab=OUTP}
 C {opin.sym} -300 -280 0 1 {name=p7 lab=OUTN}
 T {CLK=1 evaluates, CLK=0 precharges TAIL XP XN LP LN to VDD (OUTP OUTN low)} -300 -560 0 0 0.25 0.25 {}
 T {OUTP rises when INP > INN} -300 -530 0 0 0.25 0.25 {}
-C {sky130_fd_pr/nfet_01v8.sym} 300 450 0 0 {name=M0
+C {sky130_fd_pr/nfet_01v8.sym} 300 450 0 0 {name=MTAIL
 L=0.8
 W=1
 nf=1
@@ -33,9 +33,9 @@ C {lab_pin.sym} 320 480 0 1 {name=l2 lab=VSS}
 C {lab_pin.sym} 320 450 0 1 {name=l3 lab=VSS}
 C {lab_pin.sym} 280 450 0 0 {name=l4 lab=CLK}
 T {tail: long L sets the integration current, about 40 uA at tt} 370 440 0 0 0.18 0.18 {}
-C {sky130_fd_pr/nfet_01v8.sym} 0 300 0 0 {name=M1
-L=0.15
-W=6.5
+C {sky130_fd_pr/nfet_01v8.sym} 0 300 0 0 {name=MINP
+L=0.4
+W=11
 nf=2
 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'"
@@ -51,10 +51,12 @@ C {lab_pin.sym} 20 270 0 1 {name=l5 lab=XP}
 C {lab_pin.sym} 20 330 0 1 {name=l6 lab=TAIL}
 C {lab_pin.sym} 20 300 0 1 {name=l7 lab=VSS}
 C {lab_pin.sym} -20 300 0 0 {name=l8 lab=INP}
-T {input pair: its size sets the integration charge, 0.40 LSB of noise at tt} 70 290 0 0 0.18 0.18 {}
-C {sky130_fd_pr/nfet_01v8.sym} 600 300 0 0 {name=M2
-L=0.15
-W=6.5
+T {input pair 11/0.4, drawn ABBA: 0.35 LSB of noise at tt and 0.28 at ss_cold.
+Its area takes the offset sigma from 7.1 mV (6.5/0.15) to 2.6 mV,
+and its gate charge lifts the kickback trip point on TOP from 1.8 to 3.3 mV} 70 290 0 0 0.18 0.18 {}
+C {sky130_fd_pr/nfet_01v8.sym} 600 300 0 0 {name=MINN
+L=0.4
+W=11
 nf=2
 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'"
@@ -70,9 +72,9 @@ C {lab_pin.sym} 620 270 0 1 {name=l9 lab=XN}
 C {lab_pin.sym} 620 330 0 1 {name=l10 lab=TAIL}
 C {lab_pin.sym} 620 300 0 1 {name=l11 lab=VSS}
 C {lab_pin.sym} 580 300 0 0 {name=l12 lab=INN}
-T {matches M1} 670 290 0 0 0.18 0.18 {}
-C {sky130_fd_pr/nfet_01v8.sym} 0 150 0 0 {name=M3
-L=0.15
+T {matches MINP} 670 290 0 0 0.18 0.18 {}
+C {sky130_fd_pr/nfet_01v8.sym} 0 150 0 0 {name=MLATNP
+L=0.3
 W=1
 nf=1
 mult=1
@@ -89,9 +91,9 @@ C {lab_pin.sym} 20 120 0 1 {name=l13 lab=LP}
 C {lab_pin.sym} 20 180 0 1 {name=l14 lab=XP}
 C {lab_pin.sym} 20 150 0 1 {name=l15 lab=VSS}
 C {lab_pin.sym} -20 150 0 0 {name=l16 lab=LN}
-T {latch N: small, it only has to regenerate} 70 140 0 0 0.18 0.18 {}
-C {sky130_fd_pr/nfet_01v8.sym} 600 150 0 0 {name=M4
-L=0.15
+T {latch N 1/0.3: 3 % of its mismatch reaches the input, 0.4 mV sigma (1.3 mV at 1/0.15)} 70 140 0 0 0.18 0.18 {}
+C {sky130_fd_pr/nfet_01v8.sym} 600 150 0 0 {name=MLATNN
+L=0.3
 W=1
 nf=1
 mult=1
@@ -108,8 +110,8 @@ C {lab_pin.sym} 620 120 0 1 {name=l17 lab=LN}
 C {lab_pin.sym} 620 180 0 1 {name=l18 lab=XN}
 C {lab_pin.sym} 620 150 0 1 {name=l19 lab=VSS}
 C {lab_pin.sym} 580 150 0 0 {name=l20 lab=LP}
-T {matches M3} 670 140 0 0 0.18 0.18 {}
-C {sky130_fd_pr/pfet_01v8.sym} 0 0 0 0 {name=M5
+T {matches MLATNP} 670 140 0 0 0.18 0.18 {}
+C {sky130_fd_pr/pfet_01v8.sym} 0 0 0 0 {name=MLATPP
 L=0.15
 W=1.5
 nf=1
@@ -127,8 +129,9 @@ C {lab_pin.sym} 20 -30 0 1 {name=l21 lab=VDD}
 C {lab_pin.sym} 20 30 0 1 {name=l22 lab=LP}
 C {lab_pin.sym} 20 0 0 1 {name=l23 lab=VDD}
 C {lab_pin.sym} -20 0 0 0 {name=l24 lab=LN}
-T {latch P: decision in 2.8 ns at ss_cold with 20 uV in} 70 -10 0 0 0.18 0.18 {}
-C {sky130_fd_pr/pfet_01v8.sym} 600 0 0 0 {name=M6
+T {latch P: decision in 3.1 ns at ss_cold with 20 uV in,
+0.5 % of its mismatch reaches the input} 70 -10 0 0 0.18 0.18 {}
+C {sky130_fd_pr/pfet_01v8.sym} 600 0 0 0 {name=MLATPN
 L=0.15
 W=1.5
 nf=1
@@ -146,8 +149,8 @@ C {lab_pin.sym} 620 -30 0 1 {name=l25 lab=VDD}
 C {lab_pin.sym} 620 30 0 1 {name=l26 lab=LN}
 C {lab_pin.sym} 620 0 0 1 {name=l27 lab=VDD}
 C {lab_pin.sym} 580 0 0 0 {name=l28 lab=LP}
-T {matches M5} 670 -10 0 0 0.18 0.18 {}
-C {sky130_fd_pr/pfet_01v8.sym} -300 0 0 0 {name=M7
+T {matches MLATPP} 670 -10 0 0 0.18 0.18 {}
+C {sky130_fd_pr/pfet_01v8.sym} -300 0 0 0 {name=MPRELP
 L=0.15
 W=0.6
 nf=1
@@ -165,7 +168,7 @@ C {lab_pin.sym} -280 -30 0 1 {name=l29 lab=VDD}
 C {lab_pin.sym} -280 30 0 1 {name=l30 lab=LP}
 C {lab_pin.sym} -280 0 0 1 {name=l31 lab=VDD}
 C {lab_pin.sym} -320 0 0 0 {name=l32 lab=CLK}
-C {sky130_fd_pr/pfet_01v8.sym} 900 0 0 0 {name=M8
+C {sky130_fd_pr/pfet_01v8.sym} 900 0 0 0 {name=MPRELN
 L=0.15
 W=0.6
 nf=1
@@ -183,7 +186,7 @@ C {lab_pin.sym} 920 -30 0 1 {name=l33 lab=VDD}
 C {lab_pin.sym} 920 30 0 1 {name=l34 lab=LN}
 C {lab_pin.sym} 920 0 0 1 {name=l35 lab=VDD}
 C {lab_pin.sym} 880 0 0 0 {name=l36 lab=CLK}
-C {sky130_fd_pr/pfet_01v8.sym} -300 200 0 0 {name=M9
+C {sky130_fd_pr/pfet_01v8.sym} -300 200 0 0 {name=MPREXP
 L=0.15
 W=0.6
 nf=1
@@ -201,7 +204,7 @@ C {lab_pin.sym} -280 170 0 1 {name=l37 lab=VDD}
 C {lab_pin.sym} -280 230 0 1 {name=l38 lab=XP}
 C {lab_pin.sym} -280 200 0 1 {name=l39 lab=VDD}
 C {lab_pin.sym} -320 200 0 0 {name=l40 lab=CLK}
-C {sky130_fd_pr/pfet_01v8.sym} 900 200 0 0 {name=M10
+C {sky130_fd_pr/pfet_01v8.sym} 900 200 0 0 {name=MPREXN
 L=0.15
 W=0.6
 nf=1
@@ -219,7 +222,7 @@ C {lab_pin.sym} 920 170 0 1 {name=l41 lab=VDD}
 C {lab_pin.sym} 920 230 0 1 {name=l42 lab=XN}
 C {lab_pin.sym} 920 200 0 1 {name=l43 lab=VDD}
 C {lab_pin.sym} 880 200 0 0 {name=l44 lab=CLK}
-C {sky130_fd_pr/pfet_01v8.sym} 900 450 0 0 {name=M11
+C {sky130_fd_pr/pfet_01v8.sym} 900 450 0 0 {name=MPRETAIL
 L=0.15
 W=0.42
 nf=1
