@@ -1,4 +1,4 @@
-# TACET build: xschem netlists, the Icarus image of the control logic, the Python tests
+# TACET build: xschem netlists, the Icarus image of the control logic, the comparator layout, the Python tests
 
 CELLS := tia_amp tia_feedback bias sample_tg dac_switch cdac top_switch comparator sr_latch
 NETLISTS := $(CELLS:%=build/xschem/%.spice)
@@ -8,8 +8,8 @@ export PDK_ROOT ?= /opt/pdk
 export PDK ?= sky130A
 export PYTHONPATH := $(CURDIR)/model
 
-.PHONY: all netlists channel pytest clean
-all: netlists rtl
+.PHONY: all netlists layout layout-picture channel pytest clean
+all: netlists rtl layout
 
 netlists: $(NETLISTS)
 
@@ -20,6 +20,24 @@ build/xschem/%.spice: xschem/%.sch $(wildcard xschem/*.sym) xschemrc
 	@test -s $@
 
 include rtl/rtl.mk
+
+# The comparator layout. Magic exits 0 even when the script stops half way, so the old
+# GDS is removed first and the new one must exist.
+MAGICRC := $(PDK_ROOT)/$(PDK)/libs.tech/magic/$(PDK).magicrc
+
+layout: build/layout/comparator.gds
+
+build/layout/comparator.gds: layout/comparator.tcl
+	@mkdir -p $(@D)
+	@rm -f $@
+	magic -dnull -noconsole -rcfile $(MAGICRC) layout/comparator.tcl </dev/null >build/layout/comparator.log 2>&1
+	@test -s $@ || { tail -20 build/layout/comparator.log; exit 1; }
+
+# Picture of the layout for the docs, through KLayout's Python module
+PYTHON_EXE ?= python3
+
+layout-picture: build/layout/comparator.gds
+	$(PYTHON_EXE) layout/picture.py build/layout/comparator.gds doc/comparator_layout.png
 
 $(VENV)/done: pyproject.toml
 	$(PYTHON) -m venv $(VENV)
