@@ -36,7 +36,7 @@ T {tail: long L sets the integration current, about 40 uA at tt} 370 440 0 0 0.1
 C {sky130_fd_pr/nfet_01v8.sym} 0 300 0 0 {name=MINP
 L=0.4
 W=11
-nf=2
+nf=4
 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'"
 pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
@@ -51,13 +51,13 @@ C {lab_pin.sym} 20 270 0 1 {name=l5 lab=XP}
 C {lab_pin.sym} 20 330 0 1 {name=l6 lab=TAIL}
 C {lab_pin.sym} 20 300 0 1 {name=l7 lab=VSS}
 C {lab_pin.sym} -20 300 0 0 {name=l8 lab=INP}
-T {input pair 11/0.4, drawn ABBA: 0.35 LSB of noise at tt and 0.28 at ss_cold.
-Its area takes the offset sigma from 7.1 mV (6.5/0.15) to 2.6 mV,
+T {input pair 11/0.4 in four fingers, drawn ABBA: 0.36 LSB of noise at tt and 0.28 at ss_cold.
+Its area takes the offset sigma from 7.1 mV (6.5/0.15) to about 2.9 mV,
 and its gate charge lifts the kickback trip point on TOP from 1.8 to 3.3 mV} 70 290 0 0 0.18 0.18 {}
 C {sky130_fd_pr/nfet_01v8.sym} 600 300 0 0 {name=MINN
 L=0.4
 W=11
-nf=2
+nf=4
 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'"
 pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
@@ -315,46 +315,3 @@ C {lab_pin.sym} 1940 120 0 1 {name=l61 lab=OUTN}
 C {lab_pin.sym} 1940 180 0 1 {name=l62 lab=VSS}
 C {lab_pin.sym} 1940 150 0 1 {name=l63 lab=VSS}
 C {lab_pin.sym} 1900 150 0 0 {name=l64 lab=LN}
-C {capa.sym} 1500 600 0 0 {name=CW1
-m=1
-value=2f
-footprint=1206
-device="wire estimate"}
-C {lab_pin.sym} 1500 570 0 0 {name=l65 lab=XP}
-C {lab_pin.sym} 1500 630 0 0 {name=l66 lab=VSS}
-T {wire estimate} 1530 590 0 0 0.18 0.18 {}
-C {capa.sym} 1700 600 0 0 {name=CW2
-m=1
-value=2f
-footprint=1206
-device="wire estimate"}
-C {lab_pin.sym} 1700 570 0 0 {name=l67 lab=XN}
-C {lab_pin.sym} 1700 630 0 0 {name=l68 lab=VSS}
-C {capa.sym} 1900 600 0 0 {name=CW3
-m=1
-value=2f
-footprint=1206
-device="wire estimate"}
-C {lab_pin.sym} 1900 570 0 0 {name=l69 lab=LP}
-C {lab_pin.sym} 1900 630 0 0 {name=l70 lab=VSS}
-C {capa.sym} 2100 600 0 0 {name=CW4
-m=1
-value=2f
-footprint=1206
-device="wire estimate"}
-C {lab_pin.sym} 2100 570 0 0 {name=l71 lab=LN}
-C {lab_pin.sym} 2100 630 0 0 {name=l72 lab=VSS}
-C {capa.sym} 2300 600 0 0 {name=CW5
-m=1
-value=2f
-footprint=1206
-device="wire estimate"}
-C {lab_pin.sym} 2300 570 0 0 {name=l73 lab=OUTP}
-C {lab_pin.sym} 2300 630 0 0 {name=l74 lab=VSS}
-C {capa.sym} 2500 600 0 0 {name=CW6
-m=1
-value=2f
-footprint=1206
-device="wire estimate"}
-C {lab_pin.sym} 2500 570 0 0 {name=l75 lab=OUTN}
-C {lab_pin.sym} 2500 630 0 0 {name=l76 lab=VSS}
