@@ -363,12 +363,18 @@ foreach sign {-1 1} {
     column $x_out [expr {$y_n2 - 0.165}] [expr {$y_p1 + 0.165}]
 }
 
-# TAIL: N1 track, MTAIL drain, MPRETAIL drain
+# TAIL: N1 track, MTAIL drain, MPRETAIL drain. A second column on the right, tied to the
+# track only, gives LN the same coupling to TAIL and the same shield from CLK as LP has.
+# Without it the falling tail kicked LP alone, and the trip point on TOP moved by 3 mV.
 set x_tail -1.55
-via2 $x_tail $y_tail
 stub MTAIL 0 $x_tail
 stub MPRETAIL 0 $x_tail
-column $x_tail [expr {$y_tail - 0.165}] [expr {$y_p1 + 0.165}]
+foreach x [list $x_tail [expr {-$x_tail}]] {
+    via2 $x $y_tail
+    column $x [expr {$y_tail - 0.165}] [expr {$y_p1 + 0.165}]
+}
+stack [expr {-$x_tail}] $y_n2 h
+stack [expr {-$x_tail}] $y_p1 h
 
 # CLK: MTAIL and MPRETAIL gates, then a track between P1 and P2 for the precharge gates
 set y_clk $y_vdd
