@@ -267,7 +267,7 @@ foreach name {MNOP MLATNP MTAIL MLATNN MNON} {
     vwire metal1 [get $name cx] [expr {$y_vss - 0.115}] [ring_m1_y $name bottom] 0.6
 }
 
-# P1: output PMOS, latch PMOS, tail precharge; P2: precharge of XP and LP
+# P1: output PMOS, latch PMOS, tail precharge; P2: precharge of XP XN LP LN
 
 set y_p1 8.63
 set y_p2 12.71
@@ -319,7 +319,7 @@ foreach name {MPOP MLATPP MPRETAIL MLATPN MPON MPREXP MPRELP MPRELN MPREXN} {
 #   LN -3.55: gates of MLATNP and MLATPP (LP mirrored)
 #   LP -6.775: gates of MNOP and MPOP (LN mirrored)
 #   OUTP -5.55: drains of MNOP and MPOP (OUTN mirrored)
-#   TAIL -1.55 and CLK 0: tail and its precharge, not mirrored
+#   TAIL -1.55 (a twin at +1.55 for balance) and CLK 0: tail and its precharge
 
 foreach sign {-1 1} {
     set left [expr {$sign < 0}]
