@@ -33,3 +33,17 @@ Design failures met while building the channel, each with its cause and fix.
 **No usable operating point for the comparator's .noise.** With CLK high and balanced inputs the latch settles at its balance point with the input pair in triode, and a half-way clock level starves the tail (1.4 µA at ss_cold). The noise bench now holds the pair's drains at their mid-integration voltage and the latch nodes at VDD through 1 H inductors, which are open at the analysis frequencies. 1 MH inductors stopped the ss_cold transient with a time step too small.
 
 **Plain ngspice runs gave wrong device currents.** Without signoff's start-up file (`set ngbehavior=hsa`) the kit's models read some multi-finger devices far off (an NMOS of W = 6 µm in two fingers 8 times low). Scratch runs use the same start-up file as signoff.
+
+## Comparator
+
+The drawn comparator has an 11/0.4 input pair in four fingers, 1/0.3 latch NMOS and the first build's PMOS, precharge and output devices. On the extracted layout comparator_noise gives 0.362, 0.287 and 0.431 LSB at tt, ss_cold and ff_hot, and the trip point's spread from mismatch is estimated at 2.9 mV (sigma) against 7.2 mV for the first build.
+
+**A larger input pair took ss_cold under the noise floor.** Pairs of 13/0.15 and 16/0.3 gave 0.30 LSB at tt but 0.24 to 0.25 LSB at ss_cold, because their drain capacitance lengthens the integration. The noise at ss_cold runs about 0.79 times the noise at tt once L is 0.3 or more, so tt must stay near 0.36 LSB to keep 0.28 at ss_cold. We took the area from a longer L instead (11/0.4), which lowers the offset about as much and costs less drain capacitance.
+
+**24 fixed-seed draws understated the offset.** With the comparator driven directly, the first 24 samples gave a trip-point sigma of 4.0 mV at 6.5/0.15, while 300 draws of the input pair alone gave 7.1 mV, which is what the kit's mismatch coefficient predicts. The estimate is therefore built from the pair's own spread (300 draws a size) and the input-referred weight of each pair, found by shifting one gate by 10 to 50 mV: 1 for the input pair, 0.03 to 0.05 for the latch NMOS and 0.005 for the latch PMOS. At 11/0.4 the same 24 samples on the floating top plate spread 2.1 mV (5.95 mV before), in line with the estimate.
+
+**XP and XN capacitance costs noise at ss_cold.** Every extra fF on XP and XN takes about 0.0065 LSB off ss_cold. Two separate one-finger halves per side would have doubled the drain junction, so each half of MINP and MINN is two fingers sharing its drain, and the schematic has the same four fingers.
+
+**The extracted trip point was twice the schematic's.** The first layout gave 6.5 mV on TOP at tt against 3.4 mV on the schematic. Removing couplings from the extracted netlist one group at a time showed that the tail and clock couplings to LP and LN were unequal (0.58 fF from TAIL to LP, 0.09 fF to LN), because the TAIL column ran beside LP only and shielded it from CLK. A second TAIL column on the right, tied to the tail track, brought the two within 0.04 fF and the trip point to 2.9 mV.
+
+**The kickback offset grew with the input pair.** The trip point on TOP at tt moved from 1.7 mV to about 3 mV, and the channel's offset at tt from 3.4 LSB to 6.4 LSB on the resized schematic. It shifts every code by the same amount and gates nothing.
