@@ -46,4 +46,4 @@ The drawn comparator has an 11/0.4 input pair in four fingers, 1/0.3 latch NMOS 
 
 **The extracted trip point was twice the schematic's.** The first layout gave 6.5 mV on TOP at tt against 3.4 mV on the schematic. Removing couplings from the extracted netlist one group at a time showed that the tail and clock couplings to LP and LN were unequal (0.58 fF from TAIL to LP, 0.09 fF to LN), because the TAIL column ran beside LP only and shielded it from CLK. A second TAIL column on the right, tied to the tail track, brought the two within 0.04 fF and the trip point to 2.9 mV.
 
-**The kickback offset grew with the input pair.** The trip point on TOP at tt moved from 1.7 mV to about 3 mV, and the channel's offset at tt from 3.4 LSB to 6.4 LSB on the resized schematic. It shifts every code by the same amount and gates nothing.
+**The kickback offset grew with the input pair.** The trip point on TOP at tt moved from 1.7 mV to 3.4 mV on the resized schematic and 2.9 mV on the extracted layout, and the channel's offset at tt from 3.4 LSB to 6.4 LSB and 4.7 LSB. It shifts every code by the same amount and gates nothing.
