@@ -52,7 +52,7 @@ C {lab_pin.sym} 20 330 0 1 {name=l6 lab=TAIL}
 C {lab_pin.sym} 20 300 0 1 {name=l7 lab=VSS}
 C {lab_pin.sym} -20 300 0 0 {name=l8 lab=INP}
 T {input pair 11/0.4 in four fingers, drawn ABBA: 0.36 LSB of noise at tt and 0.28 at ss_cold.
-Its area takes the offset sigma from 7.1 mV (6.5/0.15) to about 2.9 mV,
+Its area takes the offset sigma from 7.1 mV (6.5/0.15) to about 3 mV,
 and its gate charge lifts the kickback trip point on TOP from 1.8 to 3.3 mV} 70 290 0 0 0.18 0.18 {}
 C {sky130_fd_pr/nfet_01v8.sym} 600 300 0 0 {name=MINN
 L=0.4

@@ -36,11 +36,11 @@ Design failures met while building the channel, each with its cause and fix.
 
 ## Comparator
 
-The drawn comparator has an 11/0.4 input pair in four fingers, 1/0.3 latch NMOS and the first build's PMOS, precharge and output devices. On the extracted layout comparator_noise gives 0.362, 0.287 and 0.431 LSB at tt, ss_cold and ff_hot, and the trip point's spread from mismatch is estimated at 2.9 mV (sigma) against 7.2 mV for the first build.
+The drawn comparator has an 11/0.4 input pair in four fingers, 1/0.3 latch NMOS and the first build's PMOS, precharge and output devices. On the extracted layout comparator_noise gives 0.362, 0.287 and 0.431 LSB at tt, ss_cold and ff_hot, and the trip point's spread from mismatch is estimated at 3.0 mV (sigma) against 7.2 mV for the first build.
 
 **A larger input pair took ss_cold under the noise floor.** Pairs of 13/0.15 and 16/0.3 gave 0.30 LSB at tt but 0.24 to 0.25 LSB at ss_cold, because their drain capacitance lengthens the integration. The noise at ss_cold runs about 0.79 times the noise at tt once L is 0.3 or more, so tt must stay near 0.36 LSB to keep 0.28 at ss_cold. We took the area from a longer L instead (11/0.4), which lowers the offset about as much and costs less drain capacitance.
 
-**24 fixed-seed draws understated the offset.** With the comparator driven directly, the first 24 samples gave a trip-point sigma of 4.0 mV at 6.5/0.15, while 300 draws of the input pair alone gave 7.1 mV, which is what the kit's mismatch coefficient predicts. The estimate is therefore built from the pair's own spread (300 draws a size) and the input-referred weight of each pair, found by shifting one gate by 10 to 50 mV: 1 for the input pair, 0.03 to 0.05 for the latch NMOS and 0.005 for the latch PMOS. At 11/0.4 the same 24 samples on the floating top plate spread 2.1 mV (5.95 mV before), in line with the estimate.
+**24 fixed-seed draws understated the offset.** With the comparator driven directly, the first 24 samples gave a trip-point sigma of 4.0 mV at 6.5/0.15, while 300 draws of the input pair alone gave 7.1 mV, which is what the kit's mismatch coefficient predicts. The estimate is therefore built from the pair's own spread (300 draws a size) and the input-referred weight of each pair, found by shifting one gate by 10 to 50 mV: 1 for the input pair, 0.03 to 0.05 for the latch NMOS and 0.005 for the latch PMOS. On the extracted layout, 200 draws of the drawn pair (four fingers a side) give 2.96 mV, and the latch NMOS add 0.4 mV. The trip point on the floating top plate follows the pair's draw almost one for one, and the first 24 samples there spread 3.8 mV (from -2.1 to +12.6 mV) against 5.95 mV for the first build.
 
 **XP and XN capacitance costs noise at ss_cold.** Every extra fF on XP and XN takes about 0.0065 LSB off ss_cold. Two separate one-finger halves per side would have doubled the drain junction, so each half of MINP and MINN is two fingers sharing its drain, and the schematic has the same four fingers.
 
