@@ -51,7 +51,7 @@ C {lab_pin.sym} 20 270 0 1 {name=l5 lab=XP}
 C {lab_pin.sym} 20 330 0 1 {name=l6 lab=TAIL}
 C {lab_pin.sym} 20 300 0 1 {name=l7 lab=VSS}
 C {lab_pin.sym} -20 300 0 0 {name=l8 lab=INP}
-T {input pair 11/0.4 in four fingers, drawn ABBA: 0.36 LSB of noise at tt and 0.28 at ss_cold.
+T {input pair 11/0.4 in four fingers, drawn ABBA: 0.36 LSB of noise at tt and 0.29 at ss_cold (extracted).
 Its area takes the offset sigma from 7.1 mV (6.5/0.15) to about 3 mV,
 and its gate charge lifts the kickback trip point on TOP from 1.8 to 3.3 mV} 70 290 0 0 0.18 0.18 {}
 C {sky130_fd_pr/nfet_01v8.sym} 600 300 0 0 {name=MINN
@@ -129,7 +129,7 @@ C {lab_pin.sym} 20 -30 0 1 {name=l21 lab=VDD}
 C {lab_pin.sym} 20 30 0 1 {name=l22 lab=LP}
 C {lab_pin.sym} 20 0 0 1 {name=l23 lab=VDD}
 C {lab_pin.sym} -20 0 0 0 {name=l24 lab=LN}
-T {latch P: decision in 3.1 ns at ss_cold with 20 uV in,
+T {latch P: decision in 2.8 ns at ss_cold with 20 uV in (extracted),
 0.5 % of its mismatch reaches the input} 70 -10 0 0 0.18 0.18 {}
 C {sky130_fd_pr/pfet_01v8.sym} 600 0 0 0 {name=MLATPN
 L=0.15
