@@ -51,3 +51,17 @@ Design failures met while building the channel, each with its cause and fix.
 **G is 0.9795 at ff_hot.** The plan gave G ≥ 0.98 for top-plate parasitics below 50 fF, a figure worked out on the typical array. The parasitics come to about 43 fF at every corner, but the cap-low array of 2.03 pF gives 0.9795. G shows in the gain error, which is reported and not bound, and the weights and the half step carry it alike.
 
 **The SR latch's state moves the comparator's trip point.** After a run of ones the trip point rose by 1.36 mV (1.55 LSB) in mismatch sample 5 and by 1.02 mV in sample 6 at typical, against no shift without mismatch. The comparator was fully reset before the tested firing in both cases, and only Q differed, so the latch's state-dependent load on OUTP and OUTN is the cause. It is left to the comparator's redesign and stands as an open item.
+
+## Comparator
+
+The drawn comparator has an 11/0.4 input pair in four fingers, 1/0.3 latch NMOS and the first build's PMOS, precharge and output devices. On the extracted layout comparator_noise gives 0.362, 0.287 and 0.431 LSB at tt, ss_cold and ff_hot, and the trip point's spread from mismatch is estimated at 3.0 mV (sigma) against 7.2 mV for the first build.
+
+**A larger input pair took ss_cold under the noise floor.** Pairs of 13/0.15 and 16/0.3 gave 0.30 LSB at tt but 0.24 to 0.25 LSB at ss_cold, because their drain capacitance lengthens the integration. The noise at ss_cold runs about 0.79 times the noise at tt once L is 0.3 or more, so tt must stay near 0.36 LSB to keep 0.28 at ss_cold. We took the area from a longer L instead (11/0.4), which lowers the offset about as much and costs less drain capacitance.
+
+**24 fixed-seed draws understated the offset.** With the comparator driven directly, the first 24 samples gave a trip-point sigma of 4.0 mV at 6.5/0.15, while 300 draws of the input pair alone gave 7.1 mV, which is what the kit's mismatch coefficient predicts. The estimate is therefore built from the pair's own spread (300 draws a size) and the input-referred weight of each pair, found by shifting one gate by 10 to 50 mV: 1 for the input pair, 0.03 to 0.05 for the latch NMOS and 0.005 for the latch PMOS. On the extracted layout, 200 draws of the drawn pair (four fingers a side) give 2.96 mV, and the latch NMOS add 0.4 mV. The trip point on the floating top plate follows the pair's draw almost one for one, and the first 24 samples there spread 3.8 mV (from -2.1 to +12.6 mV) against 5.95 mV for the first build.
+
+**XP and XN capacitance costs noise at ss_cold.** Every extra fF on XP and XN takes about 0.0065 LSB off ss_cold. Two separate one-finger halves per side would have doubled the drain junction, so each half of MINP and MINN is two fingers sharing its drain, and the schematic has the same four fingers.
+
+**The extracted trip point was twice the schematic's.** The first layout gave 6.5 mV on TOP at tt against 3.4 mV on the schematic. Removing couplings from the extracted netlist one group at a time showed that the tail and clock couplings to LP and LN were unequal (0.58 fF from TAIL to LP, 0.09 fF to LN), because the TAIL column ran beside LP only and shielded it from CLK. A second TAIL column on the right, tied to the tail track, brought the two within 0.04 fF and the trip point to 2.9 mV.
+
+**The kickback offset grew with the input pair.** The trip point on TOP at tt moved from 1.7 mV to 3.4 mV on the resized schematic and 2.9 mV on the extracted layout, and the channel's offset at tt from 3.4 LSB to 6.4 LSB and 4.7 LSB. It shifts every code by the same amount and gates nothing.
