@@ -59,11 +59,12 @@ def control_sources(edges):
     return lines
 
 
-def header_lines(title, header, netlist, includes=()):
+def header_lines(title, header, netlist, includes=(), klu=True):
     # reltol is tightened because TOP floats: at the default, steps read on it moved by up
     # to 0.1 LSB with the time step.
+    options = ".option method=gear klu reltol=3e-4" if klu else ".option method=gear reltol=3e-4"
     return [title, "", "* Include", f".include {header}", f".include {netlist}",
-            *(f".include {path}" for path in includes), "", "* Options", ".option method=gear klu reltol=3e-4"]
+            *(f".include {path}" for path in includes), "", "* Options", options]
 
 
 REFERENCES = [
@@ -187,7 +188,10 @@ class Firings:
 
 
 def comparator_deck(header, netlist, firings=Firings()):
-    lines = header_lines("TACET model bench: comparator trip point on the floating top plate", header, netlist)
+    # KLU failed the operating point of this deck with the extracted comparator, where the
+    # default solver converges, and the deck is small enough not to need it.
+    lines = header_lines("TACET model bench: comparator trip point on the floating top plate", header, netlist,
+                         klu=False)
     lines += ["", *REFERENCES, "",
               "* Controls from 50 ohm drivers with 100 ps edges", *control_sources(firings.edges()), "",
               "* Bottom plates: the sampled level, the step to the first level, the move to the tested one",
@@ -205,6 +209,9 @@ def comparator_deck(header, netlist, firings=Firings()):
               "XDAC top" + " plates" * (BITS + 1) + " 0 cdac", "",
               "* Wire estimates as in the SAR, and the logic's input",
               "CW_TOP top 0 5f", "CW_CLK clk 0 5f", "CW_MID vmid 0 20f", "Ccmp cmp 0 5f", "",
+              "* The SR latch holds either state at the operating point. Starting it at Q = 0 lets",
+              "* the operating point converge and gives every trial the same history.",
+              ".nodeset v(q)=0 v(qb)={vdd}", "",
               ".save v(top) v(vmid) v(cmp) v(vdd)", ".end"]
     return "\n".join(lines) + "\n"
 
