@@ -1,6 +1,6 @@
 # TACET build: xschem netlists, the Icarus image of the control logic, the comparator layout, the Python tests
 
-CELLS := tia_amp tia_feedback bias sample_tg dac_switch cdac top_switch comparator sr_latch
+CELLS := tia_amp tia_feedback bias sample_tg dac_switch cdac top_switch comparator
 NETLISTS := $(CELLS:%=build/xschem/%.spice)
 PYTHON ?= python3
 VENV := build/venv

@@ -25,7 +25,8 @@ XBUF clk_in 0 0 vdd vdd clk sky130_fd_sc_hd__clkbuf_2
 
 * DUT and its load
 XCMP vdd vss inp inn clk outp outn comparator
-XLATCH vdd 0 outp outn q qb sr_latch
+XNORQ outn qb 0 0 vdd vdd q sky130_fd_sc_hd__nor2_1
+XNORQB outp q 0 0 vdd vdd qb sky130_fd_sc_hd__nor2_1
 CLOAD q 0 2f
 
 * Integration point, inert in the transient

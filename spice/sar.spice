@@ -39,9 +39,11 @@ XST VDD VSS VIN_BUS VMID VREFN SAMPLE_I D_HALF_I BT dac_switch
 XDAC TOP B9 B8 B7 B6 B5 B4 B3 B2 B1 B0 BT VSS cdac
 XRESET VDD VSS TOP VMID SAMPLE_TOP_I top_switch
 
-* Decision, TOP on INN so that CMP=1 means VIN above the DAC level
+* Decision, TOP on INN so that CMP=1 means VIN above the DAC level, held through precharge
+* by an SR latch of two kit NOR gates
 XCMP VDD VSS VMID TOP CLK_I OUTP OUTN comparator
-XLATCH VDD VSS OUTP OUTN Q QB sr_latch
+XNORQ OUTN QB VSS VSS VDD VDD Q sky130_fd_sc_hd__nor2_1
+XNORQB OUTP Q VSS VSS VDD VDD QB sky130_fd_sc_hd__nor2_1
 XBCMP Q VSS VSS VDD VDD CMP sky130_fd_sc_hd__buf_2
 
 * Wire estimates (the array's own TOP routing is inside cdac)
