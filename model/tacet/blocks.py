@@ -300,6 +300,12 @@ class Trial:
     run: tuple = ()    # decisions of the run before the tested firing
 
 
+# A decision near the trip point hangs on the time steps taken through regeneration. With
+# ngspice's default 1 ns ceiling the trip point moved by up to 0.7 LSB with the firings that
+# came before (a false memory), and by 0.02 LSB or less once the step is held to 100 ps.
+FIRING_MAX_STEP = 100e-12
+
+
 class ComparatorBench:
     def __init__(self, session, firings=Firings()):
         self.session = session
@@ -312,7 +318,7 @@ class ComparatorBench:
         pulse = f"{EDGE:.6g} {EDGE:.6g} 1 2"
         self.session.command(f"alter @vstep[pulse] = [ 0 {first:.9g} {firings.step:.6g} {pulse} ]\n"
                              f"alter @vtest[pulse] = [ 0 {step - first:.9g} {firings.test:.6g} {pulse} ]\n"
-                             f"tran 1n {firings.end:.9g}")
+                             f"tran 1n {firings.end:.9g} 0 {FIRING_MAX_STEP:.6g}")
         times = [("top_held", "v(top)", firings.step - BEFORE), ("mid_held", "v(vmid)", firings.step - BEFORE),
                  ("top_fire", "v(top)", firing_edge(firings.test)), ("mid_fire", "v(vmid)", firing_edge(firings.test)),
                  ("supply", "v(vdd)", firings.decision(firings.run))]
