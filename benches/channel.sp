@@ -105,17 +105,22 @@ meas tran count_50 find countword at=$&t_y50
 meas tran count_90 find countword at=$&t_y90
 meas tran p_avg avg psrc from=$&t_v1 to=$&t_v2
 
-* DAC levels where the comparator fires, 15.4 ns after the edge that set them (50 % conversion)
-* The MSB is set on the first trial and cleared on the second, since VIN lies below mid-scale.
-meas tran t_trial when v(xdut.sample)=$&half fall=2
+* DAC levels where the comparator fires, 15.4 ns after the edge that set them
+* The MSB trial takes the plate to VREFP on every conversion, and furthest on the 10 % one.
+* At the next trial the plate falls to VREFN where D9 = 0 (10 %) and stays on VREFP where D9 = 1 (90 %).
+meas tran t_trial_10 when v(xdut.sample)=$&half fall=1
+meas tran t_trial_90 when v(xdut.sample)=$&half fall=3
 meas tran t_half when v(xdut.d_half)=$&half rise=2
-let t_msb = t_trial + 15.4n
-let t_msb_clear = t_trial + 46.65n
+let t_rise = t_trial_10 + 15.4n
+let t_fall = t_trial_10 + 46.65n
+let t_keep = t_trial_90 + 46.65n
 let t_bt = t_half + 15.4n
-meas tran v_b9 find v(xdut.xsar.b9) at=$&t_msb
-meas tran v_refp_msb find v(vrefp) at=$&t_msb
-meas tran v_b9_clear find v(xdut.xsar.b9) at=$&t_msb_clear
-meas tran v_refn_msb find v(vrefn) at=$&t_msb_clear
+meas tran v_b9_rise find v(xdut.xsar.b9) at=$&t_rise
+meas tran v_refp_rise find v(vrefp) at=$&t_rise
+meas tran v_b9_fall find v(xdut.xsar.b9) at=$&t_fall
+meas tran v_refn_fall find v(vrefn) at=$&t_fall
+meas tran v_b9_keep find v(xdut.xsar.b9) at=$&t_keep
+meas tran v_refp_keep find v(vrefp) at=$&t_keep
 meas tran v_bt find v(xdut.xsar.bt) at=$&t_bt
 meas tran vmid_dc avg v(vmid) from=0 to=100n
 
@@ -129,19 +134,30 @@ let gain_error_pct = 100*((y_90 - y_10)/16/ideal_span - 1)
 let offset_lsb = y_10/16 - (y_90 - y_10)/16*(0.1/0.8)
 let power_mw = p_avg*1e3
 
-* The MSB plate's shortfall, as the DAC level's error in LSB, and the terminating unit's step
-let msb_rise_lsb = (v_refp_msb - v_b9)*(512/1024)/lsb
-let msb_fall_lsb = (v_b9_clear - v_refn_msb)*(512/1024)/lsb
+* The MSB plate's distance from its reference, as the DAC level's error in LSB, and the terminating unit's step
+let msb_rise_lsb = abs(v_refp_rise - v_b9_rise)*(512/1024)/lsb
+let msb_fall_lsb = abs(v_b9_fall - v_refn_fall)*(512/1024)/lsb
+let msb_keep_lsb = abs(v_refp_keep - v_b9_keep)*(512/1024)/lsb
 let msb_settle_lsb = msb_rise_lsb
-if msb_fall_lsb > msb_rise_lsb
+if msb_fall_lsb > msb_settle_lsb
   let msb_settle_lsb = msb_fall_lsb
+end
+if msb_keep_lsb > msb_settle_lsb
+  let msb_settle_lsb = msb_keep_lsb
 end
 let half_step_lsb = 0.5*(v_bt - vrefn_dc)/(vmid_dc - vrefn_dc)
 
 print code_10 code_50 code_90 count_10 count_50 count_90
 print y_10 y_50 y_90
 print mid_error_lsb gain_error_pct offset_lsb power_mw
-print msb_rise_lsb msb_fall_lsb msb_settle_lsb half_step_lsb
+print half_step_lsb
+
+* The plate readings hold only with the decisions above, so without them the row gets no figure.
+if code_10 < 512 & code_90 >= 512
+  print msb_rise_lsb msb_fall_lsb msb_keep_lsb msb_settle_lsb
+else
+  echo "msb_settle_lsb not measured: the 10 % code must have D9 = 0 and the 90 % code D9 = 1"
+end
 quit
 .endc
 .end
