@@ -8,7 +8,7 @@ export PDK_ROOT ?= /opt/pdk
 export PDK ?= sky130A
 export PYTHONPATH := $(CURDIR)/model
 
-.PHONY: all netlists channel pytest clean
+.PHONY: all netlists channel crossings pytest clean
 all: netlists rtl
 
 netlists: $(NETLISTS)
@@ -29,6 +29,27 @@ $(VENV)/done: pyproject.toml
 # The transistor channel at typical, with its codes
 channel: all
 	signoff sim signoff/tacet.toml channel --corner tt
+
+# Crossings of the specification's ranges, outside CI. Each configuration in crossings/ runs its
+# own benches at every crossing, and the report is written even when a row is missed.
+CROSSING_CORNERS := ss_cold_rc_low,ff_hot_1v62,ss_hot,ff_cold,sf_cold,sf_hot,fs_cold,fs_hot
+CROSSING_CONFIGS := tacet
+CROSSING_BENCHES_tacet := tia_loop tia_noise startup comparator_noise channel
+
+crossing_command = signoff sim crossings/$(1).toml $(CROSSING_BENCHES_$(1)) --corner $(CROSSING_CORNERS) -j 3 --out build/crossings/$(1)
+
+define crossing_run
+printf 'config = "crossings/$(1).toml"\nbenches = "$(CROSSING_BENCHES_$(1))"\ncommand = "$(call crossing_command,$(1))"\n' > build/crossings/$(1).run
+$(call crossing_command,$(1)) > build/crossings/$(1).log 2>&1; echo "status = $$?" >> build/crossings/$(1).run
+tail -n 20 build/crossings/$(1).log
+
+endef
+
+crossings: all
+	@mkdir -p build/crossings
+	$(foreach config,$(CROSSING_CONFIGS),$(call crossing_run,$(config)))
+	$(PYTHON) crossings/report.py --corners $(CROSSING_CORNERS) --output doc/crossings.md $(CROSSING_CONFIGS:%=build/crossings/%)
+	@! grep -h '^status' $(CROSSING_CONFIGS:%=build/crossings/%.run) | grep -qv '= 0$$'
 
 pytest: all $(VENV)/done
 	$(VENV)/bin/python -m pytest -q
