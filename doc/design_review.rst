@@ -61,7 +61,12 @@ The plan was reviewed before any design work by reviewers who had no part in it 
      - With a 4 ns DAC time constant at ss_cold the MSB trial is 8.8 LSB short at the firing edge, and no row sees it because the model uses settled weights and the three channel codes miss the affected levels. In this design the MSB plate is within 0.001 LSB of its reference at the firing edge at every corner (channel bench), so the case does not hold now, but nothing else would have caught it.
      - serious
      - The DAC switch keeps τ at or below 1.45 ns on the MSB at ss_cold. The model's deck is to measure the trial steps at the firing edge and apply the remaining errors.
-     - The project's row msb_settling holds the MSB plate within 0.1 LSB of its reference at the firing edge, on the MSB trial and on the trial after the MSB is cleared, at every corner (channel bench). The model's part is not built yet and stands on the pending list.
+     - The project's row msb_settling holds the MSB plate within 0.1 LSB of its reference at the firing edge, on the MSB trial and at the next trial, at every corner (channel bench). The model's part is not built yet and stands on the pending list.
+   * - B1
+     - The channel bench read the MSB plate's fall on the 50 % conversion, which assumes that the MSB is cleared there. At ss, 1.62 V, 85 °C the 50 % code is 537 and at ff, 1.98 V, -40 °C it is 513, so the plate stays on VREFP, the figure reads 511.9 LSB and msb_settling fails for a reason that is not settling. A mismatch draw can do the same at ss_cold, where the code is 506.
+     - serious
+     - The rise and the fall are read on the 10 % conversion, where D9 = 0, and the plate that stays on VREFP at the next trial on the 90 % conversion, where D9 = 1. The bench prints no msb_settle_lsb unless the two codes show those decisions, so the row fails rather than pass on the wrong edge.
+     - msb_settling at the three corners in CI, and at the eight crossings of `make crossings`.
    * - m1
      - Y was written two ways.
      - minor

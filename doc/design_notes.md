@@ -33,3 +33,7 @@ Design failures met while building the channel, each with its cause and fix.
 **No usable operating point for the comparator's .noise.** With CLK high and balanced inputs the latch settles at its balance point with the input pair in triode, and a half-way clock level starves the tail (1.4 µA at ss_cold). The noise bench now holds the pair's drains at their mid-integration voltage and the latch nodes at VDD through 1 H inductors, which are open at the analysis frequencies. 1 MH inductors stopped the ss_cold transient with a time step too small.
 
 **Plain ngspice runs gave wrong device currents.** Without signoff's start-up file (`set ngbehavior=hsa`) the kit's models read some multi-finger devices far off (an NMOS of W = 6 µm in two fingers 8 times low). Scratch runs use the same start-up file as signoff.
+
+## Benches
+
+**The MSB settling figure read an edge that was not there.** The channel bench took the MSB plate's fall from the 50 % conversion, on the assumption that the MSB is cleared there. At ss, 1.62 V, 85 °C the 50 % code is 537 (and 513 at ff, 1.98 V, -40 °C), so the plate stays on VREFP and the figure read 511.9 LSB. The rise and the fall are now read on the 10 % conversion (D9 = 0) and the plate that stays on VREFP at the next trial on the 90 % conversion (D9 = 1). If either code shows the other decision, the bench prints no msb_settle_lsb and the row fails. At tt the three readings are 0.00057, 0.00011 and 0 LSB (`signoff sim signoff/tacet.toml channel --corner tt`).
