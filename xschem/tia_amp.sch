@@ -71,9 +71,9 @@ C {lab_pin.sym} 320 -180 0 1 {name=l11 lab=TAIL}
 C {lab_pin.sym} 320 -150 0 1 {name=l12 lab=VDD}
 T {matches MINN} 360 -110 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8_lvt.sym} -300 100 0 0 {name=MLOAD1
-L=2
-W=24
-nf=4
+L=1
+W=48
+nf=8
 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'"
 pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
@@ -88,12 +88,12 @@ C {lab_pin.sym} -280 70 0 1 {name=l13 lab=D1}
 C {lab_pin.sym} -320 100 0 0 {name=l14 lab=D1}
 C {lab_pin.sym} -280 130 0 1 {name=l15 lab=S1}
 C {lab_pin.sym} -280 100 0 1 {name=l16 lab=VSS}
-T {lvt 24/2: low Vgs keeps MINN
-saturated at ff_hot} -240 140 0 0 0.2 0.2 {}
+T {lvt 48/1: low Vgs keeps MINN saturated at fs_hot
+(lvt PMOS fast, NMOS slow); gate area as 24/2 for flicker} -240 140 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8_lvt.sym} 300 100 0 0 {name=MLOAD2
-L=2
-W=24
-nf=4
+L=1
+W=48
+nf=8
 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'"
 pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
@@ -132,8 +132,8 @@ C {lab_pin.sym} 300 350 0 0 {name=l26 lab=VSS}
 T {matches RDEG1} 380 390 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8.sym} 1200 100 0 0 {name=MOUTN
 L=0.5
-W=60
-nf=6
+W=120
+nf=12
 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'"
 pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
@@ -148,8 +148,8 @@ C {lab_pin.sym} 1220 70 0 1 {name=l27 lab=OUT}
 C {lab_pin.sym} 1180 100 0 0 {name=l28 lab=X}
 C {lab_pin.sym} 1220 130 0 1 {name=l29 lab=VSS}
 C {lab_pin.sym} 1220 100 0 1 {name=l30 lab=VSS}
-T {60/0.5: gm2 3.1 mS at tt,
-Vgs close to the mirror} 1260 140 0 0 0.2 0.2 {}
+T {120/0.5: gm2 3.8 mS at tt, Vgs close to
+the mirror's D1, which MINP needs at fs_hot} 1260 140 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_01v8.sym} 1200 -400 0 0 {name=MOUTP
 L=1
 W=184
