@@ -16,6 +16,8 @@ Design failures met while building the channel, each with its cause and fix.
 
 **The output stage is over its power budget.** At least 150 µA must flow at ss_cold, and the constant-gm bias falls with temperature, so the output stage carries 222 µA at tt against 160 µA planned. With 32 bias units instead of 46, ss_cold got 105 µA and the worst low-range phase margin fell to 60.8°. The whole TIA draws 261 µA (0.47 mW) at tt, which still leaves the power row with margin.
 
+**The input pair sat at the edge of saturation at fs_hot.** In the kit's fs corner the lvt PMOS is 155 mV fast and the lvt NMOS 27 mV slow, so the two move the pair's operating point the same way, which the locked corners never do. At fs, 1.62 V, 85 °C, res and cap high (the crossing fs_hot), TAIL fell to 0.86 V while the mirror held D1 at 0.71 V and the output NMOS held X at 0.73 V, so MINP had 0.13 V across it against a saturation voltage of 0.13 V. The DC loop gain dropped to 47.7 dB (66 to 71 dB at the other crossings), the start-up error rose to 0.31 %, and the 10 kOhm range's input noise to 2.83 pA/rtHz. The mirror is now 48/1 in place of 24/2 and the output NMOS 120/0.5 in place of 60/0.5. The mirror keeps its gate area, so its flicker noise stays about the same, and the two changes lower D1 and X by about 50 mV together, which keeps the two drains close and the offset small. Widening the mirror alone brought the noise down further but tripled the offset at fs_hot. At fs_hot the loop gain is now 55.8 dB, the low-range noise 2.16 pA/rtHz and the start-up error 0.22 %, and every binding row holds at every crossing (`make crossings`). At the locked corners pm_high is 77.5° at worst and pm_low 76.3° (`signoff sim signoff/tacet.toml tia_noise tia_loop startup -j 3`), and the channel's codes are 95/461/828 at tt with the same linearity as before (`signoff sim signoff/tacet.toml channel -j 3`). The operating points above come from ngspice runs of the tia_noise deck that signoff wrote for fs_hot, with an `op` print added.
+
 ## Control logic
 
 **A 45-bit output vector hung ngspice.** ngspice's link to Icarus loops forever on a port wider than 32 bits, and it hung at the first change above bit 31. The cosim wrapper now has one input vector and two output vectors (14 and 31 bits).
