@@ -1,9 +1,4 @@
-"""Write doc/crossings.md from what `signoff sim` left after `make crossings`.
-
-Each run folder (build/crossings/NAME) holds signoff's spec/values.csv and spec/table.md,
-and beside it NAME.run says which configuration, benches and command made it. The report
-only lays out signoff's figures and verdicts, and it stops on any input it cannot read.
-"""
+"""Write doc/crossings.md from signoff's tables in build/crossings/NAME and the NAME.run beside each."""
 
 import argparse
 import csv
