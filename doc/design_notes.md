@@ -16,6 +16,8 @@ Design failures met while building the channel, each with its cause and fix.
 
 **The output stage is over its power budget.** At least 150 µA must flow at ss_cold, and the constant-gm bias falls with temperature, so the output stage carries 222 µA at tt against 160 µA planned. With 32 bias units instead of 46, ss_cold got 105 µA and the worst low-range phase margin fell to 60.8°. The whole TIA draws 261 µA (0.47 mW) at tt, which still leaves the power row with margin.
 
+**The input pair sat at the edge of saturation at fs_hot.** In the kit's fs corner the lvt PMOS is 155 mV fast and the lvt NMOS 27 mV slow, so the two move the pair's operating point the same way, which the locked corners never do. At fs, 1.62 V, 85 °C, res and cap high (the crossing fs_hot), TAIL fell to 0.86 V while the mirror held D1 at 0.71 V and the output NMOS held X at 0.73 V, so MINP had 0.13 V across it against a saturation voltage of 0.13 V. The DC loop gain dropped to 47.7 dB (66 to 71 dB at the other crossings), the start-up error rose to 0.31 %, and the 10 kOhm range's input noise to 2.83 pA/rtHz. The mirror is now 48/1 in place of 24/2 and the output NMOS 120/0.5 in place of 60/0.5. The mirror keeps its gate area, so its flicker noise stays about the same, and the two changes lower D1 and X by about 50 mV together, which keeps the two drains close and the offset small. Widening the mirror alone brought the noise down further but tripled the offset at fs_hot. At fs_hot the loop gain is now 55.8 dB, the low-range noise 2.16 pA/rtHz and the start-up error 0.22 %, and every binding row holds at every crossing (`make crossings`). At the locked corners pm_high is 77.5° at worst and pm_low 76.3° (`signoff sim signoff/tacet.toml tia_noise tia_loop startup -j 3`), and the channel's codes are 95/461/828 at tt with the same linearity as before (`signoff sim signoff/tacet.toml channel -j 3`). The operating points above come from ngspice runs of the tia_noise deck that signoff wrote for fs_hot, with an `op` print added.
+
 ## Control logic
 
 **A 45-bit output vector hung ngspice.** ngspice's link to Icarus loops forever on a port wider than 32 bits, and it hung at the first change above bit 31. The cosim wrapper now has one input vector and two output vectors (14 and 31 bits).
@@ -50,7 +52,7 @@ Design failures met while building the channel, each with its cause and fix.
 
 **G is 0.9795 at ff_hot.** The plan gave G ≥ 0.98 for top-plate parasitics below 50 fF, a figure worked out on the typical array. The parasitics come to about 43 fF at every corner, but the cap-low array of 2.03 pF gives 0.9795. G shows in the gain error, which is reported and not bound, and the weights and the half step carry it alike.
 
-**The SR latch's state moves the comparator's trip point.** After a run of ones the trip point rose by 1.36 mV (1.55 LSB) in mismatch sample 5 and by 1.02 mV in sample 6 at typical, against no shift without mismatch. The comparator was fully reset before the tested firing in both cases, and only Q differed, so the latch's state-dependent load on OUTP and OUTN is the cause. It is left to the comparator's redesign and stands as an open item.
+**A false memory of the comparator came from the time step.** After a run of ones the trip point rose by up to 1.55 LSB against a run of zeros in two of eight mismatch samples at typical, and by up to 0.70 LSB in six of eight with the drawn comparator. Neither a kit NOR latch in place of the project's own nor buffers between the comparator and the latch removed it. With the transient's step held to 20 ps or 100 ps the shift fell below 0.002 LSB in every sample, and the trip point itself moved by 0.3 mV, so the search's firings now run with a 100 ps ceiling (`make comparator-memory`). Note that the channel bench's repeat firings take ngspice's default step, so a residue that lies within a few tenths of an LSB of the trip point can read differently there for the same reason.
 
 ## Comparator
 
@@ -65,3 +67,7 @@ The drawn comparator has an 11/0.4 input pair in four fingers, 1/0.3 latch NMOS 
 **The extracted trip point was twice the schematic's.** The first layout gave 6.5 mV on TOP at tt against 3.4 mV on the schematic. Removing couplings from the extracted netlist one group at a time showed that the tail and clock couplings to LP and LN were unequal (0.58 fF from TAIL to LP, 0.09 fF to LN), because the TAIL column ran beside LP only and shielded it from CLK. A second TAIL column on the right, tied to the tail track, brought the two within 0.04 fF and the trip point to 2.9 mV.
 
 **The kickback offset grew with the input pair.** The trip point on TOP at tt moved from 1.7 mV to 3.4 mV on the resized schematic and 2.9 mV on the extracted layout, and the channel's offset at tt from 3.4 LSB to 6.4 LSB and 4.7 LSB. It shifts every code by the same amount and gates nothing.
+
+## Benches
+
+**The MSB settling figure read an edge that was not there.** The channel bench took the MSB plate's fall from the 50 % conversion, on the assumption that the MSB is cleared there. At ss, 1.62 V, 85 °C the 50 % code is 537 (and 513 at ff, 1.98 V, -40 °C), so the plate stays on VREFP and the figure read 511.9 LSB. The rise and the fall are now read on the 10 % conversion (D9 = 0) and the plate that stays on VREFP at the next trial on the 90 % conversion (D9 = 1). If either code shows the other decision, the bench prints no msb_settle_lsb and the row fails. At tt the three readings are 0.00057, 0.00011 and 0 LSB (`signoff sim signoff/tacet.toml channel --corner tt`).
