@@ -89,6 +89,13 @@ def corner_table(corners):
     return lines
 
 
+def read_log(path):
+    try:
+        return path.read_text().splitlines()
+    except OSError as error:
+        raise ReportError(f"cannot read {path}: {error}") from error
+
+
 def run_section(folder, corner_names):
     folder = Path(folder)
     run_file = folder.parent / f"{folder.name}.run"
@@ -114,8 +121,11 @@ def run_section(folder, corner_names):
         lines.append(f"signoff exited with status {status}. Its own log is `{folder}.log`.")
     lines.append("")
 
-    netlists = sorted({netlist for _, netlist in values.values()})
-    lines.append(f"Benches: {', '.join(benches)}. Netlists simulated: {', '.join(netlists) or 'none'}. No mismatch sample.")
+    # signoff's closing line names the cells that stayed schematics, which the netlist column does not
+    closing = [line for line in read_log(Path(f"{folder}.log")) if line.startswith("Not a sign-off.")]
+    if not closing:
+        raise ReportError(f"{folder}.log has no closing line from signoff")
+    lines.append(f"Benches: {', '.join(benches)}. No mismatch sample. signoff's closing line: {closing[-1]}")
     lines.append("")
 
     header = ["Row", "Limit", "Unit"] + corner_names + ["signoff"]
@@ -125,6 +135,9 @@ def run_section(folder, corner_names):
     missing = []
     for row in rows:
         if row["figure"].split(".")[0] not in benches:
+            continue
+        # A crossing runs each bench on the nominal draw (--samples 0), which leaves these rows out
+        if row.get("samples"):
             continue
         entry = table.get(row.get("about", ""))
         if entry is None:
@@ -184,7 +197,8 @@ def main(argv=None):
         "ranges of process, supply, temperature and passives, outside CI. Every figure is one run of "
         "`signoff sim` at that corner. A value in bold is the worst of a row that signoff reported missed, "
         "and the signoff column gives its status over all the crossings. signoff names only the worst "
-        "corner of a missed row, so compare the other values with the limit.",
+        "corner of a missed row, so compare the other values with the limit. Rows over mismatch samples "
+        "are left out, because each crossing runs the nominal draw alone.",
         "",
         *corner_table(corners),
         "",

@@ -1,7 +1,7 @@
 Design review
 =============
 
-The plan was reviewed before any design work by reviewers who had no part in it and were given only the requirements and the plan. Every finding below was shown with a failing case. A second reading of the plan and the specification, with nothing simulated, added cases C1 and C2. The table keeps the failing case, its severity, the fix, and the test or run that covers it. Where nothing covers a fix yet, the table says so and why.
+The plan was reviewed before any design work by reviewers who had no part in it and were given only the requirements and the plan. Every finding below was shown with a failing case. A second reading of the plan and the specification, with nothing simulated, added cases C1 and C2. A reading of the first build added B1 to B6, and the mismatch benches of the drawn comparator found D1 and D2. The table keeps the failing case, its severity, the fix, and the test or run that covers it. Where nothing covers a fix yet, the table says so and why.
 
 .. list-table::
    :header-rows: 1
@@ -26,7 +26,7 @@ The plan was reviewed before any design work by reviewers who had no part in it 
      - The kit's MIM symbol writes m but no mult, so an MSB drawn with MF = 512 gets one mismatch draw at single-unit sigma, 2.1 LSB on the MSB weight.
      - serious
      - Every unit is its own instance (instance arrays in the CDAC schematic), so each gets its own draw.
-     - The CDAC netlist holds 1024 unit instances. The mismatch runs of the model bench are not built yet.
+     - The CDAC netlist holds 1024 unit instances, and the model bench reads each bit's weight at 8 mismatch samples a corner, with the row dac_carry_dnl on the largest DNL at the major carries. The sndr row is not built yet.
    * - R4
      - The kit's 1 µm unit is 2.65 fF at tt and 3.46 fF at cap high, so the MSB is 1.77 pF at ss_cold, which a switch sized for 1 pF settles in 17.7 ns against the 13.5 ns available.
      - serious
@@ -67,6 +67,41 @@ The plan was reviewed before any design work by reviewers who had no part in it 
      - serious
      - The rise and the fall are read on the 10 % conversion, where D9 = 0, and the plate that stays on VREFP at the next trial on the 90 % conversion, where D9 = 1. The bench prints no msb_settle_lsb unless the two codes show those decisions, so the row fails rather than pass on the wrong edge.
      - msb_settling at the three corners in CI, and at the eight crossings of `make crossings`.
+   * - B2
+     - The comparator offset bench ramped TOP from 0 to +8 mV, while with the kit's mismatch the trip point spread from -15 mV to +9.7 mV over 24 draws at tt, so most draws found no flip and printed nothing.
+     - serious
+     - The model bench's trip deck searches ±30 mV by bisection on the floating top plate and fails when either end does not reach beyond the search range. The old bench is gone.
+     - The model bench's trip_mv at 8 samples a corner in CI.
+   * - B3
+     - A draw with a trip point of -15 mV shifts every code down by about 17 LSB, so zero and small photocurrents read code 0, and no row sees it because the offset is reported and not bound.
+     - serious
+     - The input pair is now 11/0.4 (from 6.5/0.15), which brings the trip point's sigma from about 7 mV to about 3 mV. The model bench prints the converter's offset and the dead zone in the high range at each draw. No pedestal is designed in, because the kickback already gives about +5 LSB at tt and a further pedestal would cost span for the whole range.
+     - The model bench's offset_lsb and dead_zone_ua at 8 samples a corner in CI, and the README's offset section.
+   * - B4
+     - With the mismatch decks as benches of their own, the model bench running them again, the faults and the flow, CI came to 27 to 29 minutes on 8 cores, and over 30 at 2.5 minutes a model sample.
+     - serious
+     - The mismatch decks are the model bench's first part and run once a sample, at 35 to 45 CPU-s a sample. The comparator's memory is measured at tt only, by a make target.
+     - CI's wall time, given with each landing. The model bench prints its own CPU time (cpu_s).
+   * - B5
+     - The circuit fault that must move a figure of the model has little to act on, because a static DAC error's harmonics fall out of the band.
+     - serious
+     - A gross but plausible slip, such as two of the CDAC's bit lines swapped, aimed at a row that runs few times.
+     - Not covered yet: the model's conversion and its SNDR are not built. Listed in the open items.
+   * - B6
+     - comparator_noise loads the comparator with the project's sr_latch, which a configuration listing only the comparator does not supply. Listed with no layout, the latch made signoff judge the row on the schematic alone.
+     - serious
+     - The SR latch is now two kit NOR gates (sky130_fd_sc_hd__nor2_1), so the comparator's load is a drawn kit cell in the channel and in every bench, and the project's own latch is gone.
+     - signoff/comparator.toml's comparator_noise row on the extracted comparator at every corner.
+   * - D1
+     - In the model bench's first cut the comparator's trip point moved by up to 0.7 LSB after a run of ones against a run of zeros, which would break the residue estimate's assumption that the 18 firings are independent. The shift came from the transient's time step through regeneration, not from the circuit.
+     - minor
+     - The search's firings run with a 100 ps step ceiling, which brings the shift under 0.002 LSB in every sample.
+     - make comparator-memory (8 samples at tt, results in the Model bench document).
+   * - D2
+     - The trip point depends on the bottom plates' drive. Through the real dac_switch cells it is 3.40, 3.47 and 3.79 mV at codes 0, 511 and 512 at tt, against 2.91 mV in the trip deck, whose plates share one source through 10 ohm.
+     - minor
+     - None yet. The printed offset is up to 1 LSB low, and the 0.37 LSB between codes 511 and 512 is a DNL at the MSB carry that the DAC weights do not show.
+     - Not covered: a scratch search, listed in the open items for the model's conversion.
    * - m1
      - Y was written two ways.
      - minor
@@ -86,7 +121,7 @@ The plan was reviewed before any design work by reviewers who had no part in it 
      - The MSB transition's sigma is 0.41 %·√1024 ≈ 0.13 LSB, not 0.1.
      - minor
      - Corrected in the budget.
-     - Not covered yet: the model's mismatch runs are not built.
+     - The model bench's dnl_512_lsb over 8 samples a corner.
    * - m5
      - At ff_hot Rf is 87.9 kOhm and gives 0.47 pA/rtHz, and the 10 kOhm stretch needs en of 11.6 nV/rtHz or less.
      - minor

@@ -7,7 +7,7 @@ It is the command bench `model` in `signoff/tacet.toml`, which runs `PYTHONPATH=
 | Deck | Circuit | Figures |
 |---|---|---|
 | `dac.sp` | the `sar` subcircuit of `spice/sar.spice` (dac_switch, cdac, top_switch, comparator and their kit buffers), input at mid-scale through 100 ohm | `w9_lsb` to `w0_lsb`, `half_step_lsb`, `dac_gain`, `dnl_512_lsb` to `dnl_2_lsb`, `carry_dnl_lsb` |
-| `trip.sp` | comparator, sr_latch, top_switch and cdac with the SAR's clock and top-plate buffers, every bottom plate on one bench source through 10 ohm | `trip_mv`, `pedestal_mv` |
+| `trip.sp` | comparator, SR latch of kit NOR gates, top_switch and cdac with the SAR's clock and top-plate buffers, every bottom plate on one bench source through 10 ohm | `trip_mv`, `pedestal_mv` |
 | `noise.sp` | `benches/comparator_noise.sp` itself, with the run's header and cells in front | `noise_lsb` |
 | `tia.sp` | TIA in the high range, loaded with the sampling switch and the CDAC, two DC points | `tia_offset_mv`, `transimpedance_kohm` |
 
@@ -29,58 +29,57 @@ so G drops out, and `carry_dnl_lsb` is the largest magnitude of the nine.
 
 ## Trip point, pedestal and offset
 
-The trip point is found by bisection on the step of the bottom plates. Each trial starts from the operating point with the top plate on VMID, opens top_switch, steps the plates half a cycle later (where SAMPLE falls in the channel), fires the comparator half a cycle after that, and reads CMP at the next rising edge. The steps of ±33 mV at the two ends must take TOP beyond ±30 mV, about ±5σ of the offset, and 12 halvings leave a bracket of 16 µV on TOP. `trip_mv` is TOP - VMID at the firing edge where CMP changes, and CMP = 1 below it. It lies within 0.04 mV of the trip point after a run of zeros in all eight samples at tt, because the operating point leaves the SR latch at Q = 0 (see the comparator memory below). `pedestal_mv` is TOP - VMID after top_switch has opened, just before the plates move. A search takes about 2 s.
+The trip point is found by bisection on the step of the bottom plates. Each trial starts from the operating point with the top plate on VMID, opens top_switch, steps the plates half a cycle later (where SAMPLE falls in the channel), fires the comparator half a cycle after that, and reads CMP at the next rising edge. The steps of ±33 mV at the two ends must take TOP beyond ±30 mV, about ±5σ of the offset, and 12 halvings leave a bracket of 16 µV on TOP. `trip_mv` is TOP - VMID at the firing edge where CMP changes, and CMP = 1 below it. The SR latch starts at Q = 0, set by a nodeset, so that the operating point converges with either solver and every trial has the same history. `pedestal_mv` is TOP - VMID after top_switch has opened, just before the plates move. Each trial's firing runs with a 100 ps ceiling on the time step (see the comparator memory below).
 
 In conversion TOP - VMID = pedestal + DAC - G·(VIN - VREFN), and CMP = 1 keeps the bit under trial while TOP - VMID is below the trip point. The input therefore looks (trip - pedestal)/G higher than it is, and the TIA's output at zero current adds its own offset:
 
     offset_lsb = [ (V_OUT(0) - VREFN) + (trip - pedestal) / G ] / LSB
 
-A positive offset raises every code. At tt, sample 1 has a trip point of 4.39 mV, a pedestal of -0.20 mV, a TIA offset of 1.59 mV and G = 0.9845, which gives (1.59 + 4.59/0.9845)/0.879 = 7.12 LSB.
+A positive offset raises every code. At tt, sample 1 has a trip point of 1.32 mV, a pedestal of -0.21 mV, a TIA offset of 1.75 mV and G = 0.9809, which gives (1.75 + 1.53/0.9809)/0.879 = 3.76 LSB.
 
 A negative offset leaves a dead zone: photocurrents up to -offset·LSB/R_T read as zero current, where R_T is the high range's transimpedance measured at that corner between 0 and 0.8 µA.
 
 ## Results
 
-Eight mismatch samples at each corner, from `signoff sim signoff/tacet.toml model --corner CORNER -j 3`, on the schematics. The sigma columns are over the eight samples.
+Eight mismatch samples at each corner, from `signoff sim signoff/tacet.toml model -j 3`, with the comparator on its extracted layout, the SR latch of kit NOR gates, and the other blocks on their schematics. The sigma rows are over the eight samples.
 
 | Figure | tt | ss_cold | ff_hot | Unit |
 |---|---|---|---|---|
-| MSB step w9 | 503.94 to 504.17 | 505.73 to 505.94 | 501.39 to 501.64 | LSB |
-| Half step | 0.489 to 0.494 | 0.491 to 0.496 | 0.486 to 0.492 | LSB |
-| G | 0.9845 | 0.9880 | 0.9795 | |
-| Largest carry DNL | 0.073 to 0.265 | 0.059 to 0.277 | 0.098 to 0.273 | LSB |
+| MSB step w9 | 502.09 to 502.32 | 504.31 to 504.52 | 498.94 to 499.19 | LSB |
+| Half step | 0.487 to 0.493 | 0.490 to 0.495 | 0.484 to 0.489 | LSB |
+| G | 0.9809 | 0.9852 | 0.9748 | |
+| Largest carry DNL | 0.075 to 0.267 | 0.073 to 0.275 | 0.096 to 0.287 | LSB |
 | DNL at 512, sigma | 0.167 | 0.155 | 0.183 | LSB |
-| Trip point | -7.02 to 6.27 | -7.13 to 5.70 | -5.00 to 7.16 | mV |
-| Trip point, sigma | 5.01 | 4.78 | 4.76 | mV |
-| Pedestal | -0.207 to -0.178 | -0.193 to -0.179 | -0.213 to -0.173 | mV |
-| Comparator noise (estimate from .noise) | 0.399 to 0.406 | 0.334 to 0.340 | 0.455 to 0.463 | LSB |
-| TIA offset | -2.12 to 2.08 | -1.64 to 2.55 | -2.49 to 1.93 | mV |
-| Transimpedance, high range | 100.5 to 100.8 | 110.5 to 110.7 | 89.2 to 89.4 | kOhm |
-| Converter offset | -6.69 to 9.29 | -6.00 to 9.08 | -6.35 to 10.73 | LSB |
-| Converter offset, sigma | 5.85 | 5.51 | 5.78 | LSB |
-| Dead zone | 0 to 0.058 | 0 to 0.048 | 0 to 0.063 | µA |
-| CPU time per sample | 21 to 36 | 27 to 34 | 33 to 34 | s |
+| Trip point | -1.74 to 9.64 | -2.72 to 8.62 | -0.38 to 11.20 | mV |
+| Trip point, sigma | 3.34 | 3.31 | 3.43 | mV |
+| Pedestal | -0.211 to -0.170 | -0.195 to -0.175 | -0.219 to -0.161 | mV |
+| Comparator noise (estimate from .noise) | 0.359 to 0.370 | 0.284 to 0.295 | 0.427 to 0.439 | LSB |
+| TIA offset | -1.99 to 2.22 | -1.53 to 2.67 | -2.34 to 1.98 | mV |
+| Transimpedance, high range | 100.5 to 100.8 | 110.5 to 110.7 | 89.2 to 89.5 | kOhm |
+| Converter offset | -3.02 to 9.71 | -3.54 to 8.91 | -1.96 to 11.27 | LSB |
+| Converter offset, sigma | 3.70 | 3.64 | 3.81 | LSB |
+| Dead zone | 0 to 0.026 | 0 to 0.028 | 0 to 0.019 | µA |
+| CPU time per sample | 36 to 42 | 34 to 43 | 33 to 40 | s |
 
-The CPU time includes every simulation and varied by a third between two runs at tt on a shared machine. Two of the eight samples (5 and 6) have a negative offset at every corner, and their dead zone is the largest, at 0.063 µA at ff_hot.
+The CPU time includes every simulation, on a machine that ran other simulations at the same time. Two of the eight samples have a negative offset at each corner, and the widest dead zone is 0.028 µA at ss_cold. G falls below the plan's 0.98 at tt and ff_hot, because the drawn comparator's input pair adds to the top plate's parasitics and the cap-low array is only 2.03 pF. It shows in the gain error, which is reported and not bound.
 
 ## Comparator memory
 
-The residue estimate takes the 18 repeat firings as independent. `make comparator-memory` runs `signoff sim signoff/tacet.toml comparator_memory --corner tt --samples 8 -j 3`, which searches the trip point of a firing that follows eight firings 16 LSB below it (a run of ones) and eight firings 16 LSB above it (a run of zeros), in the trip deck at typical, for the same eight mismatch samples as the model bench. The memory is the trip point after ones less the trip point after zeros, in LSB on TOP, and the search resolves 0.018 LSB.
+The residue estimate takes the 18 repeat firings as independent. `make comparator-memory` runs `signoff sim signoff/tacet.toml comparator_memory --corner tt --samples 8 -j 3`, which searches the trip point of a firing that follows eight firings 16 LSB below it (a run of ones) and eight firings 16 LSB above it (a run of zeros), in the trip deck at typical, for the same eight mismatch samples as the model bench. The memory is the trip point after ones less the trip point after zeros, in LSB on TOP, and the search resolves 0.018 LSB. A positive memory means that a one makes the next one more likely.
 
 | Sample | First firing | After ones | After zeros | Memory |
 |---|---|---|---|---|
-| nominal | 1.9546 mV | 1.9546 mV | 1.9548 mV | -0.0003 LSB |
-| 1 | 4.3888 mV | 4.4998 mV | 4.3890 mV | 0.126 LSB |
-| 2 | 5.7976 mV | 5.8452 mV | 5.7661 mV | 0.090 LSB |
-| 3 | 1.8020 mV | 1.8021 mV | 1.7865 mV | 0.018 LSB |
-| 4 | 6.2662 mV | 6.2663 mV | 6.2344 mV | 0.036 LSB |
-| 5 | -7.0246 mV | -5.6602 mV | -7.0245 mV | 1.552 LSB |
-| 6 | -4.8469 mV | -3.8316 mV | -4.8467 mV | 1.155 LSB |
-| 7 | 5.1297 mV | 5.1296 mV | 5.1296 mV | 0.000 LSB |
-| 8 | 1.6894 mV | 1.7051 mV | 1.6893 mV | 0.018 LSB |
+| 1 | 1.3151 mV | 1.3158 mV | 1.3161 mV | -0.0003 LSB |
+| 2 | 2.6109 mV | 2.6117 mV | 2.6114 mV | 0.0003 LSB |
+| 3 | 5.5797 mV | 5.5808 mV | 5.5811 mV | -0.0004 LSB |
+| 4 | 3.3060 mV | 3.3065 mV | 3.3067 mV | -0.0002 LSB |
+| 5 | 2.9418 mV | 2.9421 mV | 2.9432 mV | -0.0013 LSB |
+| 6 | -1.7417 mV | -1.7408 mV | -1.7402 mV | -0.0006 LSB |
+| 7 | 5.1967 mV | 5.1975 mV | 5.1972 mV | 0.0003 LSB |
+| 8 | 9.6442 mV | 9.6449 mV | 9.6450 mV | -0.0001 LSB |
 
-The nominal row comes from the same bench without `--samples`. A positive memory means that a one makes the next one more likely. Before the tested firing the comparator is fully reset in both cases (XP, XN, LP, LN and TAIL at VDD, and TOP the same within 10 µV), and only the SR latch's state differs, so its state-dependent load on OUTP and OUTN moves the trip point. In samples 5 and 6 this is over 1 LSB, against a comparator noise of 0.4 LSB, so there the repeat firings are far from independent. The operating point left the latch at Q = 0 in the sample checked, and the first firing's trip point lies within 0.04 mV of the one after zeros in all eight. The plates were on one source through 10 ohm, not on their own switches.
+Every shift is far below the search's resolution, so the comparator shows no memory at typical. The firings of the search run with a 100 ps ceiling on the time step. With ngspice's default ceiling of 1 ns the same bench showed shifts of up to 0.70 LSB, which came from the time steps taken through regeneration and not from the circuit (see the design notes).
 
 ## What the bench does not see yet
 
-The trip point depends on the bottom plates' impedance. In the trip deck it was 1.58 mV with the plates through 100 ohm and 4.00 mV through 500 ohm, at typical without mismatch. The same search in the DAC deck, through the real dac_switch cells, gave 1.57 mV at code 0, 1.81 mV at code 512 and 2.36 mV at code 511, against 1.95 mV in the trip deck at 10 ohm. A trial through the real switches costs about 6 s, so the bench keeps the 10 ohm deck, whose figure lies within 0.4 mV of these three. The difference between codes 511 and 512 would widen code 511 by about 0.6 LSB, a DNL at the MSB carry that the weights do not show, and the model does not take it into account yet.
+The trip point depends on the bottom plates' drive. The trip deck gives 2.91 mV at tt on the nominal draw (`signoff sim crossings/tacet.toml model --corner tt --samples 0`). A scratch search through the real dac_switch cells, with the same 100 ps ceiling, gave 3.40 mV at code 0, 3.47 mV at code 511 and 3.79 mV at code 512. A trial through the real switches costs about 6 s before the tighter time step, so the bench keeps the 10 ohm deck. Its offset is therefore up to 1 LSB low, and the 0.37 LSB between codes 511 and 512 is a DNL at the MSB carry that the weights do not show. The model does not take it into account yet.
