@@ -68,7 +68,7 @@ The drawn comparator has an 11/0.4 input pair in four fingers, 1/0.3 latch NMOS 
 
 **The comparator's own row could not be judged on its layout.** comparator_noise loads the comparator with its SR latch, and the project's latch was an undrawn schematic, so signoff judged the row on the schematic alone even with the comparator extracted. The latch is now two kit NOR gates (sky130_fd_sc_hd__nor2_1) in the SAR and in every bench, which signoff takes with the kit's own layout. The kit gates are a little larger than the old latch (PMOS 1.0 µm against 0.84 µm, NMOS 0.65 µm against 0.42 µm). At tt the channel gave the same codes as before (96/462/829, `signoff sim signoff/tacet.toml channel --corner tt`), with Y at the 10 % point a quarter of an LSB higher, and comparator_noise on the extracted layout stayed at 0.362 LSB.
 
-**The kickback offset grew with the input pair.** The trip point on TOP at tt moved from 1.7 mV to 3.4 mV on the resized schematic and 2.9 mV on the extracted layout, and the channel's offset at tt from 3.4 LSB to 6.4 LSB and 4.7 LSB. It shifts every code by the same amount and gates nothing.
+**The kickback offset grew with the input pair.** The trip point on TOP at tt moved from 1.7 mV to 3.4 mV on the resized schematic and 2.9 mV on the extracted layout, and the channel's offset at tt from 3.4 LSB to 6.4 LSB and 4.7 LSB. It shifts every code by the same amount and gates nothing. In a transient of the trip deck at tt (nominal draw, extracted comparator, TOP 2.6 mV below VMID) one firing pulls TOP down by 7.3 mV (about 8 LSB, against 2.8 LSB on the first build) while the latch regenerates, and TOP comes back to within 0.01 mV of its level before the firing once CLK falls. The residue therefore stays frozen over the 18 repeat firings. The decision reaches Q 2.5 ns after CLK rises, and the kit NOR latch holds it through precharge.
 
 ## Benches
 
