@@ -79,3 +79,18 @@ pytest: all $(VENV)/done
 
 clean:
 	rm -rf build
+
+# Datasheet tables and plots from the last sign-off of both configurations (signoff run, or bash .ci/run).
+# The SNDR plot fails until the model bench prints sndr_db: drop it with SHEET_PLOTS="noise loop".
+.PHONY: datasheet
+SHEET_DOCS ?= doc/datasheet.md
+SHEET_PLOTS ?= noise loop sndr
+
+datasheet: $(VENV)/doc
+	$(VENV)/bin/python -m tacet.datasheet --run build/signoff/tacet --run build/signoff/comparator \
+		--limits signoff/tacet.toml --limits signoff/comparator.toml $(SHEET_DOCS:%=--write %)
+	$(VENV)/bin/python -m tacet.plots --run build/signoff/tacet --limits signoff/tacet.toml --out doc --plot $(SHEET_PLOTS)
+
+$(VENV)/doc: $(VENV)/done
+	$(VENV)/bin/pip install -q -e '.[doc]'
+	touch $@

@@ -105,6 +105,22 @@ meas tran count_50 find countword at=$&t_y50
 meas tran count_90 find countword at=$&t_y90
 meas tran p_avg avg psrc from=$&t_v1 to=$&t_v2
 
+* Power of each source over the same conversion
+let psrc_vdd = -v(vdd)*i(vvdd)
+let psrc_vrefp = -v(refp_s)*i(vrefp_s)
+let psrc_vrefn = -v(refn_s)*i(vrefn_s)
+let psrc_vmid = -v(mid_s)*i(vmid_s)
+let psrc_clk = -v(clk_s)*i(vclk)
+let psrc_rst = -v(rst_s)*i(vrst)
+let psrc_range = -v(range_s)*i(vrange)
+meas tran p_vdd avg psrc_vdd from=$&t_v1 to=$&t_v2
+meas tran p_vrefp avg psrc_vrefp from=$&t_v1 to=$&t_v2
+meas tran p_vrefn avg psrc_vrefn from=$&t_v1 to=$&t_v2
+meas tran p_vmid avg psrc_vmid from=$&t_v1 to=$&t_v2
+meas tran p_clk avg psrc_clk from=$&t_v1 to=$&t_v2
+meas tran p_rst avg psrc_rst from=$&t_v1 to=$&t_v2
+meas tran p_range avg psrc_range from=$&t_v1 to=$&t_v2
+
 * DAC levels where the comparator fires, 15.4 ns after the edge that set them
 * The MSB trial takes the plate to VREFP on every conversion, and furthest on the 10 % one.
 * At the next trial the plate falls to VREFN where D9 = 0 (10 %) and stays on VREFP where D9 = 1 (90 %).
@@ -133,6 +149,13 @@ let mid_error_lsb = abs(y_50 - (y_10 + y_90)/2)/16
 let gain_error_pct = 100*((y_90 - y_10)/16/ideal_span - 1)
 let offset_lsb = y_10/16 - (y_90 - y_10)/16*(0.1/0.8)
 let power_mw = p_avg*1e3
+let power_vdd_mw = p_vdd*1e3
+let power_vrefp_mw = p_vrefp*1e3
+let power_vrefn_mw = p_vrefn*1e3
+let power_vmid_mw = p_vmid*1e3
+let power_clk_mw = p_clk*1e3
+let power_rst_mw = p_rst*1e3
+let power_range_mw = p_range*1e3
 
 * The MSB plate's distance from its reference, as the DAC level's error in LSB, and the terminating unit's step
 let msb_rise_lsb = abs(v_refp_rise - v_b9_rise)*(512/1024)/lsb
@@ -151,6 +174,7 @@ print code_10 code_50 code_90 count_10 count_50 count_90
 print y_10 y_50 y_90
 print mid_error_lsb gain_error_pct offset_lsb power_mw
 print half_step_lsb
+print power_vdd_mw power_vrefp_mw power_vrefn_mw power_vmid_mw power_clk_mw power_rst_mw power_range_mw
 
 * The plate readings hold only with the decisions above, so without them the row gets no figure.
 if code_10 < 512 & code_90 >= 512

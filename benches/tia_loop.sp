@@ -35,6 +35,8 @@ Xdac vmid bus bus bus bus bus bus bus bus bus bus bus 0 cdac
 
 .control
 set num_threads=1
+set wr_singlescale
+set wr_vecnames
 
 * Values pass between analyses as variables, because each analysis opens a plot of its own
 op
@@ -116,6 +118,7 @@ foreach range_bit 1 0
       echo "pm_{$case_name}_deg = $pm_value"
       echo "ugf_{$case_name}_mhz = $ugf_value"
       echo "dc_loop_gain_{$case_name}_db = $dc_gain_value"
+      wrdata loop_{$case_name}.txt gain_db phase_deg
       if $pm_value < $worst_pm
         set worst_pm = $pm_value
       end

@@ -36,6 +36,8 @@ Btemp temp_c 0 v = temper
 set num_threads=1
 * KLU gives wrong .noise results, so the sparse solver is forced
 option sparse
+set wr_singlescale
+set wr_vecnames
 
 * Values pass between analyses as variables, because each analysis opens a plot of its own
 op
@@ -95,6 +97,14 @@ foreach range_bit 1 0
     echo "vout_noise_low_uv = $vout_value"
     echo "rf_low_noise_ratio = $rf_ratio_value"
     echo "z_low_kohm = $z_kohm_value"
+  end
+
+  * Input-referred spectrum from the 1 Hz to 100 MHz run, for the datasheet
+  setplot previous
+  if $range_bit = 1
+    wrdata inoise_high.txt inoise_spectrum
+  else
+    wrdata inoise_low.txt inoise_spectrum
   end
 end
 .endc

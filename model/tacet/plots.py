@@ -1,0 +1,212 @@
+"""Datasheet plots from a signoff run folder."""
+
+import argparse
+import sys
+from pathlib import Path
+
+from .datasheet import SheetError, describe_run, printed_figures, read_run, worst
+
+MODULE_COMMAND = "python -m tacet.plots"
+
+RANGES = {"high": "100 kOhm range", "low": "10 kOhm range"}
+NOISE_ROWS = {"high": "tia_noise_high", "low": "tia_noise_low"}
+LOOP_CASES = ("zero_closed", "zero_open", "full_closed", "full_open")
+SPOT_HZ = 125e3
+CORNER_COLOURS = {"tt": "tab:green", "ss_cold": "tab:blue", "ff_hot": "tab:red"}
+
+
+def read_columns(path, names):
+    """Columns of an ngspice wrdata file written with wr_singlescale and wr_vecnames."""
+    path = Path(path)
+    try:
+        lines = path.read_text().splitlines()
+    except OSError as error:
+        raise SheetError(f"{path}: {error.strerror}") from None
+    if not lines or lines[0].split() != ["frequency", *names]:
+        raise SheetError(f"{path}: the header must be 'frequency {' '.join(names)}'")
+
+    columns = [[] for _ in range(len(names) + 1)]
+    for number, line in enumerate(lines[1:], start=2):
+        fields = line.split()
+        try:
+            values = [float(field) for field in fields]
+        except ValueError:
+            values = []
+        if len(values) != len(columns):
+            raise SheetError(f"{path}:{number}: cannot read {line!r}")
+        for column, value in zip(columns, values):
+            column.append(value)
+    if len(columns[0]) < 2:
+        raise SheetError(f"{path}: fewer than two points")
+    return columns
+
+
+def worst_loop_case(printed, range_name):
+    """The case of one range with the least phase margin, from the deck's printed figures."""
+    margins = {}
+    for case in LOOP_CASES:
+        name = f"pm_{range_name}_{case}_deg"
+        if name not in printed:
+            raise SheetError(f"the loop deck printed no {name}")
+        margins[case] = printed[name]
+    case = min(margins, key=margins.get)
+    return case, margins[case]
+
+
+def bench_corners(run, bench):
+    folder = run.folder / "spec" / bench
+    if not folder.is_dir():
+        raise SheetError(f"{folder} is missing: {bench} was not run")
+    found = [path.name for path in folder.iterdir() if path.is_dir()]
+    corners = [name for name in run.config.corners if name in found]
+    if not corners:
+        raise SheetError(f"{folder} holds no corner of {run.config_name}")
+    return corners
+
+
+def worst_sndr_folder(run):
+    """The model bench's run folder of the worst SNDR draw, for plots of that conversion."""
+    figure = worst(run.of("sndr"), "min")
+    if figure is None:
+        raise SheetError(f"{run.folder} has no sndr figure")
+    name = figure.corner if figure.sample is None else f"{figure.corner}_sample_{figure.sample}"
+    return run.folder / "spec" / "model" / name, figure
+
+
+# Drawing
+def new_figure(rows, columns, title, run):
+    import matplotlib
+    matplotlib.use("Agg")
+    from matplotlib import pyplot
+
+    figure, axes = pyplot.subplots(rows, columns, figsize=(8, 5), dpi=100, squeeze=False)
+    figure.suptitle(title, fontsize=12)
+    caption = describe_run(run).replace("`", "")
+    figure.text(0.5, 0.01, caption, ha="center", va="bottom", fontsize=8, wrap=True)
+    return figure, axes
+
+
+def save(figure, path, run):
+    from matplotlib import pyplot
+
+    figure.tight_layout(rect=(0, 0.05, 1, 0.95))
+    figure.savefig(path, metadata={"Software": f"{MODULE_COMMAND} --run {run.folder}"})
+    pyplot.close(figure)
+    return path
+
+
+def plot_sndr(run, out):
+    found = run.of("sndr")
+    if not found:
+        raise SheetError(f"{run.folder} has no sndr figure")
+    corners = [name for name in run.config.corners if any(figure.corner == name for figure in found)]
+    figure, axes = new_figure(1, 1, "SNDR over corners and mismatch draws", run)
+    axis = axes[0][0]
+
+    labels = set()
+    for position, corner in enumerate(corners):
+        at_corner = [item for item in found if item.corner == corner]
+        draws = [item for item in at_corner if item.sample is not None]
+        nominal = [item for item in at_corner if item.sample is None and item.statistic is None]
+        axis.plot([position + 0.04 * (item.sample - 4.5) for item in draws], [item.value for item in draws],
+                  "o", color=CORNER_COLOURS.get(corner, "black"), label=None if "draws" in labels else "draws")
+        if draws:
+            labels.add("draws")
+        if nominal:
+            axis.plot([position] * len(nominal), [item.value for item in nominal], "D", markersize=9,
+                      markerfacecolor="none", color="black",
+                      label=None if "nominal" in labels else "nominal draw")
+            labels.add("nominal")
+
+    levels = [item.value for item in found]
+    for row, style in (("sndr", "-"), ("sndr_stretch", "--")):
+        limit = run.config.rows.get(row)
+        if limit is not None and limit.minimum is not None:
+            label = f"{'stretch' if limit.stretch else 'limit'} {limit.minimum:g} dB"
+            axis.axhline(limit.minimum, linestyle=style, color="grey", label=label)
+            levels.append(limit.minimum)
+    lowest = worst(found, "min")
+    axis.set_title(f"worst {lowest.value:.1f} dB at {lowest.where}", fontsize=10)
+    axis.set_ylim(min(levels) - 1, max(levels) + 1)
+    axis.set_xticks(range(len(corners)), corners)
+    axis.set_xlim(-0.5, len(corners) - 0.5)
+    axis.set_ylabel("SNDR in fs/24 band (dB)")
+    axis.grid(True, axis="y", alpha=0.3)
+    axis.legend(loc="upper right", fontsize=8)
+    return save(figure, Path(out) / "sndr.png", run)
+
+
+def plot_noise(run, out):
+    corners = bench_corners(run, "tia_noise")
+    figure, axes = new_figure(1, 2, "TIA input-referred current noise, schematic .noise", run)
+
+    for axis, (range_name, range_text) in zip(axes[0], RANGES.items()):
+        for corner in corners:
+            frequency, noise = read_columns(run.folder / "spec" / "tia_noise" / corner / f"inoise_{range_name}.txt",
+                                            ["inoise_spectrum"])
+            axis.loglog(frequency, [value * 1e12 for value in noise], color=CORNER_COLOURS.get(corner), label=corner)
+        row = run.config.rows.get(NOISE_ROWS[range_name])
+        if row is not None and row.maximum is not None:
+            label = f"{'stretch' if row.stretch else 'limit'} {row.maximum:g} pA/rtHz at 125 kHz"
+            axis.plot([SPOT_HZ], [row.maximum], "kx", markersize=10, label=label)
+        axis.axvline(SPOT_HZ, color="grey", linestyle=":")
+        axis.set_title(range_text, fontsize=10)
+        axis.set_xlabel("Frequency (Hz)")
+        axis.set_ylabel("Input noise (pA/rtHz)")
+        axis.grid(True, which="major", alpha=0.3)
+        axis.legend(fontsize=8)
+    return save(figure, Path(out) / "tia_noise.png", run)
+
+
+def plot_loop(run, out):
+    corners = bench_corners(run, "tia_loop")
+    title = "TIA loop gain, worst of the four cases (zero or full current, switch closed or open)"
+    figure, axes = new_figure(2, 2, title, run)
+
+    for column, (range_name, range_text) in enumerate(RANGES.items()):
+        gain_axis, phase_axis = axes[0][column], axes[1][column]
+        for corner in corners:
+            printed = printed_figures(run, "tia_loop", corner)
+            case, margin = worst_loop_case(printed, range_name)
+            frequency, gain, phase = read_columns(
+                run.folder / "spec" / "tia_loop" / corner / f"loop_{range_name}_{case}.txt", ["gain_db", "phase_deg"])
+            label = f"{corner}, {case.replace('_', ' ')}, PM {margin:.1f} deg"
+            gain_axis.semilogx(frequency, gain, color=CORNER_COLOURS.get(corner), label=label)
+            phase_axis.semilogx(frequency, phase, color=CORNER_COLOURS.get(corner))
+        gain_axis.axhline(0, color="grey", linewidth=0.8)
+        gain_axis.set_title(range_text, fontsize=10)
+        gain_axis.set_ylabel("Loop gain (dB)")
+        gain_axis.legend(fontsize=7)
+        phase_axis.axhline(-180, color="grey", linewidth=0.8)
+        phase_axis.set_ylabel("Phase (deg)")
+        phase_axis.set_xlabel("Frequency (Hz)")
+        for axis in (gain_axis, phase_axis):
+            axis.grid(True, alpha=0.3)
+    return save(figure, Path(out) / "tia_loop.png", run)
+
+
+# Each entry draws one PNG from a run. The output spectrum at the worst SNDR draw goes here too,
+# reading the model bench's file from the folder that worst_sndr_folder gives.
+PLOTS = {"sndr": plot_sndr, "noise": plot_noise, "loop": plot_loop}
+
+
+def main(argv=None):
+    parser = argparse.ArgumentParser(prog=MODULE_COMMAND, exit_on_error=False,
+                                     description="Draw the datasheet's plots from a signoff run.")
+    parser.add_argument("--run", required=True, help="a signoff run folder (build/signoff/NAME)")
+    parser.add_argument("--limits", default="signoff/tacet.toml", help="its configuration")
+    parser.add_argument("--out", required=True, help="folder for the PNG files")
+    parser.add_argument("--plot", nargs="+", choices=list(PLOTS), default=list(PLOTS))
+    try:
+        arguments = parser.parse_args(argv)
+        run = read_run(arguments.run, arguments.limits)
+        for name in arguments.plot:
+            print(PLOTS[name](run, arguments.out))
+    except (argparse.ArgumentError, SheetError) as error:
+        print(f"{MODULE_COMMAND}: {error}", file=sys.stderr)
+        return 2
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())
