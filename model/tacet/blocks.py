@@ -26,6 +26,15 @@ TRIP_HALVINGS = 12
 # Photocurrent of the second TIA point, 10 % of high-range full scale
 TIA_TEST_CURRENT = 0.8e-6
 
+# TIA transfer: points from zero to this share beyond the highest current the model asks for
+TIA_SWEEP_POINTS = 25
+TIA_SWEEP_MARGIN = 1.05
+
+# Integrated noise: the TIA's output up to 100 MHz, as the tia_noise bench takes it, and the
+# sampled charge on the array up to 100 GHz, well past the top switch's corner
+TIA_NOISE_BAND = (1, 100e6)
+SAMPLING_NOISE_BAND = (1, 100e9)
+
 # Source resistance of the SAR's input in the DAC deck, standing for the TIA's output
 SAR_INPUT_OHMS = 100
 
@@ -34,6 +43,9 @@ SAR_INPUT_OHMS = 100
 # the plates' impedance (1.6 mV at 100 ohm, 4.0 mV at 500 ohm at typical), and 10 ohm
 # came within 0.4 mV of the real switches at codes 0, 511 and 512.
 PLATE_DRIVE_OHMS = 10
+
+# Nodes that the trip deck's trials read
+TRIP_SAVED = "v(top) v(vmid) v(cmp) v(vdd)"
 
 CONTROLS = ("sample", "sample_top", "cmp_clk") + tuple(f"d{bit}" for bit in reversed(range(BITS))) + ("d_half",)
 NOISE_DECK = Path("benches/comparator_noise.sp")
@@ -134,14 +146,15 @@ def sar_deck(root, header, netlist):
 
 
 def tia_deck(root, header, netlist):
-    lines = header_lines("TACET model bench: TIA DC points in the high range", header, netlist,
-                         [Path(root) / "spice" / "tia.spice"])
+    # KLU gives wrong .noise results
+    lines = header_lines("TACET model bench: TIA DC points and output noise in the high range", header, netlist,
+                         [Path(root) / "spice" / "tia.spice"], klu=False)
     lines += ["", *REFERENCES, "Rrefn_tia refn_s vrefn_tia 10", "Crefn_tia vrefn_tia 0 10n", "",
               "* Range and sampling switch from 50 ohm drivers",
               "Vrange range_s 0 {vdd}", "Rrange range_s range 50",
               "Vsample sample_s 0 {vdd}", "Rsample sample_s sample 50",
               "Vsample_b sample_b_s 0 0", "Rsample_b sample_b_s sample_b 50", "",
-              "* Photodiode", "Cpd ipd 0 2p", "Ipd ipd 0 dc 0", "",
+              "* Photodiode, its current also the noise input", "Cpd ipd 0 2p", "Ipd ipd 0 dc 0 ac 1", "",
               "* DUT, with the sampling switch and the CDAC as its load",
               "Xtia vdd 0 ipd vrefn_tia range_i out tia",
               "Xbrange range 0 0 vdd vdd range_i sky130_fd_sc_hd__buf_2",
@@ -195,7 +208,7 @@ def comparator_deck(header, netlist, firings=Firings()):
     lines += ["", *REFERENCES, "",
               "* Controls from 50 ohm drivers with 100 ps edges", *control_sources(firings.edges()), "",
               "* Bottom plates: the sampled level, the step to the first level, the move to the tested one",
-              "Vsampled plates_a 0 {vmid}",
+              "Vsampled plates_a 0 {vmid} ac 1",
               f"Vstep plates_b plates_a pulse(0 0 {firings.step:.6g} {EDGE:.6g} {EDGE:.6g} 1 2)",
               f"Vtest plates_c plates_b pulse(0 0 {firings.test:.6g} {EDGE:.6g} {EDGE:.6g} 1 2)",
               f"Rplates plates_c plates {PLATE_DRIVE_OHMS}", "",
@@ -213,7 +226,7 @@ def comparator_deck(header, netlist, firings=Firings()):
               "* The SR latch holds either state at the operating point. Starting it at Q = 0 lets",
               "* the operating point converge and gives every trial the same history.",
               ".nodeset v(q)=0 v(qb)={vdd}", "",
-              ".save v(top) v(vmid) v(cmp) v(vdd)", ".end"]
+              f".save {TRIP_SAVED}", ".end"]
     return "\n".join(lines) + "\n"
 
 
@@ -260,6 +273,17 @@ def measure(session, times):
     return {name: pick(found, name, session.name) for name, _, _ in times}
 
 
+def integrated_noise(session, output, source, band):
+    """Output noise in V rms over the band, from .noise at the present operating point.
+
+    A deck's .save lines leave a noise analysis with no vectors, so they are dropped for
+    it and the caller saves again what it needs.
+    """
+    low, high = band
+    lines = session.command(f"delete all\nnoise {output} {source} dec 10 {low:g} {high:g} 1\nprint onoise_total")
+    return pick(values(lines), "onoise_total", session.name)
+
+
 class TiaBench:
     def __init__(self, session):
         self.session = session
@@ -268,6 +292,17 @@ class TiaBench:
         """TIA output and VREFN at a DC point, in volts."""
         self.session.command(f"alter ipd dc = {current:.9g}\nop")
         return self.session.read("v(out)", "v(vrefn)")
+
+    def transfer(self, highest):
+        """OUT at evenly spaced photocurrents from zero to beyond highest, in amperes and volts."""
+        top = highest * TIA_SWEEP_MARGIN
+        currents = [top * index / (TIA_SWEEP_POINTS - 1) for index in range(TIA_SWEEP_POINTS)]
+        return currents, [self.output(current)[0] for current in currents]
+
+    def noise(self):
+        """Integrated output noise at zero photocurrent, V rms. Ends the session's use."""
+        self.output(0.0)
+        return integrated_noise(self.session, "v(out)", "ipd", TIA_NOISE_BAND)
 
 
 class DacBench:
@@ -310,6 +345,17 @@ class ComparatorBench:
     def __init__(self, session, firings=Firings()):
         self.session = session
         self.firings = firings
+
+    def sampling_noise(self):
+        """kT/C of the array: noise of TOP against the bottom plates while top_switch is closed, V rms.
+
+        The charge freezes when top_switch opens, and the plates' own noise moves TOP with them,
+        so only the difference counts. It refers to the input with a gain of one.
+        """
+        self.session.command("op")
+        sigma = integrated_noise(self.session, "v(top,plates)", "vsampled", SAMPLING_NOISE_BAND)
+        self.session.command(f"save {TRIP_SAVED}\ndestroy all")
+        return sigma
 
     def trial(self, step, run_step=None):
         """Plates step by run_step for the run, if any, and by step for the tested firing, in volts."""

@@ -167,6 +167,14 @@ class Converter:
 
 # Pilot tone
 
+def tone_peak_current(transimpedance, tia_offset, vrefp, vrefn, dbfs=-1.0):
+    """Highest photocurrent (A) of the tone that tone_inputs sets, for the TIA sweep to reach past."""
+    if not transimpedance > 0:
+        raise ValueError(f"transimpedance must be above zero, got {transimpedance}")
+    span = vrefp - vrefn
+    return (span / 2 * (1 + 10 ** (dbfs / 20)) - tia_offset) / transimpedance
+
+
 def tone_inputs(transfer, transimpedance, tia_offset, vrefp, vrefn, phase, dbfs=-1.0,
                 samples=sndr.SAMPLES, fs=sndr.SAMPLE_RATE):
     """The converter's inputs (LSB above VREFN) for a tone set at dbfs of the span.

@@ -7,13 +7,21 @@ import sys
 from dataclasses import dataclass
 from pathlib import Path
 
-from . import blocks, converter
+import numpy as np
+
+from . import blocks, conversion, converter, sndr
 from .converter import SearchError, find_trip
+from .table import TableError, read_table
 from .ngspice import Session, SimulationError, pick, prepare, run_batch
 
 # Comparator memory: firings before the tested one, and the run's distance from it on the plates
 MEMORY_RUN = 8
 MEMORY_RUN_LSB = 16
+
+TABLE = Path("rtl/estimate_table.svh")
+
+# The record of Y behind model.sndr_db, for the datasheet's spectrum
+RECORD = "sndr_record.txt"
 
 
 class BenchError(RuntimeError):
@@ -25,9 +33,11 @@ class Sample:
     folder: Path
     header: Path
     netlist: Path
+    vdd: float
     vrefp: float
     vrefn: float
     vmid: float
+    seed: int
 
     @property
     def lsb(self):
@@ -40,19 +50,25 @@ class Sample:
 
 
 def sample_from_environment():
-    names = ("SIGNOFF_DIR", "SIGNOFF_HEADER", "SIGNOFF_NETLIST", "SIGNOFF_VREFP", "SIGNOFF_VREFN", "SIGNOFF_VMID")
+    names = ("SIGNOFF_DIR", "SIGNOFF_HEADER", "SIGNOFF_NETLIST", "SIGNOFF_VDD", "SIGNOFF_VREFP", "SIGNOFF_VREFN",
+             "SIGNOFF_VMID")
     missing = [name for name in names if not os.environ.get(name)]
     if missing:
         raise BenchError(f"{', '.join(missing)} not set: the bench runs under signoff")
     try:
         references = [float(os.environ[name]) for name in names[3:]]
     except ValueError:
-        raise BenchError("the corner's vrefp, vrefn and vmid must be numbers") from None
+        raise BenchError("the corner's vdd, vrefp, vrefn and vmid must be numbers") from None
+    # signoff sets a seed for each mismatch sample and none for the nominal draw, which takes 0
+    try:
+        seed = int(os.environ.get("SIGNOFF_SEED") or "0")
+    except ValueError:
+        raise BenchError("SIGNOFF_SEED must be an integer") from None
     files = [Path(os.environ[name]).resolve() for name in names[1:3]]
     for path in files:
         if not path.is_file():
             raise BenchError(f"{path} is missing")
-    return Sample(prepare(Path(os.environ["SIGNOFF_DIR"]).resolve()), *files, *references)
+    return Sample(prepare(Path(os.environ["SIGNOFF_DIR"]).resolve()), *files, *references, seed)
 
 
 # DAC
@@ -90,12 +106,15 @@ def comparator_figures(root, sample):
 
     deck = sample.write("trip.sp", trip_text)
     with Session(deck, sample.folder / "trip.log") as session:
-        found = search(blocks.ComparatorBench(session))
+        bench = blocks.ComparatorBench(session)
+        sampling = bench.sampling_noise()
+        found = search(bench)
 
     noise = run_batch(sample.write("noise.sp", noise_text), sample.folder / "noise.log")
     return {"trip_mv": found.trip * 1e3,
             "pedestal_mv": found.one.pedestal * 1e3,
-            "noise_lsb": pick(noise, "sigma_lsb", "the noise deck")}
+            "noise_lsb": pick(noise, "sigma_lsb", "the noise deck"),
+            "ktc_uv": sampling * 1e6}
 
 
 def memory_figures(root, sample):
@@ -125,14 +144,28 @@ def memory_figures(root, sample):
 
 # TIA and the converter's offset
 
-def tia_figures(root, sample):
+def tia_figures(root, sample, highest=None):
+    """TIA offset, transimpedance, integrated output noise, and the transfer past the highest current.
+
+    Without highest the sweep reaches past the -1 dBFS tone's peak, set from this TIA's own
+    transimpedance and offset.
+    """
     deck = sample.write("tia.sp", blocks.tia_deck(root, sample.header, sample.netlist))
     with Session(deck, sample.folder / "tia.log") as session:
         bench = blocks.TiaBench(session)
         zero, vrefn = bench.output(0.0)
         lit, _ = bench.output(blocks.TIA_TEST_CURRENT)
-    return {"tia_offset_mv": (zero - vrefn) * 1e3,
-            "transimpedance_kohm": (lit - zero) / blocks.TIA_TEST_CURRENT / 1e3}
+        offset = zero - vrefn
+        transimpedance = (lit - zero) / blocks.TIA_TEST_CURRENT
+        if highest is None:
+            highest = conversion.tone_peak_current(transimpedance, offset, sample.vrefp, sample.vrefn)
+        currents, outputs = bench.transfer(highest)
+        noise = bench.noise()
+    figures = {"tia_offset_mv": offset * 1e3,
+               "transimpedance_kohm": transimpedance / 1e3,
+               "tia_noise_uv": noise * 1e6,
+               "transfer_top_ua": currents[-1] * 1e6}
+    return figures, conversion.TiaTransfer(currents, outputs)
 
 
 def offset_figures(figures, sample):
@@ -140,6 +173,35 @@ def offset_figures(figures, sample):
                                         figures["dac_gain"], figures["tia_offset_mv"] * 1e-3, sample.lsb)
     dead_zone = converter.dead_zone(offset, sample.lsb, figures["transimpedance_kohm"] * 1e3)
     return {"offset_lsb": offset, "dead_zone_ua": dead_zone * 1e6}
+
+
+# The behavioural conversion
+
+def sar_model(root, figures, sample):
+    """The SAR at this corner and draw, in LSB at its input, from the block figures.
+
+    The comparator's noise and the sampled noise (TIA and kT/C) are input-referred. Its own
+    offset is the trip point less the pedestal, through G; the TIA's offset stays in the
+    transfer.
+    """
+    gain = figures["dac_gain"]
+    weights = [figures[f"w{bit}_lsb"] for bit in range(blocks.BITS)]
+    sampled = np.hypot(figures["tia_noise_uv"], figures["ktc_uv"]) * 1e-6 / sample.lsb
+    offset = (figures["trip_mv"] - figures["pedestal_mv"]) * 1e-3 / gain / sample.lsb
+    return conversion.Converter(weights, figures["half_step_lsb"], gain, offset,
+                                figures["noise_lsb"] / gain, sampled, read_table(Path(root) / TABLE))
+
+
+def sndr_figures(root, figures, transfer, sample):
+    sar = sar_model(root, figures, sample)
+    sndr_db, record = conversion.model_sndr(sar, transfer, figures["transimpedance_kohm"] * 1e3,
+                                            figures["tia_offset_mv"] * 1e-3, sample.vrefp, sample.vrefn,
+                                            sample.seed)
+    np.savetxt(sample.folder / RECORD, record, fmt="%.4f",
+               header=f"Y in LSB, {len(record)} samples at {sndr.SAMPLE_RATE:g} Hz, pilot tone at "
+                      f"{sndr.tone_frequency():g} Hz, seed {sample.seed}; SNDR {sndr_db:.3f} dB")
+    return {"sar_offset_lsb": sar.offset, "comparator_noise_input_lsb": sar.comparator_noise,
+            "sampled_noise_lsb": sar.sampled_noise, "sndr_db": sndr_db}
 
 
 def cpu_seconds():
@@ -163,9 +225,11 @@ def main(argv=None):
         else:
             figures = dac_figures(root, sample)
             figures.update(comparator_figures(root, sample))
-            figures.update(tia_figures(root, sample))
+            tia, transfer = tia_figures(root, sample)
+            figures.update(tia)
             figures.update(offset_figures(figures, sample))
-    except (BenchError, SimulationError, SearchError, OSError, ValueError) as error:
+            figures.update(sndr_figures(root, figures, transfer, sample))
+    except (BenchError, SimulationError, SearchError, TableError, OSError, ValueError) as error:
         print(f"model bench cannot run: {error}", file=sys.stderr)
         return 1
 
