@@ -74,6 +74,11 @@ crossings: all
 	$(PYTHON) crossings/report.py --corners $(CROSSING_CORNERS) --output doc/crossings.md $(CROSSING_CONFIGS:%=build/crossings/%)
 	@! grep -h '^status' $(CROSSING_CONFIGS:%=build/crossings/%.run) | grep -qv '= 0$$'
 
+# The logic through the stock OpenROAD flow on 2 cores, from the RTL into build/flow
+.PHONY: flow
+flow: $(VENV)/done
+	$(VENV)/bin/python -m tacet.flow_bench --work build/flow
+
 pytest: all $(VENV)/done
 	$(VENV)/bin/python -m pytest -q
 
