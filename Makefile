@@ -86,10 +86,9 @@ clean:
 	rm -rf build
 
 # Datasheet tables and plots from the last sign-off of both configurations (signoff run, or bash .ci/run).
-# The SNDR plot fails until the model bench prints sndr_db: drop it with SHEET_PLOTS="noise loop".
 .PHONY: datasheet
 SHEET_DOCS ?= doc/datasheet.md
-SHEET_PLOTS ?= noise loop sndr
+SHEET_PLOTS ?= noise loop sndr spectrum
 
 datasheet: $(VENV)/doc
 	$(VENV)/bin/python -m tacet.datasheet --run build/signoff/tacet --run build/signoff/comparator \

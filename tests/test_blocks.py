@@ -153,3 +153,115 @@ def test_draw_order_check_refuses_either_order_change():
 def test_instances_in_control_blocks_are_not_cells():
     text = "t\n.control\nx = 1\n.endc\nXA a b inv\nXB a b comparator\n"
     assert blocks.leading_cells(text, 2) == ["inv", "comparator"]
+
+
+# TIA transfer and integrated noise
+class RecordingSession:
+    """Answers print lines from a table, and keeps every command."""
+    name = "recording"
+
+    def __init__(self, answers):
+        self.answers = answers
+        self.commands = []
+
+    def command(self, text):
+        self.commands.append(text)
+        return [f"{name} = {value:.12e}" for name, value in self.answers.items() if f"print {name}" in text]
+
+    def read(self, *names):
+        lines = self.command("\n".join(f"print {name}" for name in names))
+        return [float(line.split("=")[1]) for line in lines]
+
+
+def test_tia_transfer_runs_from_zero_to_past_the_highest_current():
+    session = RecordingSession({"v(out)": 0.5, "v(vrefn)": 0.4})
+    currents, outputs = blocks.TiaBench(session).transfer(9.68e-6)
+    assert len(currents) == blocks.TIA_SWEEP_POINTS
+    assert currents[0] == 0
+    assert currents[-1] == pytest.approx(9.68e-6 * blocks.TIA_SWEEP_MARGIN, rel=1e-12)
+    assert currents[-1] > 9.68e-6
+    assert all(later > earlier for earlier, later in zip(currents, currents[1:]))
+    assert outputs == [0.5] * len(currents)
+
+
+def test_integrated_noise_drops_the_saves_and_reads_the_total():
+    session = RecordingSession({"onoise_total": 124.35e-6})
+    sigma = blocks.integrated_noise(session, "v(out)", "ipd", (1, 100e6))
+    assert sigma == pytest.approx(124.35e-6, rel=1e-9)
+    assert session.commands[0].splitlines()[:2] == ["delete all", "noise v(out) ipd dec 10 1 1e+08 1"]
+
+
+def test_integrated_noise_without_a_total_fails():
+    with pytest.raises(SimulationError):
+        blocks.integrated_noise(RecordingSession({}), "v(out)", "ipd", (1, 100e6))
+
+
+def test_sampling_noise_is_across_the_array_and_saves_the_trial_nodes_again():
+    session = RecordingSession({"onoise_total": 35.7e-6})
+    sigma = blocks.ComparatorBench(session).sampling_noise()
+    assert sigma == pytest.approx(35.7e-6, rel=1e-9)
+    assert "noise v(top,plates) vsampled" in session.commands[1]
+    assert session.commands[-1].startswith(f"save {blocks.TRIP_SAVED}")
+
+
+def test_noise_inputs_carry_an_ac_value():
+    tia = blocks.tia_deck(ROOT, Path("header.spice"), Path("cells.spice"))
+    trip = blocks.comparator_deck(Path("header.spice"), Path("cells.spice"))
+    assert "Ipd ipd 0 dc 0 ac 1" in tia.splitlines()
+    assert "Vsampled plates_a 0 {vmid} ac 1" in trip.splitlines()
+    assert " klu" not in tia
+
+
+# Trip point through the SAR's own switches
+def test_sar_firing_sets_code_511_and_the_half_step_as_sampling_ends():
+    firing = blocks.SarFiring()
+    edges = firing.edges()
+    for bit in range(9):
+        assert edges[f"d{bit}"] == [(0, 0), (firing.sample, 1)]
+    assert edges["d9"] == [(0, 0)]
+    assert edges["d_half"] == [(0, 0), (firing.sample, 1)]
+    assert edges["sample_top"][-1] == (firing.sample_top, 0) and firing.sample_top < firing.sample
+    assert edges["cmp_clk"] == [(0, 0), (firing.sample + blocks.TCK / 2, 1), (firing.sample + blocks.TCK, 0)]
+    assert firing.level == 511.5
+
+
+def test_sar_trip_deck_is_the_dac_deck_with_other_controls():
+    dac = blocks.sar_deck(ROOT, Path("/h.spice"), Path("/n.spice")).splitlines()
+    trip = blocks.sar_deck(ROOT, Path("/h.spice"), Path("/n.spice"), blocks.SarFiring()).splitlines()
+    assert len(dac) == len(trip)
+    differ = [index for index, (first, second) in enumerate(zip(dac, trip)) if first != second]
+    assert differ[0] == 0
+    assert all(dac[index].startswith("V") and dac[index].split()[:3] == trip[index].split()[:3]
+               for index in differ[1:])
+
+
+def test_sar_trip_trial_reads_level_decision_and_pedestal():
+    firing = blocks.SarFiring()
+    centre = 0.4 + 511.5 * LSB
+
+    def top(expression, time):
+        if expression == "v(vmid)":
+            return 0.85
+        if expression == "v(vdd)":
+            return 1.8
+        if expression == "v(cmp)":
+            return 1.8 if vin[0] > centre + 2e-3 else 0.0
+        assert expression == "v(xsar.top)"
+        return 0.85 - 0.2e-3 if time < firing.sample else 0.85 - 0.2e-3 - 0.98 * (vin[0] - centre)
+
+    vin = [0.0]
+    session = FakeSession(top)
+    original = session.command
+
+    def command(text):
+        if text.startswith("alter vin_s dc = "):
+            vin[0] = float(text.split()[4])
+        return original(text)
+
+    session.command = command
+    trial = blocks.SarTripBench(session, 1.3, 0.4).trial(3e-3)
+    assert vin[0] == pytest.approx(centre + 3e-3, abs=1e-9)
+    assert trial.decision is True
+    assert trial.level == pytest.approx(-0.2e-3 - 0.98 * 3e-3, rel=1e-6)
+    assert trial.pedestal == pytest.approx(-0.2e-3, rel=1e-9)
+    assert blocks.SarTripBench(session, 1.3, 0.4).trial(1e-3).decision is False

@@ -247,3 +247,34 @@ def test_tone_refusals():
         conversion.tone_inputs(transfer, 0.0, 0.0, VREFP, VREFN, phase=0.0)
     with pytest.raises(ValueError, match="VREFP"):
         conversion.tone_inputs(transfer, 100e3, 0.0, VREFN, VREFP, phase=0.0)
+
+
+# The TIA sweep's end
+
+def test_tone_peak_current_known_answer():
+    # half span plus the -1 dBFS amplitude, 0.45 * (1 + 0.891251) V, over 100 kOhm
+    assert conversion.tone_peak_current(100e3, 0.0, 1.3, 0.4) == pytest.approx(8.5106e-6, rel=1e-4)
+
+
+def test_tone_peak_current_falls_with_a_positive_offset_and_a_larger_transimpedance():
+    base = conversion.tone_peak_current(100e3, 0.0, 1.3, 0.4)
+    assert conversion.tone_peak_current(100e3, 2e-3, 1.3, 0.4) == pytest.approx(base - 2e-8, rel=1e-9)
+    assert conversion.tone_peak_current(200e3, 0.0, 1.3, 0.4) == pytest.approx(base / 2, rel=1e-12)
+
+
+def test_tone_peak_current_is_the_highest_current_that_tone_inputs_asks_for():
+    asked = []
+
+    def transfer(current):
+        asked.append(np.max(current))
+        return 0.4 + np.asarray(current) * 89e3
+
+    conversion.tone_inputs(transfer, 89e3, 0.6e-3, 1.3, 0.4, phase=0.3)
+    # the samples come within 1e-4 of the crest and never pass it
+    peak = conversion.tone_peak_current(89e3, 0.6e-3, 1.3, 0.4)
+    assert peak * (1 - 1e-4) < asked[0] <= peak
+
+
+def test_tone_peak_current_refuses_a_transimpedance_at_zero():
+    with pytest.raises(ValueError):
+        conversion.tone_peak_current(0.0, 0.0, 1.3, 0.4)

@@ -32,6 +32,12 @@ def test_garbled_number_fails():
         ngspice.values(["sigma_lsb = 4.02.24e-01"])
 
 
+def test_a_figure_named_like_an_error_is_no_failure():
+    lines = ["mid_error_lsb = 1.2500000000e-01", "gain_error_pct = 6.62e-01",
+             "Error: measure  t_v1  when(WHEN) : out of interval", "mid_error_lsb = failed"]
+    assert ngspice.failures(lines) == ["Error: measure  t_v1  when(WHEN) : out of interval", "mid_error_lsb = failed"]
+
+
 def test_missing_or_infinite_figure_fails():
     with pytest.raises(SimulationError, match="no sigma_lsb"):
         ngspice.pick({"sigma_uv": 353.0}, "sigma_lsb")
@@ -88,7 +94,7 @@ def test_bench_fails_when_its_simulation_fails(monkeypatch, tmp_path, capsys):
     monkeypatch.setenv("SIGNOFF_DIR", str(tmp_path))
     monkeypatch.setenv("SIGNOFF_HEADER", str(CASES / "missing_models.spice"))
     monkeypatch.setenv("SIGNOFF_NETLIST", str(CASES / "no_cells.spice"))
-    for name, value in (("VREFP", "1.3"), ("VREFN", "0.4"), ("VMID", "0.85")):
+    for name, value in (("VDD", "1.8"), ("VREFP", "1.3"), ("VREFN", "0.4"), ("VMID", "0.85")):
         monkeypatch.setenv(f"SIGNOFF_{name}", value)
     assert model_bench.main(["--root", str(ROOT)]) == 1
     captured = capsys.readouterr()

@@ -5,11 +5,11 @@ import re
 import sys
 from pathlib import Path
 
-from . import blocks, conversion, model_bench
+from . import conversion, model_bench
 from .converter import SearchError
-from .model_bench import BenchError, Sample, sample_from_environment
+from .model_bench import BenchError, sample_from_environment
 from .ngspice import SimulationError, pick, run_batch
-from .table import TableError, read_table
+from .table import TableError
 
 CHANNEL_DECK = Path("benches/channel.sp")
 
@@ -36,9 +36,17 @@ def channel_deck(root, sample):
     text = (root / CHANNEL_DECK).read_text()
     if len(INCLUDE_LINE.findall(text)) != 1 or len(END_LINE.findall(text)) != 1:
         raise BenchError(f"{CHANNEL_DECK} must include ../spice/tacet.spice once and end once")
+
+    # The SPICE levels go into the run folder with $ROOT written out, as signoff does for a
+    # deck, because d_cosim finds the logic's image through it.
+    levels = sample.folder / "spice"
+    levels.mkdir(exist_ok=True)
+    for source in sorted((root / "spice").glob("*.spice")):
+        (levels / source.name).write_text(source.read_text().replace("$ROOT", str(root)))
+
     includes = "\n".join([f".include {sample.header}", f".include {sample.netlist}",
-                          f".include {root / 'spice' / 'tacet.spice'}"])
-    text = INCLUDE_LINE.sub(lambda _: includes, text).replace("$ROOT", str(root))
+                          f".include {levels / 'tacet.spice'}"])
+    text = INCLUDE_LINE.sub(lambda _: includes, text)
     overrides = [f".param vdd={sample.vdd:.6g} vrefp={sample.vrefp:.6g} vrefn={sample.vrefn:.6g} vmid={sample.vmid:.6g}",
                  " ".join([".param"] + [f"i{share}={current:.6g}" for share, current in currents().items()])]
     return END_LINE.sub(lambda _: "\n".join(overrides + [".end"]), text)
@@ -54,21 +62,13 @@ def transistor_results(root, sample):
 def model_results(root, sample):
     """Block figures at this corner, then the three conversions with every noise at zero."""
     figures = model_bench.dac_figures(root, sample)
-    figures.update(trip_figures(sample))
+    figures.update(model_bench.sar_trip_figures(root, sample))
     tia, transfer = model_bench.tia_figures(root, sample, highest=max(currents().values()))
     figures.update(tia)
-    figures["noise_lsb"] = 0.0
-    figures["ktc_uv"] = 0.0
+    figures.update(noise_lsb=0.0, ktc_uv=0.0)
     sar = model_bench.sar_model(root, figures, sample).quiet()
     results = conversion.quiet_conversions(sar, transfer, list(currents().values()), sample.vrefp, sample.vrefn)
     return figures, sar, results
-
-
-def trip_figures(sample):
-    deck = sample.write("trip.sp", blocks.comparator_deck(sample.header, sample.netlist))
-    with model_bench.Session(deck, sample.folder / "trip.log") as session:
-        found = model_bench.search(blocks.ComparatorBench(session))
-    return {"trip_mv": found.trip * 1e3, "pedestal_mv": found.one.pedestal * 1e3}
 
 
 def largest_difference(differences):

@@ -44,8 +44,12 @@ SAR_INPUT_OHMS = 100
 # came within 0.4 mV of the real switches at codes 0, 511 and 512.
 PLATE_DRIVE_OHMS = 10
 
-# Nodes that the trip deck's trials read
+# Nodes that the trip decks' trials read
 TRIP_SAVED = "v(top) v(vmid) v(cmp) v(vdd)"
+SAR_SAVED = "v(xsar.top) v(vmid) v(cmp) v(vdd)"
+
+# Input steps of the trip search through the SAR, beyond +-30 mV on TOP at a G near 0.98
+SAR_TRIP_BRACKET = 36e-3
 
 CONTROLS = ("sample", "sample_top", "cmp_clk") + tuple(f"d{bit}" for bit in reversed(range(BITS))) + ("d_half",)
 NOISE_DECK = Path("benches/comparator_noise.sp")
@@ -131,17 +135,60 @@ class DacSequence:
         return edges
 
 
-def sar_deck(root, header, netlist):
-    lines = header_lines("TACET model bench: DAC steps through the SAR's own switches", header, netlist,
-                         [Path(root) / "spice" / "sar.spice"])
+class SarFiring:
+    """Sampling as tacet_ctrl ends it, then the plates straight to a repeat firing at mid-scale.
+
+    SAMPLE falls with code 511 and BT on VMID already set, a DAC level of 511.5 LSB, and the
+    comparator fires half a cycle later, as at every trial in the channel. The plates sit on
+    the real dac_switch cells while it fires, so their kickback is the channel's.
+    """
+    sample_top = TOP_OPEN
+    sample = TOP_OPEN + TCK / 2
+    code = 511
+    firing = sample + TCK / 2
+    decision = sample + TCK
+    end = decision + 0.5e-9
+
+    @property
+    def level(self):
+        """The DAC level in LSB of an ideal array, code plus the half step."""
+        return self.code + 0.5
+
+    def edges(self):
+        edges = {name: [(0, 0)] for name in CONTROLS}
+        edges["sample"] = [(0, 1), (self.sample, 0)]
+        edges["sample_top"] = [(0, 1), (self.sample_top, 0)]
+        for bit in range(BITS):
+            if self.code >> bit & 1:
+                edges[f"d{bit}"].append((self.sample, 1))
+        edges["d_half"].append((self.sample, 1))
+        edges["cmp_clk"] = [(0, 0), (self.firing, 1), (self.decision, 0)]
+        return edges
+
+
+def sar_deck(root, header, netlist, sequence=None):
+    """The SAR through its own switches: DAC steps, or with a SarFiring a trip point trial.
+
+    Both decks hold the same circuit in the same order, so a mismatch sample gives the DAC
+    steps and the trip point of one and the same array, switches and comparator.
+    """
+    if sequence is None:
+        sequence = DacSequence()
+        title = "TACET model bench: DAC steps through the SAR's own switches"
+    else:
+        title = "TACET agreement bench: trip point as the SAR fires, through its own switches"
+    lines = header_lines(title, header, netlist, [Path(root) / "spice" / "sar.spice"])
     lines += ["", *REFERENCES, "",
-              "* Input at mid-scale, and controls from 50 ohm drivers with 100 ps edges",
+              "* Input through 100 ohm, and controls from 50 ohm drivers with 100 ps edges",
               "Vin_s vin_s 0 {(vrefp+vrefn)/2}", f"Rin vin_s vin {SAR_INPUT_OHMS}",
-              *control_sources(DacSequence().edges()), "",
+              *control_sources(sequence.edges()), "",
               "* DUT",
               "Xsar vdd 0 vin vrefp vrefn vmid sample sample_top cmp_clk " + " ".join(CONTROLS[3:]) + " cmp sar", "",
               "* Wire and the logic's input", "Cw_vin vin 0 20f", "Ccmp cmp 0 5f", "",
-              ".save v(xsar.top)", ".end"]
+              "* The SR latch holds either state at the operating point. Starting it at Q = 0 lets",
+              "* the operating point converge and gives every trial the same history.",
+              ".nodeset v(xsar.q)=0 v(xsar.qb)={vdd}", "",
+              f".save {SAR_SAVED}", ".end"]
     return "\n".join(lines) + "\n"
 
 
@@ -374,6 +421,29 @@ class ComparatorBench:
         decisions = [decide(found[f"cmp_{index}"], found["supply"]) for index in range(firings.run + 1)]
         return Trial(found["top_fire"] - found["mid_fire"], decisions[-1],
                      found["top_held"] - found["mid_held"], tuple(decisions[:-1]))
+
+
+class SarTripBench:
+    """Trials of the SAR deck with a SarFiring: the input moves, and TOP is read as it fires."""
+
+    def __init__(self, session, vrefp, vrefn, sequence=SarFiring()):
+        self.session = session
+        self.sequence = sequence
+        self.centre = vrefn + sequence.level * (vrefp - vrefn) / 2 ** BITS
+
+    def trial(self, step):
+        """The input that far from the ideal DAC level, in volts."""
+        sequence = self.sequence
+        self.session.command(f"alter vin_s dc = {self.centre + step:.9g}\n"
+                             f"tran 1n {sequence.end:.9g} 0 {FIRING_MAX_STEP:.6g}")
+        times = [("top_held", "v(xsar.top)", sequence.sample - BEFORE), ("mid_held", "v(vmid)", sequence.sample - BEFORE),
+                 ("top_fire", "v(xsar.top)", firing_edge(sequence.sample)),
+                 ("mid_fire", "v(vmid)", firing_edge(sequence.sample)),
+                 ("supply", "v(vdd)", sequence.decision), ("cmp", "v(cmp)", sequence.decision)]
+        found = measure(self.session, times)
+        self.session.command("destroy all")
+        return Trial(found["top_fire"] - found["mid_fire"], decide(found["cmp"], found["supply"]),
+                     found["top_held"] - found["mid_held"])
 
 
 def decide(level, supply):

@@ -16,6 +16,7 @@ MODULE_COMMAND = "python -m tacet.datasheet"
 
 VALUES_HEADER = ["row", "where", "value", "unit", "netlist"]
 NETLIST_NAMES = {"layout": "extracted", "configured": "command"}
+BEHAVIOURAL = {"model.sndr_db": "model, from blocks on the {}", "agree.max_diff_lsb": "model against the {}"}
 
 OFFSET_ROWS = {"offset_error": ("abs", "largest offset error"), "gain_error": ("abs", "largest gain error"),
                "converter_offset": ("abs", "largest converter offset"), "converter_offset_sigma": (None, ""),
@@ -263,6 +264,41 @@ def netlist_text(figures):
     return ", ".join(kinds)
 
 
+SUBCKT = re.compile(r"^\.subckt\s+(\S+)", re.IGNORECASE | re.MULTILINE)
+
+
+def extracted_cells(run):
+    """Cells that the run simulated from their layout: signoff keeps their extracted netlist
+    beside the schematic ones, without .schematic in its name."""
+    folder = run.folder / "netlists"
+    return {path.name[:-len(".spice")] for path in folder.glob("*.spice")
+            if not path.name.endswith(".schematic.spice")} if folder.is_dir() else set()
+
+
+def bench_cells(run, bench):
+    """Subcircuits in the cells that one run of the bench was given."""
+    folder = run.folder / "spec" / bench
+    for cells in sorted(folder.glob("*/cells.spice")) if folder.is_dir() else []:
+        return {name.lower() for name in SUBCKT.findall(cells.read_text(errors="replace"))}
+    return set()
+
+
+def source_text(run, row, figures):
+    """The netlist behind a row's figures, as the run simulated it.
+
+    signoff labels every figure of a models configuration "schematic", so the cells that it
+    extracted for the bench are named here, and a figure of the behavioural model says so.
+    """
+    text = netlist_text(figures)
+    if not figures:
+        return text
+    if text == "schematic":
+        drawn = sorted(extracted_cells(run) & bench_cells(run, row.bench))
+        if drawn:
+            text += ", " + ", ".join(drawn) + " extracted"
+    return BEHAVIOURAL.get(row.figure, "{}").format(text)
+
+
 def ordered_corners(run):
     seen = {figure.corner for found in run.figures.values() for figure in found}
     return [name for name in run.config.corners if name in seen] + sorted(seen - set(run.config.corners))
@@ -315,7 +351,7 @@ def results_table(run):
             figures = [number(worst(found, "min").value), typical_text, number(worst(found, "max").value)]
         else:
             figures = ["not run"] * 3
-        lines.append([name, row.about, limit_text(row), *figures, row.unit, netlist_text(found), row.bench])
+        lines.append([name, row.about, limit_text(row), *figures, row.unit, source_text(run, row, found), row.bench])
     header = ["Row", "Description", "Limit", "Min", "Typical", "Max", "Unit", "Netlist", "Bench"]
     return [describe_run(run), ""] + table(header, lines)
 
@@ -354,7 +390,8 @@ def offset_block(runs):
         found = run.of(name)
         corners = list(run.config.corners)
         cells = [corner_cell([figure for figure in found if figure.corner == corner]) for corner in corners]
-        lines.append([row.about[:1].upper() + row.about[1:], *cells, row.unit, netlist_text(found), row.bench])
+        lines.append([row.about[:1].upper() + row.about[1:], *cells, row.unit, source_text(run, row, found),
+                      row.bench])
         if found and side is not None:
             largest = worst(found, side)
             notes.append(f"The {words} is {number(largest.value)} {row.unit} at {largest.where}.")

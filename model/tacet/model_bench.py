@@ -117,6 +117,20 @@ def comparator_figures(root, sample):
             "ktc_uv": sampling * 1e6}
 
 
+def sar_trip_figures(root, sample):
+    """Trip point and pedestal as the SAR fires through its own dac_switch cells.
+
+    The trip point moves with the plates' impedance, so this search gives the offset that
+    the channel sees. It costs about ten CPU-seconds a trial, too slow for every sample.
+    """
+    deck = sample.write("sar_trip.sp", blocks.sar_deck(root, sample.header, sample.netlist, blocks.SarFiring()))
+    with Session(deck, sample.folder / "sar_trip.log") as session:
+        bench = blocks.SarTripBench(session, sample.vrefp, sample.vrefn)
+        found = find_trip(bench.trial, -blocks.SAR_TRIP_BRACKET, blocks.SAR_TRIP_BRACKET, blocks.TRIP_HALVINGS,
+                          blocks.TRIP_SPAN)
+    return {"trip_mv": found.trip * 1e3, "pedestal_mv": found.one.pedestal * 1e3}
+
+
 def memory_figures(root, sample):
     """Trip point after a run of ones and after a run of zeros, and when fresh."""
     with Session(sample.write("trip.sp", blocks.comparator_deck(sample.header, sample.netlist)),

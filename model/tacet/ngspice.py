@@ -43,7 +43,19 @@ def prepare(folder):
 
 
 def failures(lines):
-    return [line.strip() for line in lines if FAILURE.search(line)]
+    """Lines that report a failure. A printed figure is none, whatever its name (mid_error_lsb)."""
+    return [line.strip() for line in lines if FAILURE.search(line) and not is_figure(line)]
+
+
+def is_figure(line):
+    match = VALUE.match(line)
+    if not match:
+        return False
+    try:
+        float(match[2])
+    except ValueError:
+        return False
+    return True
 
 
 def values(lines):

@@ -4,6 +4,7 @@ import argparse
 import sys
 from pathlib import Path
 
+from . import model_bench, sndr
 from .datasheet import SheetError, describe_run, printed_figures, read_run, worst
 
 MODULE_COMMAND = "python -m tacet.plots"
@@ -185,9 +186,50 @@ def plot_loop(run, out):
     return save(figure, Path(out) / "tia_loop.png", run)
 
 
-# Each entry draws one PNG from a run. The output spectrum at the worst SNDR draw goes here too,
-# reading the model bench's file from the folder that worst_sndr_folder gives.
-PLOTS = {"sndr": plot_sndr, "noise": plot_noise, "loop": plot_loop}
+def read_record(path):
+    """The model bench's record of Y in LSB, one value a line after its header."""
+    path = Path(path)
+    try:
+        lines = path.read_text().splitlines()
+    except OSError as error:
+        raise SheetError(f"{path}: {error.strerror}") from None
+    record = []
+    for number, line in enumerate(lines, start=1):
+        if line.startswith("#"):
+            continue
+        try:
+            record.append(float(line))
+        except ValueError:
+            raise SheetError(f"{path}:{number}: cannot read {line!r}") from None
+    if len(record) != sndr.SAMPLES:
+        raise SheetError(f"{path}: {sndr.SAMPLES} samples expected, found {len(record)}")
+    return record
+
+
+def plot_spectrum(run, out):
+    folder, worst_figure = worst_sndr_folder(run)
+    record = read_record(folder / model_bench.RECORD)
+    frequency, power = sndr.dbfs_spectrum(record)
+    measured = sndr.sndr_db(record, tone=sndr.tone_frequency())
+    if abs(measured - worst_figure.value) > 0.01:
+        raise SheetError(f"{folder}: the record gives {measured:.3f} dB, the run printed {worst_figure.value:.3f} dB")
+
+    figure, axes = new_figure(1, 1, f"Output spectrum at the worst draw, behavioural model, {worst_figure.where}", run)
+    axis = axes[0][0]
+    axis.plot([value / 1e3 for value in frequency], power, color="tab:blue", linewidth=0.6)
+    low, high = (edge * sndr.SAMPLE_RATE / 1e3 for edge in (sndr.BAND_LOW, sndr.BAND_HIGH))
+    axis.axvspan(low, high, color="tab:orange", alpha=0.15, label=f"fs/24 band, SNDR {measured:.1f} dB")
+    axis.set_xlim(0, sndr.SAMPLE_RATE / 2e3)
+    axis.set_ylim(-160, 5)
+    axis.set_xlabel("Frequency (kHz)")
+    axis.set_ylabel("Power per bin (dBFS), 4-term Blackman-Harris")
+    axis.set_title(f"2^14 samples, -1 dBFS pilot tone at {sndr.tone_frequency() / 1e3:g} kHz", fontsize=10)
+    axis.grid(True, alpha=0.3)
+    axis.legend(loc="upper right", fontsize=8)
+    return save(figure, Path(out) / "spectrum.png", run)
+
+
+PLOTS = {"sndr": plot_sndr, "spectrum": plot_spectrum, "noise": plot_noise, "loop": plot_loop}
 
 
 def main(argv=None):

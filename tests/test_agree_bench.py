@@ -1,0 +1,77 @@
+"""Agreement bench: the channel deck it builds, and the difference it reports."""
+
+from pathlib import Path
+
+import pytest
+
+from tacet import agree_bench
+from tacet.model_bench import BenchError, Sample
+
+DECK = """TACET channel
+
+* Include
+.include ../spice/tacet.spice
+
+* Parameters
+.param vdd=1.8 vrefp=1.3 vrefn=0.4 vmid=0.85
+.param i10={0.1*ifs} i50={0.5*ifs} i90={0.9*ifs}
+.end
+"""
+
+
+def project(tmp_path, deck=DECK):
+    root = tmp_path / "project"
+    (root / "benches").mkdir(parents=True)
+    (root / "spice").mkdir()
+    (root / "benches" / "channel.sp").write_text(deck)
+    (root / "spice" / "tacet.spice").write_text(".include ctrl.spice\n")
+    (root / "spice" / "ctrl.spice").write_text('.model logic d_cosim sim_args=["$ROOT/build/rtl/image.vvp"]\n')
+    folder = tmp_path / "run"
+    folder.mkdir()
+    sample = Sample(folder, tmp_path / "header.spice", tmp_path / "cells.spice", 1.62, 1.3, 0.4, 0.85, 0)
+    return root, sample
+
+
+def test_currents_are_ten_fifty_ninety_percent_of_eight_microamps():
+    assert agree_bench.currents() == pytest.approx({10: 0.8e-6, 50: 4e-6, 90: 7.2e-6}, rel=1e-12)
+
+
+def test_channel_deck_takes_this_runs_models_corner_and_currents(tmp_path):
+    root, sample = project(tmp_path)
+    text = agree_bench.channel_deck(root, sample)
+    lines = text.splitlines()
+
+    assert "../spice" not in text
+    assert lines.index(f".include {sample.header}") < lines.index(f".include {sample.netlist}")
+    assert f".include {sample.folder / 'spice' / 'tacet.spice'}" in lines
+
+    # the corner's supply and our currents come after the deck's own, and the deck still ends
+    assert lines[-1] == ".end"
+    assert lines[-3] == ".param vdd=1.62 vrefp=1.3 vrefn=0.4 vmid=0.85"
+    assert lines[-2] == ".param i10=8e-07 i50=4e-06 i90=7.2e-06"
+    assert lines.index(".param vdd=1.8 vrefp=1.3 vrefn=0.4 vmid=0.85") < len(lines) - 3
+
+
+def test_spice_levels_get_the_root_written_out(tmp_path):
+    root, sample = project(tmp_path)
+    agree_bench.channel_deck(root, sample)
+    ctrl = (sample.folder / "spice" / "ctrl.spice").read_text()
+    assert "$ROOT" not in ctrl
+    assert f"{root}/build/rtl/image.vvp" in ctrl
+
+
+@pytest.mark.parametrize("deck", [DECK.replace(".include ../spice/tacet.spice\n", ""),
+                                  DECK.replace(".end\n", ""),
+                                  DECK + ".include ../spice/tacet.spice\n"])
+def test_channel_deck_without_one_include_and_one_end_fails(tmp_path, deck):
+    root, sample = project(tmp_path, deck)
+    with pytest.raises(BenchError):
+        agree_bench.channel_deck(root, sample)
+
+
+@pytest.mark.parametrize("differences, expected", [({10: 0.25, 50: -1.0, 90: 0.5}, (50, 1.0)),
+                                                    ({10: 0.5, 50: 1.0, 90: -0.25}, (50, 1.0)),
+                                                    ({10: -1.5, 50: 0.0, 90: 1.0}, (10, 1.5)),
+                                                    ({10: 1.0, 50: 0.0, 90: -1.5}, (90, 1.5))])
+def test_largest_difference_by_magnitude_in_both_orders(differences, expected):
+    assert agree_bench.largest_difference(differences) == expected

@@ -1,0 +1,60 @@
+"""Model bench: the SAR model it builds from the block figures, and the record it leaves."""
+
+import pytest
+
+from conftest import ROOT
+from tacet import model_bench, plots
+from tacet.datasheet import SheetError
+from tacet.model_bench import Sample
+
+LSB = 0.9 / 1024
+
+
+def figures(**changes):
+    values = {f"w{bit}_lsb": 0.98 * 2 ** bit for bit in range(10)}
+    values.update({"half_step_lsb": 0.49, "dac_gain": 0.98, "trip_mv": 2.0, "pedestal_mv": -0.2,
+                   "noise_lsb": 0.36, "tia_noise_uv": 120.0, "ktc_uv": 35.0, "transimpedance_kohm": 100.0,
+                   "tia_offset_mv": 1.0})
+    values.update(changes)
+    return values
+
+
+def sample(tmp_path):
+    return Sample(tmp_path, tmp_path / "header.spice", tmp_path / "cells.spice", 1.8, 1.3, 0.4, 0.85, 3)
+
+
+def test_sar_model_known_answer(tmp_path):
+    sar = model_bench.sar_model(ROOT, figures(), sample(tmp_path))
+    assert sar.weights[9] == pytest.approx(0.98 * 512)
+    assert sar.half_step == 0.49
+    assert sar.offset == pytest.approx(2.2e-3 / 0.98 / LSB, rel=1e-9)
+    assert sar.comparator_noise == pytest.approx(0.36 / 0.98, rel=1e-12)
+    assert sar.sampled_noise == pytest.approx((120.0 ** 2 + 35.0 ** 2) ** 0.5 * 1e-6 / LSB, rel=1e-9)
+
+
+@pytest.mark.parametrize("trip, pedestal, sign", [(2.0, -0.2, 1), (-2.0, 0.2, -1), (0.5, 1.5, -1)])
+def test_sar_offset_follows_trip_less_pedestal(tmp_path, trip, pedestal, sign):
+    sar = model_bench.sar_model(ROOT, figures(trip_mv=trip, pedestal_mv=pedestal), sample(tmp_path))
+    assert sar.offset * sign > 0
+
+
+def test_sndr_record_reads_back_and_refuses_a_short_or_garbled_one(tmp_path):
+    found = model_bench.sndr_figures(ROOT, figures(), linear(), sample(tmp_path))
+    record = plots.read_record(tmp_path / model_bench.RECORD)
+    assert len(record) == 2 ** 14
+    assert 66 < found["sndr_db"] < 80
+
+    lines = (tmp_path / model_bench.RECORD).read_text().splitlines()
+    (tmp_path / "short.txt").write_text("\n".join(lines[:-1]) + "\n")
+    with pytest.raises(SheetError):
+        plots.read_record(tmp_path / "short.txt")
+    (tmp_path / "garbled.txt").write_text("\n".join(lines[:-1] + ["5l2.25"]) + "\n")
+    with pytest.raises(SheetError):
+        plots.read_record(tmp_path / "garbled.txt")
+    with pytest.raises(SheetError):
+        plots.read_record(tmp_path / "missing.txt")
+
+
+def linear():
+    from tacet import conversion
+    return conversion.linear_transfer(100e3, 1e-3, 0.4, highest=9e-6, points=40)
