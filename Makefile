@@ -87,7 +87,7 @@ clean:
 
 # Datasheet tables and plots from the last sign-off of both configurations (signoff run, or bash .ci/run).
 .PHONY: datasheet
-SHEET_DOCS ?= doc/datasheet.md
+SHEET_DOCS ?= doc/datasheet.md README.md
 SHEET_PLOTS ?= noise loop sndr spectrum
 
 datasheet: $(VENV)/doc

@@ -1,7 +1,7 @@
 Design review
 =============
 
-The plan was reviewed before any design work by reviewers who had no part in it and were given only the requirements and the plan. Every finding below was shown with a failing case. A second reading of the plan and the specification, with nothing simulated, added cases C1 and C2. A reading of the first build added B1 to B6, and the mismatch benches of the drawn comparator found D1 and D2. The table keeps the failing case, its severity, the fix, and the test or run that covers it. Where nothing covers a fix yet, the table says so and why.
+The plan was reviewed before any design work by reviewers who had no part in it and were given only the requirements and the plan. Every finding below was shown with a failing case. A second reading of the plan and the specification, with nothing simulated, added cases C1 and C2. A reading of the first build added B1 to B9 (B7 to B9 are its minor findings), and the mismatch benches of the drawn comparator found D1 and D2. The table keeps the failing case, its severity, the fix, and the test or run that covers it. Where nothing covers a fix yet, the table says so and why.
 
 .. list-table::
    :header-rows: 1
@@ -16,17 +16,17 @@ The plan was reviewed before any design work by reviewers who had no part in it 
      - With TOP on the comparator's INP, VIN = 1.00 V against the 0.85 V MSB trial gives CMP = 0, so the MSB is cleared although VIN is above the trial.
      - serious
      - TOP drives INN and VMID drives INP, so CMP = 1 means VIN above the DAC level. The logic uses that sense.
-     - The logic bench's case of VIN = 1.00 V against the MSB trial, and the planted fault that reverses the sense in the logic, which the logic bench catches. In the channel bench a reversed sense would complement the codes and show as a gain error near -200 %, which is reported and gates nothing, and the linearity rows do not see it. The agreement row, which will gate it on the transistors, is not built yet.
+     - The logic bench's case of VIN = 1.00 V against the MSB trial, and the planted fault that reverses the sense in the logic, which the logic bench catches. In the channel bench a reversed sense would complement the codes and show as a gain error near -200 %, which is reported and gates nothing, and the linearity rows do not see it. The agreement row gates it on the transistors at every corner, because the model keeps a bit on CMP = 1.
    * - R2
      - Without noise all 18 firings agree, so ±1 LSB end entries made Y jump 2 LSB between the model and the transistors for an input 0.02 LSB above a trial level.
      - serious
      - After b0 the terminating unit moves from VREFN to VMID (+½ LSB), and the table is the ML estimate clipped at ±½ LSB, so noise-free Y rounds to the nearest LSB.
-     - Table generator tests (clip at both ends). The agreement row and the model test of noise-free Y are not built yet.
+     - Table generator tests (clip at both ends), the model's test that noise-free Y lies within 0.5 LSB of the input, and the agreement row at every corner.
    * - R3
      - The kit's MIM symbol writes m but no mult, so an MSB drawn with MF = 512 gets one mismatch draw at single-unit sigma, 2.1 LSB on the MSB weight.
      - serious
      - Every unit is its own instance (instance arrays in the CDAC schematic), so each gets its own draw.
-     - The CDAC netlist holds 1024 unit instances, and the model bench reads each bit's weight at 8 mismatch samples a corner, with the row dac_carry_dnl on the largest DNL at the major carries. The sndr row is not built yet.
+     - The CDAC netlist holds 1024 unit instances, and the model bench reads each bit's weight at 8 mismatch samples a corner, with the row dac_carry_dnl on the largest DNL at the major carries. The sndr row converts with those weights at every corner and sample.
    * - R4
      - The kit's 1 µm unit is 2.65 fF at tt and 3.46 fF at cap high, so the MSB is 1.77 pF at ss_cold, which a switch sized for 1 pF settles in 17.7 ns against the 13.5 ns available.
      - serious
@@ -46,22 +46,22 @@ The plan was reviewed before any design work by reviewers who had no part in it 
      - With 40 nV/rtHz of white en and a noise gain near 4, the TIA's folded output noise is 0.41 to 0.45 LSB against a 0.25 LSB share.
      - serious
      - White en below 20 nV/rtHz (gm1 at least 0.15 mS), for about 200 µV of integrated output noise at ff_hot.
-     - tia_noise prints the integrated output noise at every corner. The sndr row that uses it is not built yet.
+     - tia_noise prints the integrated output noise at every corner, and the model bench measures it again at each sample (tia_noise_uv) for the sndr row.
    * - R8
      - With res_high_po at +17 %, 8 µA maps beyond the 0.9 V span, a -1 dBFS tone defined as a current clips at ss_cold, and folded harmonics take the SNDR to 63 to 65.5 dB.
      - serious
      - dBFS refers to the converter's span, and the tone's amplitude and centre are set from the transimpedance and offset measured at that corner. The 10/50/90 % points stay inside the span at every corner.
-     - Linearity rows at every corner. The model's tone set-up and the runs at the crossings are not built yet.
+     - Linearity rows at every corner. The model bench sets the tone from the transimpedance and offset that it measures at each corner and draw (sndr row), and it ran on the nominal draw at the eight crossings (see the design notes).
    * - C1
      - The terminating unit's PMOS has at most 0.85 V of gate drive towards VMID, so the half-LSB step is lost and Y reads D + 1 for an input just above D while every row passes. A transient of a 2/0.15 PMOS from VMID onto one 2.65 fF unit showed it at ss_cold (the plate reached 0.66 V after 13.5 ns and 0.76 V after 40 ns) but not at tt, where it reached 0.85 V.
      - serious
      - Every bottom-plate switch has a low-threshold transmission gate to its upper level, so the terminating unit reaches VMID at every corner.
-     - The project's row half_step holds the terminating unit's step at the first repeat firing between 0.45 and 0.55 LSB at every corner (channel bench). The model's use of the measured step is not built yet and stands on the pending list.
+     - The project's row half_step holds the terminating unit's step at the first repeat firing between 0.45 and 0.55 LSB at every corner (channel bench). The model converts with the half step measured at the firing edge, which the row dac_half_step holds at every corner and sample.
    * - C2
      - With a 4 ns DAC time constant at ss_cold the MSB trial is 8.8 LSB short at the firing edge, and no row sees it because the model uses settled weights and the three channel codes miss the affected levels. In this design the MSB plate is within 0.001 LSB of its reference at the firing edge at every corner (channel bench), so the case does not hold now, but nothing else would have caught it.
      - serious
      - The DAC switch keeps τ at or below 1.45 ns on the MSB at ss_cold. The model's deck is to measure the trial steps at the firing edge and apply the remaining errors.
-     - The project's row msb_settling holds the MSB plate within 0.1 LSB of its reference at the firing edge, on the MSB trial and at the next trial, at every corner (channel bench). The model's part is not built yet and stands on the pending list.
+     - The project's row msb_settling holds the MSB plate within 0.1 LSB of its reference at the firing edge, on the MSB trial and at the next trial, at every corner (channel bench). The model bench reads every step at the firing edge, so any settling that is left enters the conversion and the sndr row.
    * - B1
      - The channel bench read the MSB plate's fall on the 50 % conversion, which assumes that the MSB is cleared there. At ss, 1.62 V, 85 °C the 50 % code is 537 and at ff, 1.98 V, -40 °C it is 513, so the plate stays on VREFP, the figure reads 511.9 LSB and msb_settling fails for a reason that is not settling. A mismatch draw can do the same at ss_cold, where the code is 506.
      - serious
@@ -85,8 +85,8 @@ The plan was reviewed before any design work by reviewers who had no part in it 
    * - B5
      - The circuit fault that must move a figure of the model has little to act on, because a static DAC error's harmonics fall out of the band.
      - serious
-     - A gross but plausible slip, such as two of the CDAC's bit lines swapped, aimed at a row that runs few times.
-     - Not covered yet: the model's conversion and its SNDR are not built. Listed in the open items.
+     - Bit lines B4 and B3 swapped where the SAR wires them to the CDAC (`tests/faults/cdac_bit_lines_swapped.patch`), aimed at the project's row sndr_typical, which runs once, at tt on the nominal draw.
+     - The faults check in CI. Shown once on a patched copy with `signoff sim signoff/tacet.toml model --corner tt --samples 0`: 49.4 dB against 73.3 dB unpatched.
    * - B6
      - comparator_noise loads the comparator with the project's sr_latch, which a configuration listing only the comparator does not supply. Listed with no layout, the latch made signoff judge the row on the schematic alone.
      - serious
@@ -100,8 +100,23 @@ The plan was reviewed before any design work by reviewers who had no part in it 
    * - D2
      - The trip point depends on the bottom plates' drive. Through the real dac_switch cells it is 3.40, 3.47 and 3.79 mV at codes 0, 511 and 512 at tt, against 2.91 mV in the trip deck, whose plates share one source through 10 ohm.
      - minor
-     - None yet. The printed offset is up to 1 LSB low, and the 0.37 LSB between codes 511 and 512 is a DNL at the MSB carry that the DAC weights do not show.
-     - Not covered: a scratch search, listed in the open items for the model's conversion.
+     - The agreement bench searches the trip point through the SAR's own switches, in the repeat-firing state at mid-scale and after the same sampling sequence (3.46 mV at tt on the nominal draw). The model bench keeps the 10 ohm deck for its CPU time, so its printed offset is about 0.6 LSB low, which leaves the SNDR as it is. The 0.37 LSB between codes 511 and 512 is not modelled.
+     - The agreement row at every corner. The code dependence stays in the open items.
+   * - B7
+     - The trip point from a ramp (1.66 mV at tt) and the level where the channel's 18 firings split (1.95 mV) differ by 0.33 LSB, and the top plate's pedestal is 0.22 LSB.
+     - minor
+     - The offset comes from one transient through sampling, top_switch opening and a firing, in the model bench's trip deck and, through the SAR's own switches, in the agreement bench.
+     - The agreement row at every corner.
+   * - B8
+     - At ff_hot a -1 dBFS tone peaks at 9.68 µA in the high range, above its 8 µA full scale, so a transfer measured up to full scale would be extrapolated.
+     - minor
+     - The model bench sweeps the TIA's DC transfer from zero to 5 % past the tone's peak at each corner and draw, and the model refuses any current outside the sweep.
+     - The model's tests of the refusal, and the bench's transfer_top_ua (about 10 µA at ff_hot).
+   * - B9
+     - tests/test_table.py formatted sigma with :g while the generator writes the whole value, so a table regenerated from a bench's printed sigma broke a test.
+     - minor
+     - The test formats sigma as the generator does and reads the entries from the committed table.
+     - The table tests.
    * - m1
      - Y was written two ways.
      - minor
@@ -111,7 +126,7 @@ The plan was reviewed before any design work by reviewers who had no part in it 
      - 2^14 samples hold a non-integer number of tone periods, so leakage limits an unwindowed SNDR to 17 dB.
      - minor
      - A 4-term Blackman-Harris window.
-     - Not covered yet: the SNDR measurement is not built.
+     - The SNDR measurement's tests: an unwindowed -1 dBFS tone reads 18 dB and a windowed one above 85 dB.
    * - m3
      - With ±1 LSB end entries, noise-free quantization could spend 2 of the 3 LSB of the linearity row.
      - minor
@@ -131,7 +146,7 @@ The plan was reviewed before any design work by reviewers who had no part in it 
      - The SNDR budget summed wrongly.
      - minor
      - Recomputed: 69.9 dB at tt, 68.5 dB at the worst corner's comparator noise.
-     - Not covered yet: the sndr row is not built.
+     - The sndr row at every corner and draw.
    * - m7
      - A range switch above about 210 ohm pushed 80 µA past VREFP at ss_cold.
      - minor

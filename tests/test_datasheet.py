@@ -108,13 +108,13 @@ def test_power_by_block(run):
     assert table_line(lines, "References (VREFP, VREFN, VMID)")[1] == "0.035"
     assert table_line(lines, "Clock, reset and range drivers")[1] == "0.015"
     assert table_line(lines, "Logic, routed")[1] == "0.35"
-    assert "0.950 mW at tt, which is OVER the specification's 0.9 mW by 0.050 mW" in lines[-1]
+    assert "draw 0.950 mW together, which is OVER the specification's 0.9 mW by 0.050 mW" in lines[-1]
 
 
 def test_power_within_limit(tmp_path):
     values = (CASES / "sheet_values.csv").read_text().replace("logic_power,tt,0.35", "logic_power,tt,0.2")
     run = datasheet.read_run(make_run(tmp_path / "run", values), CONFIG)
-    assert datasheet.power_block([run])[-1].endswith("0.800 mW at tt, within the specification's 0.9 mW.")
+    assert datasheet.power_block([run])[-1].endswith("(0.200 mW) draw 0.800 mW together, within the specification's 0.9 mW.")
 
 
 def test_power_without_logic_is_not_summed(tmp_path):
@@ -123,6 +123,15 @@ def test_power_without_logic_is_not_summed(tmp_path):
     lines = datasheet.power_block([run])
     assert table_line(lines, "Logic, routed")[1] == "not run"
     assert "(flow.power_mw) is not run, so the total cannot be held" in lines[-1]
+
+
+def test_summary_keeps_limited_rows_without_descriptions(run):
+    lines = datasheet.summary_block([run])
+    header = next(line for line in lines if line.startswith("| Row"))
+    assert "Description" not in header
+    rows = [line.split(" | ")[0].lstrip("| ") for line in lines if line.startswith("| ") and not line.startswith("| Row")]
+    limited = [row.name for row in run.config.rows.values() if row.minimum is not None or row.maximum is not None]
+    assert [name.replace(" (stretch)", "") for name in rows] == limited
 
 
 # Broken inputs

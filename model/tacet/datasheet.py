@@ -340,9 +340,11 @@ def table(header, lines):
 
 
 # Results block
-def results_table(run):
+def results_table(run, described=True, limited_only=False):
     lines = []
     for row in run.config.rows.values():
+        if limited_only and row.minimum is None and row.maximum is None:
+            continue
         found = run.of(row.name)
         name = f"{row.name} (stretch)" if row.stretch else row.name
         if found:
@@ -351,8 +353,10 @@ def results_table(run):
             figures = [number(worst(found, "min").value), typical_text, number(worst(found, "max").value)]
         else:
             figures = ["not run"] * 3
-        lines.append([name, row.about, limit_text(row), *figures, row.unit, source_text(run, row, found), row.bench])
-    header = ["Row", "Description", "Limit", "Min", "Typical", "Max", "Unit", "Netlist", "Bench"]
+        about = [row.about] if described else []
+        lines.append([name, *about, limit_text(row), *figures, row.unit, source_text(run, row, found), row.bench])
+    header = ["Row", *(["Description"] if described else []), "Limit", "Min", "Typical", "Max", "Unit", "Netlist",
+              "Bench"]
     return [describe_run(run), ""] + table(header, lines)
 
 
@@ -362,6 +366,15 @@ def results_block(runs):
         text += results_table(run) + [""]
     return text + ["Typical is the tt figure on the nominal draw, or the statistic or median of tt's draws where "
                    "it says so. Min and max are taken over every corner and draw."]
+
+
+def summary_block(runs):
+    """The rows that hold a limit, without their descriptions, for the README."""
+    text = []
+    for run in runs:
+        text += results_table(run, described=False, limited_only=True) + [""]
+    return text + ["Typical is the tt figure on the nominal draw, or the median of tt's draws where it says so. "
+                   "Min and max are taken over every corner and draw. Rows without a limit are in the datasheet."]
 
 
 # Offset, gain and dead zone block
@@ -471,14 +484,15 @@ def power_verdict(channel, logic, logic_text, limit):
         return (f"The channel draws {channel:.3f} mW at tt. The logic's power ({LOGIC_POWER_FIGURE}) {reason}, "
                 f"so the total cannot be held to the specification's {limit} mW yet.")
     total = channel + logic
+    together = (f"The channel at tt ({channel:.3f} mW) and the logic at the flow's corner of higher power "
+                f"({logic:.3f} mW) draw {total:.3f} mW together")
     if total > limit:
-        return (f"The channel and the logic draw {total:.3f} mW at tt, which is OVER the specification's "
-                f"{limit} mW by {total - limit:.3f} mW.")
-    return f"The channel and the logic draw {total:.3f} mW at tt, within the specification's {limit} mW."
+        return f"{together}, which is OVER the specification's {limit} mW by {total - limit:.3f} mW."
+    return f"{together}, within the specification's {limit} mW."
 
 
 # Marker blocks
-BLOCKS = {"results": results_block, "offset": offset_block, "power": power_block}
+BLOCKS = {"results": results_block, "summary": summary_block, "offset": offset_block, "power": power_block}
 
 
 def rewrite(text, blocks, command):

@@ -58,6 +58,14 @@ The channel's power is split by bench source over one conversion with the clock 
 
 ## Plots
 
+![SNDR over corners and draws](sndr.png)
+
+The behavioural model's SNDR in the fs/24 band at each corner and mismatch draw, with the specification's limit and stretch goal.
+
+![Output spectrum at the worst draw](spectrum.png)
+
+The output spectrum of the worst corner and draw, 2^14 samples of the -1 dBFS pilot tone with the 4-term Blackman-Harris window, and the band where the SNDR is taken.
+
 ![TIA input-referred current noise](tia_noise.png)
 
 The TIA's input-referred current noise in both ranges at the three corners, with the 125 kHz point where the noise rows are judged.
@@ -69,5 +77,3 @@ The TIA's loop gain and phase in both ranges, at each corner in the case with th
 ![Comparator layout](comparator_layout.png)
 
 The comparator as drawn, with its common-centroid input pair.
-
-The SNDR over corners and mismatch draws (`sndr.png`) is drawn by `make datasheet` once the model bench prints its SNDR.

@@ -54,6 +54,16 @@ Design failures met while building the channel, each with its cause and fix.
 
 **A false memory of the comparator came from the time step.** After a run of ones the trip point rose by up to 1.55 LSB against a run of zeros in two of eight mismatch samples at typical, and by up to 0.70 LSB in six of eight with the drawn comparator. Neither a kit NOR latch in place of the project's own nor buffers between the comparator and the latch removed it. With the transient's step held to 20 ps or 100 ps the shift fell below 0.002 LSB in every sample, and the trip point itself moved by 0.3 mV, so the search's firings now run with a 100 ps ceiling (`make comparator-memory`). Note that the channel bench's repeat firings take ngspice's default step, so a residue that lies within a few tenths of an LSB of the trip point can read differently there for the same reason.
 
+**kT/C read on TOP alone was three times too large.** With top_switch closed, the integrated noise of TOP in the trip deck was 128 µV at tt, 122 µV of it from the bench's 10 ohm plate driver. That noise moves TOP and every plate together and leaves the sampled charge as it is. The bench now integrates TOP against the plates, which gives 35.7 µV, near kT/C of the 2.7 pF array.
+
+**A noise analysis after .save lines has no vectors.** ngspice said "no data saved for Noise analysis" in the trip deck, whose .save keeps four nodes for the trials. The bench deletes the saves before .noise and sets them again after it. A second .noise in the same session stopped ngspice with an internal error, so each session runs one, last or before its transients.
+
+**The trip point through the SAR's own switches costs 10 CPU-seconds a trial.** A firing with the 100 ps step ceiling through the eleven dac_switch cells, the kit buffers and the array took 10 s with KLU and 14.6 s without, against well under a second in the 10 ohm deck, and a search takes 14 trials. A model bench that searched there took 209 CPU-s a sample against a budget of 60. The model bench keeps the 10 ohm deck, whose trip point only shifts the offset (2.91 mV against 3.46 mV at tt, nominal draw), and the agreement bench, which runs once a corner, searches through the switches.
+
+**The agreement bench's first runs failed after the channel had converted.** d_cosim could not open the logic's image, because `$ROOT` stands in spice/ctrl.spice, which the channel deck reaches through an include, and ngspice had lower-cased it. The bench now writes the SPICE levels into its run folder with the root written out, as signoff does for a deck. The next run converted and then failed on the channel's printed mid_error_lsb, which the bench's failure filter took for an error message. A line of the form name = number is no longer read as a failure.
+
+**SNDR at the crossings.** `signoff sim crossings/tacet.toml model --corner ss_cold_rc_low,ff_hot_1v62,ss_hot,ff_cold,sf_cold,sf_hot,fs_cold,fs_hot --samples 0 -j 4` gave, on the nominal draw, 74.8 dB at ss_cold_rc_low, 72.6 at ff_hot_1v62, 73.0 at ss_hot, 75.4 at ff_cold, 75.1 at sf_cold, 72.5 at sf_hot, 75.5 at fs_cold and 73.1 at fs_hot. The lowest figures follow the comparator's noise in the heat (0.42 to 0.43 LSB). The TIA sweep reached 10.75 µA at ss_cold_rc_low, where the resistor is low and the tone's peak current highest.
+
 ## Comparator
 
 The drawn comparator has an 11/0.4 input pair in four fingers, 1/0.3 latch NMOS and the first build's PMOS, precharge and output devices. On the extracted layout comparator_noise gives 0.362, 0.287 and 0.431 LSB at tt, ss_cold and ff_hot, and the trip point's spread from mismatch is estimated at 3.0 mV (sigma) against 7.2 mV for the first build.

@@ -1,15 +1,15 @@
 # Model bench
 
-The model bench measures the block parameters that the behavioural model of the converter takes, at each corner and mismatch sample: the DAC's steps, the comparator's trip point and noise, the top plate's pedestal and the TIA's offset and transimpedance. From these it works out the converter's offset and the dead zone that a negative offset leaves at the bottom of the high range. The conversion and the SNDR come next, in the same command.
+The model bench measures the block parameters that the behavioural model of the converter takes, at each corner and mismatch sample, and then converts the pilot tone with them and prints the SNDR. The parameters are the DAC's steps, the comparator's trip point and noise, the top plate's pedestal, the array's kT/C, and the TIA's offset, transimpedance, DC transfer and integrated output noise. From these it also works out the converter's offset and the dead zone that a negative offset leaves at the bottom of the high range.
 
-It is the command bench `model` in `signoff/tacet.toml`, which runs `PYTHONPATH=model build/venv/bin/python -m tacet.model_bench` once for each sample (seeds 1 to 8) at tt, ss_cold and ff_hot. Each run writes its decks into signoff's run folder, includes `$SIGNOFF_HEADER` and `$SIGNOFF_NETLIST` in them, and drives ngspice one command at a time over a pipe, so that the trip point search can pick its next trial. A failed simulation, a failed measure or an unreadable figure stops the run with a non-zero exit. The decks are in `model/tacet/blocks.py` and the arithmetic in `model/tacet/converter.py`.
+It is the command bench `model` in `signoff/tacet.toml`, which runs `PYTHONPATH=model build/venv/bin/python -m tacet.model_bench` once for each sample (seeds 1 to 8) at tt, ss_cold and ff_hot. Each run writes its decks into signoff's run folder, includes `$SIGNOFF_HEADER` and `$SIGNOFF_NETLIST` in them, and drives ngspice one command at a time over a pipe, so that the trip point search can pick its next trial. A failed simulation, a failed measure or an unreadable figure stops the run with a non-zero exit. The decks are in `model/tacet/blocks.py`, the static arithmetic in `model/tacet/converter.py`, the conversion in `model/tacet/conversion.py` and the SNDR measurement in `model/tacet/sndr.py`.
 
 | Deck | Circuit | Figures |
 |---|---|---|
 | `dac.sp` | the `sar` subcircuit of `spice/sar.spice` (dac_switch, cdac, top_switch, comparator and their kit buffers), input at mid-scale through 100 ohm | `w9_lsb` to `w0_lsb`, `half_step_lsb`, `dac_gain`, `dnl_512_lsb` to `dnl_2_lsb`, `carry_dnl_lsb` |
-| `trip.sp` | comparator, SR latch of kit NOR gates, top_switch and cdac with the SAR's clock and top-plate buffers, every bottom plate on one bench source through 10 ohm | `trip_mv`, `pedestal_mv` |
+| `trip.sp` | comparator, SR latch of kit NOR gates, top_switch and cdac with the SAR's clock and top-plate buffers, every bottom plate on one bench source through 10 ohm | `trip_mv`, `pedestal_mv`, `ktc_uv` |
 | `noise.sp` | `benches/comparator_noise.sp` itself, with the run's header and cells in front | `noise_lsb` |
-| `tia.sp` | TIA in the high range, loaded with the sampling switch and the CDAC, two DC points | `tia_offset_mv`, `transimpedance_kohm` |
+| `tia.sp` | TIA in the high range, loaded with the sampling switch and the CDAC: DC points, a DC sweep past the tone's peak, and .noise | `tia_offset_mv`, `transimpedance_kohm`, `transfer_top_ua`, `tia_noise_uv` |
 
 References come through 10 ohm with 10 nF of decoupling and controls through 50 ohm with 100 ps edges, as in the channel bench. Every deck runs with `reltol=3e-4`, because steps read on the floating top plate moved by up to 0.1 LSB with the time step at the default tolerance.
 
@@ -38,6 +38,40 @@ In conversion TOP - VMID = pedestal + DAC - G·(VIN - VREFN), and CMP = 1 keeps 
 A positive offset raises every code. At tt, sample 1 has a trip point of 1.32 mV, a pedestal of -0.21 mV, a TIA offset of 1.75 mV and G = 0.9809, which gives (1.75 + 1.53/0.9809)/0.879 = 3.76 LSB.
 
 A negative offset leaves a dead zone: photocurrents up to -offset·LSB/R_T read as zero current, where R_T is the high range's transimpedance measured at that corner between 0 and 0.8 µA.
+
+## TIA transfer and noise
+
+The TIA deck takes its operating point at zero photocurrent and at 0.8 µA, which give the offset (OUT - VREFN at zero current) and the transimpedance. The tone's peak current follows from these two figures, as below, and the deck then sweeps the photocurrent in 25 equal steps from zero to 5 % past that peak. At ff_hot the peak is near 9.7 µA, above the high range's 8 µA full scale, so the sweep ends near 10 µA (`transfer_top_ua`). The model interpolates the sweep with a monotone cubic and refuses any current outside it, so a tone can never run onto a transfer that was not simulated.
+
+The same deck then runs .noise at zero current, on the sparse solver because KLU gives wrong noise results, and integrates OUT from 1 Hz to 100 MHz (`tia_noise_uv`, the tia_noise bench's figure). Sampling folds all of it into the first Nyquist band, so it enters the model as white noise on each sample.
+
+The array's kT/C (`ktc_uv`) is taken in the trip deck at its operating point, with top_switch closed: the noise of TOP against the bottom plates, integrated from 1 Hz to 100 GHz. The charge on the array freezes when top_switch opens, and it depends only on that difference. TOP alone read 128 µV, nearly all of it the bench's 10 ohm plate driver moving TOP and the plates together, which leaves the charge as it is. Against the plates it reads 35.7 µV at tt, close to kT/C of the 2.7 pF array.
+
+## Conversion
+
+`model/tacet/conversion.py` converts in LSB at the converter's input. A sample of VIN (the TIA's transfer at the photocurrent) gets one draw of the sampled noise, the TIA's and kT/C together, and the SAR's own offset. At each firing the DAC level is
+
+    L = ( Σ w_k·d_k + w_half·d_half ) / G
+
+with the measured steps w_k and w_half, and the comparator keeps the bit under trial when the held input plus a fresh draw of the comparator's noise lies above L. Ten trials run MSB first, as tacet_ctrl runs them. b0 is then applied with BT on VMID, and the 18 repeat firings on the frozen residue each take their own draw. The count of ones indexes the table read from `rtl/estimate_table.svh`, and Y = 16·CODE + 8 + E(COUNT), as the logic gives it.
+
+The comparator's noise from the noise deck is referred to TOP, so it enters divided by G. The SAR's offset is (trip - pedestal)/G, and the TIA's own offset stays in its transfer. The table is the one built from the comparator's noise at typical, applied at every corner to that corner's noise.
+
+## SNDR
+
+The tone is 2^14 samples at fs/4 + 6.25 kHz (131.25 kHz at 500 kS/s), -1 dBFS of the converter's span and centred in it. As an ADC tester would, the bench sets the photocurrent from the transimpedance and offset that it measured at that corner:
+
+    I(t) = ( span/2 + 10^(-1/20)·span/2·sin(2π·f·t + φ) - V_offset ) / R_T
+
+with a phase φ and every noise draw from one fixed seed (the sample's number, 0 for the nominal draw). The record of Y in LSB is windowed with the 4-term Blackman-Harris window, and the SNDR is the power of the tone's main lobe (±4 bins) against every other bin of the fs/24 band centred on fs/4, 114.6 kHz to 135.4 kHz. The record lands in `sndr_record.txt` in the run's folder, for the datasheet's spectrum.
+
+Without noise the tone's 21/80 of fs would make the quantization error repeat every 80 samples, and the SNDR would move with the phase by several dB. The converter's own noise spreads it, so the figure stands for the channel. A record with no window reads 18 dB, because 2^14 samples hold 4300.8 periods.
+
+## Agreement bench
+
+The agreement bench (`model/tacet/agree_bench.py`, bench `agree`) converts 10, 50 and 90 % of the high range's full scale on the transistor channel and on the model, at the same corner, and prints the largest difference of Y in LSB (`max_diff_lsb`) beside each code's frozen residue in the model. It runs the channel bench's own deck, with the run's models and cells in front and the corner's parameters and the three photocurrents after the deck's own, and measures the model's parameters itself, because benches share no results. The model then has every noise source at zero, since device noise is silent in the transient.
+
+The trip point there is searched through the SAR's own dac_switch cells (`sar_trip.sp`), in the repeat-firing state at mid-scale (code 511 with BT on VMID) and from the same sampling sequence. This deck holds exactly the circuit of the DAC deck, so the steps and the trip point come from one draw. The trip point moves with the plates' drive: at tt it is 3.46 mV through the real switches against 2.91 mV in the 10 ohm deck. A trial there costs about 10 CPU-seconds, which the agreement bench can spend once at each corner and the model bench could not spend at 24 samples. The model bench's printed offsets are therefore about 0.6 LSB low, which does not change its SNDR.
 
 ## Results
 
@@ -79,7 +113,3 @@ The residue estimate takes the 18 repeat firings as independent. `make comparato
 | 8 | 9.6442 mV | 9.6449 mV | 9.6450 mV | -0.0001 LSB |
 
 Every shift is far below the search's resolution, so the comparator shows no memory at typical. The firings of the search run with a 100 ps ceiling on the time step. With ngspice's default ceiling of 1 ns the same bench showed shifts of up to 0.70 LSB, which came from the time steps taken through regeneration and not from the circuit (see the design notes).
-
-## What the bench does not see yet
-
-The trip point depends on the bottom plates' drive. The trip deck gives 2.91 mV at tt on the nominal draw (`signoff sim crossings/tacet.toml model --corner tt --samples 0`). A scratch search through the real dac_switch cells, with the same 100 ps ceiling, gave 3.40 mV at code 0, 3.47 mV at code 511 and 3.79 mV at code 512. A trial through the real switches costs about 6 s before the tighter time step, so the bench keeps the 10 ohm deck. Its offset is therefore up to 1 LSB low, and the 0.37 LSB between codes 511 and 512 is a DNL at the MSB carry that the weights do not show. The model does not take it into account yet.
