@@ -16,6 +16,7 @@ MODULE_COMMAND = "python -m tacet.datasheet"
 
 VALUES_HEADER = ["row", "where", "value", "unit", "netlist"]
 NETLIST_NAMES = {"layout": "extracted", "configured": "command"}
+COMMAND_SOURCES = {"logic": "RTL in Icarus", "flow": "routed by the stock flow"}
 BEHAVIOURAL = {"model.sndr_db": "model, from blocks on the {}", "agree.max_diff_lsb": "model against the {}"}
 
 OFFSET_ROWS = {"offset_error": ("abs", "largest offset error"), "gain_error": ("abs", "largest gain error"),
@@ -292,6 +293,8 @@ def source_text(run, row, figures):
     text = netlist_text(figures)
     if not figures:
         return text
+    if text == "command" and row.bench in COMMAND_SOURCES:
+        return COMMAND_SOURCES[row.bench]
     if text == "schematic":
         drawn = sorted(extracted_cells(run) & bench_cells(run, row.bench))
         if drawn:

@@ -64,6 +64,31 @@ Design failures met while building the channel, each with its cause and fix.
 
 **SNDR at the crossings.** `signoff sim crossings/tacet.toml model --corner ss_cold_rc_low,ff_hot_1v62,ss_hot,ff_cold,sf_cold,sf_hot,fs_cold,fs_hot --samples 0 -j 4` gave, on the nominal draw, 74.8 dB at ss_cold_rc_low, 72.6 at ff_hot_1v62, 73.0 at ss_hot, 75.4 at ff_cold, 75.1 at sf_cold, 72.5 at sf_hot, 75.5 at fs_cold and 73.1 at fs_hot. The lowest figures follow the comparator's noise in the heat (0.42 to 0.43 LSB). The TIA sweep reached 10.75 µA at ss_cold_rc_low, where the resistor is low and the tone's peak current highest.
 
+**Three attempts at the 72 dB stretch goal at ff_hot.** The CI run's worst SNDR is 71.30 dB (ff_hot, sample 3), and seven of the eight ff_hot draws lie below 72 dB. The model puts the cause in the comparator's noise (0.44 LSB at the input at ff_hot) and the TIA's sampled noise (0.17 LSB): with an ideal array at G = 0.975 it gives 71.6 to 71.8 dB there, 72.2 to 72.4 dB with the comparator at 0.40 LSB, and 72.2 to 72.5 dB with the TIA's share at 0.12 LSB. The comparator's noise cannot fall much, because its ss_cold figure (0.287 LSB extracted) must stay above the specification's 0.25 LSB and the two move together. Each attempt ran `signoff sim signoff/tacet.toml tia_noise tia_loop startup model --corner ff_hot,tt,ss_cold --samples 0` on a copy with the netlist changed, and none was adopted.
+
+| Attempt | TIA output noise at ff_hot | SNDR at ff_hot, nominal draw | Other effects |
+|---|---|---|---|
+| None (CI run) | 144.6 µV | 71.43 dB | |
+| High-range feedback capacitor 1.17 pF to 2.2 pF | 124.4 µV | 71.84 dB | pm_high 86 deg |
+| High-range feedback capacitor to 3.2 pF | 115.3 µV | 72.00 dB | the signal pole falls to 450 kHz at ss_cold, and a photocurrent step settles in 5.7 time constants of the 2 µs that the channel bench gives |
+| Input pair's tail from 6 to 10 bias units | 148.8 µV | 71.36 dB | no change at tt (123.8 µV); the 10 kOhm range's spot noise rose to 4.9 pA/rtHz at ff_hot |
+
+A larger feedback capacitor lowers the noise gain at high frequency, but even at 3.2 pF the draws would straddle 72 dB, and the slower signal path would cost settling in the channel bench's steps. More current in the input pair did not lower the integrated output noise, so the op-amp's input pair is not what sets it. The goal stays open.
+
+**Attempts at the 10 kOhm range's 2.0 pA/rtHz stretch goal at ff_hot.** The range reads 2.33 pA/rtHz at ff_hot in the CI run, where the 8.9 kOhm resistor alone gives 1.5 pA/rtHz, so the op-amp's input noise must fall below about 11.8 nV/rtHz at 125 kHz, flicker included. Each attempt ran `signoff sim signoff/tacet.toml tia_noise tia_loop startup --corner ff_hot,tt,ss_cold` on a copy with the op-amp's netlist changed, and none was adopted.
+
+| Attempt | Low range at ff_hot | tt | ss_cold | Other effects |
+|---|---|---|---|---|
+| None (CI run) | 2.33 | 1.99 | 1.68 | pm_low 76.3 deg |
+| Tail from 6 to 10 bias units | 4.92 | 1.92 | 1.56 | the ff_hot figure more than doubles |
+| Tail from 6 to 8 bias units | 2.55 | 1.92 | 1.60 | |
+| Input pair 120/1 | 2.17 | 1.86 | 1.58 | |
+| Input pair 240/1 | 2.08 | 1.78 | 1.52 | pm_low 74.3 deg |
+| Input pair 480/1 | 2.06 | 1.73 | 1.49 | pm_low 71.7 deg |
+| Input pair 240/2 | 2.04 | 1.77 | 1.50 | pm_low 71.8 deg, high range's output noise up 7 % |
+
+The figures are in pA/rtHz. A wider input pair cuts its flicker noise, but the gain flattens near 2.05 pA/rtHz, where the pair's white noise, the mirror's degeneration and the resistor remain. More tail current lowers the figure at tt and ss_cold and raises it at ff_hot, which we have not traced. A larger input pair also lowers the pair's source voltage, which the crossings showed to be short of headroom at fs_hot, so none of these goes in without the crossings again. The goal stays open.
+
 ## Comparator
 
 The drawn comparator has an 11/0.4 input pair in four fingers, 1/0.3 latch NMOS and the first build's PMOS, precharge and output devices. On the extracted layout comparator_noise gives 0.362, 0.287 and 0.431 LSB at tt, ss_cold and ff_hot, and the trip point's spread from mismatch is estimated at 3.0 mV (sigma) against 7.2 mV for the first build.

@@ -75,27 +75,32 @@ The trip point there is searched through the SAR's own dac_switch cells (`sar_tr
 
 ## Results
 
-Eight mismatch samples at each corner, from `signoff sim signoff/tacet.toml model -j 3`, with the comparator on its extracted layout, the SR latch of kit NOR gates, and the other blocks on their schematics. The sigma rows are over the eight samples.
+Eight mismatch samples at each corner, from the CI run of `signoff run signoff/tacet.toml` (the same figures as `signoff sim signoff/tacet.toml model agree`), with the comparator on its extracted layout, the SR latch of kit NOR gates, and the other blocks on their schematics. The sigma rows are over the eight samples, and the agreement bench runs on the nominal draw. The datasheet gives the rows' limits and the same figures from the run's values.
 
 | Figure | tt | ss_cold | ff_hot | Unit |
 |---|---|---|---|---|
 | MSB step w9 | 502.09 to 502.32 | 504.31 to 504.52 | 498.94 to 499.19 | LSB |
-| Half step | 0.487 to 0.493 | 0.490 to 0.495 | 0.484 to 0.489 | LSB |
-| G | 0.9809 | 0.9852 | 0.9748 | |
-| Largest carry DNL | 0.075 to 0.267 | 0.073 to 0.275 | 0.096 to 0.287 | LSB |
-| DNL at 512, sigma | 0.167 | 0.155 | 0.183 | LSB |
-| Trip point | -1.74 to 9.64 | -2.72 to 8.62 | -0.38 to 11.20 | mV |
-| Trip point, sigma | 3.34 | 3.31 | 3.43 | mV |
+| Half step | 0.487 to 0.493 | 0.490 to 0.495 | 0.484 to 0.490 | LSB |
+| Largest carry DNL | 0.075 to 0.267 | 0.073 to 0.276 | 0.097 to 0.287 | LSB |
+| Trip point, 10 ohm deck | -1.74 to 9.64 | -2.72 to 8.62 | -0.38 to 11.20 | mV |
 | Pedestal | -0.211 to -0.170 | -0.195 to -0.175 | -0.219 to -0.161 | mV |
-| Comparator noise (estimate from .noise) | 0.359 to 0.370 | 0.284 to 0.295 | 0.427 to 0.439 | LSB |
+| Comparator noise (estimate from .noise), at TOP | 0.359 to 0.370 | 0.284 to 0.295 | 0.427 to 0.439 | LSB |
 | TIA offset | -1.99 to 2.22 | -1.53 to 2.67 | -2.34 to 1.98 | mV |
 | Transimpedance, high range | 100.5 to 100.8 | 110.5 to 110.7 | 89.2 to 89.5 | kOhm |
+| TIA output noise, 1 Hz to 100 MHz (estimate from .noise) | 124.1 to 124.9 | 101.8 to 102.2 | 144.3 to 145.8 | µV |
+| kT/C of the array (estimate from .noise) | 35.6 to 35.7 | 23.7 to 24.9 | 45.1 | µV |
+| Sampled noise at the input, TIA and kT/C | 0.147 to 0.148 | 0.119 to 0.120 | 0.172 to 0.174 | LSB |
+| TIA sweep's highest current | 8.85 to 8.90 | 8.05 to 8.10 | 9.98 to 10.04 | µA |
 | Converter offset | -3.02 to 9.71 | -3.54 to 8.91 | -1.96 to 11.27 | LSB |
-| Converter offset, sigma | 3.70 | 3.64 | 3.81 | LSB |
 | Dead zone | 0 to 0.026 | 0 to 0.028 | 0 to 0.019 | µA |
-| CPU time per sample | 36 to 42 | 34 to 43 | 33 to 40 | s |
+| SNDR, fs/24 band, -1 dBFS (model) | 72.90 to 74.06 | 74.92 to 75.74 | 71.30 to 72.21 | dB |
+| CPU time per sample | 46 to 49 | 45 to 51 | 44 to 53 | s |
+| Agreement, largest difference of Y (nominal draw) | 0.375 | 1 | 1 | LSB |
+| Agreement codes, transistors (model) | 96/463/830 (96/463/829) | 105/507/910 (105/507/910) | 87/413/738 (88/413/738) | |
 
-The CPU time includes every simulation, on a machine that ran other simulations at the same time. Two of the eight samples have a negative offset at each corner, and the widest dead zone is 0.028 µA at ss_cold. G falls below the plan's 0.98 at tt and ff_hot, because the drawn comparator's input pair adds to the top plate's parasitics and the cap-low array is only 2.03 pF. It shows in the gain error, which is reported and not bound.
+The CPU time includes every simulation, on a machine that ran the other benches at the same time. The SNDR is lowest at ff_hot, where the comparator's noise (0.44 LSB at the input) and the TIA's (0.17 LSB) are highest, and it misses the 72 dB stretch goal in seven of the eight draws there. The kT/C figures lie 8 to 20 % below kT/C of the array's nominal capacitance, most at ss_cold. We have not traced the difference, and they are small beside the TIA's share either way.
+
+In the agreement bench each difference of 1 LSB is a repeat-firing decision that goes the other way: at ss_cold the 90 % conversion's residue is -0.14 LSB in the model, and the transistors counted 18 ones, so the two stand about 0.14 LSB or more apart there. At tt the 50 % conversion split its 18 firings 6 to 12 on the transistors, where device noise is silent, so its residue sat at the trip point itself, while the model puts it at -0.20 LSB.
 
 ## Comparator memory
 
