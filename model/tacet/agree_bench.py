@@ -9,7 +9,7 @@ from . import conversion, model_bench
 from .converter import SearchError
 from .model_bench import BenchError, sample_from_environment
 from .ngspice import SimulationError, pick, run_batch
-from .table import TableError
+from .table import STEPS_PER_LSB, TableError
 
 CHANNEL_DECK = Path("benches/channel.sp")
 
@@ -96,7 +96,7 @@ def main(argv=None):
     differences = {}
     for index, share in enumerate(SHARES):
         y, code = transistors[share]
-        differences[share] = (model.y[index] - y) / 16
+        differences[share] = (model.y[index] - y) / STEPS_PER_LSB
         printed.update({f"code_{share}": code, f"model_code_{share}": model.code[index],
                         f"y_{share}": y, f"model_y_{share}": model.y[index],
                         f"residue_{share}_lsb": model.residue[index], f"diff_{share}_lsb": differences[share]})

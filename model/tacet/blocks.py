@@ -135,6 +135,12 @@ class DacSequence:
         return edges
 
 
+def latch_nodeset(prefix):
+    """The SR latch holds either state at the operating point. Starting it at Q = 0 lets the
+    operating point converge and gives every trial the same history."""
+    return [f".nodeset v({prefix}q)=0 v({prefix}qb)={{vdd}}", ""]
+
+
 class SarFiring:
     """Sampling as tacet_ctrl ends it, then the plates straight to a repeat firing at mid-scale.
 
@@ -185,10 +191,7 @@ def sar_deck(root, header, netlist, sequence=None):
               "* DUT",
               "Xsar vdd 0 vin vrefp vrefn vmid sample sample_top cmp_clk " + " ".join(CONTROLS[3:]) + " cmp sar", "",
               "* Wire and the logic's input", "Cw_vin vin 0 20f", "Ccmp cmp 0 5f", "",
-              "* The SR latch holds either state at the operating point. Starting it at Q = 0 lets",
-              "* the operating point converge and gives every trial the same history.",
-              ".nodeset v(xsar.q)=0 v(xsar.qb)={vdd}", "",
-              f".save {SAR_SAVED}", ".end"]
+              *latch_nodeset("xsar."), f".save {SAR_SAVED}", ".end"]
     return "\n".join(lines) + "\n"
 
 
@@ -270,10 +273,7 @@ def comparator_deck(header, netlist, firings=Firings()):
               "XDAC top" + " plates" * (BITS + 1) + " 0 cdac", "",
               "* Wire estimates as in the SAR, and the logic's input",
               "CW_TOP top 0 5f", "CW_CLK clk 0 5f", "CW_MID vmid 0 20f", "Ccmp cmp 0 5f", "",
-              "* The SR latch holds either state at the operating point. Starting it at Q = 0 lets",
-              "* the operating point converge and gives every trial the same history.",
-              ".nodeset v(q)=0 v(qb)={vdd}", "",
-              f".save {TRIP_SAVED}", ".end"]
+              *latch_nodeset(""), f".save {TRIP_SAVED}", ".end"]
     return "\n".join(lines) + "\n"
 
 
