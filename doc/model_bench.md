@@ -75,7 +75,7 @@ The trip point there is searched through the SAR's own dac_switch cells (`sar_tr
 
 ## Results
 
-Eight mismatch samples at each corner, from the CI run of `signoff run signoff/tacet.toml` (the same figures as `signoff sim signoff/tacet.toml model agree`), with the comparator on its extracted layout, the SR latch of kit NOR gates, and the other blocks on their schematics. The sigma rows are over the eight samples, and the agreement bench runs on the nominal draw. The datasheet gives the rows' limits and the same figures from the run's values.
+Eight mismatch samples at each corner, from the last CI run of `signoff run signoff/tacet.toml` (the same figures as `signoff sim signoff/tacet.toml model agree`), with the comparator on its extracted layout, the SR latch of kit NOR gates, and the other blocks on their schematics. The sigma rows are over the eight samples, and the agreement bench runs on the nominal draw. The datasheet gives the rows' limits and the same figures from the run's values.
 
 | Figure | tt | ss_cold | ff_hot | Unit |
 |---|---|---|---|---|
@@ -94,7 +94,7 @@ Eight mismatch samples at each corner, from the CI run of `signoff run signoff/t
 | Converter offset | -3.02 to 9.71 | -3.54 to 8.91 | -1.96 to 11.27 | LSB |
 | Dead zone | 0 to 0.026 | 0 to 0.028 | 0 to 0.019 | µA |
 | SNDR, fs/24 band, -1 dBFS (model) | 72.90 to 74.06 | 74.92 to 75.74 | 71.30 to 72.21 | dB |
-| CPU time per sample | 46 to 49 | 45 to 51 | 44 to 53 | s |
+| CPU time per sample | 44 to 47 | 45 to 50 | 44 to 49 | s |
 | Agreement, largest difference of Y (nominal draw) | 0.375 | 1 | 1 | LSB |
 | Agreement codes, transistors (model) | 96/463/830 (96/463/829) | 105/507/910 (105/507/910) | 87/413/738 (88/413/738) | |
 
