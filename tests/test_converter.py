@@ -147,3 +147,12 @@ def test_search_refuses_a_level_outside_the_bracket():
     erratic = lambda step: Result(next(levels), step < 0)
     with pytest.raises(SearchError, match="outside the bracket"):
         find_trip(erratic, -33e-3, 33e-3, 12, 30e-3)
+
+
+def test_sar_offset_is_the_converter_offset_without_the_tia():
+    step = 0.9 / 1024
+    assert converter.sar_offset(3e-3, -0.2e-3, 0.98, step) == pytest.approx(3.2e-3 / 0.98 / step, rel=1e-12)
+    assert converter.converter_offset(3e-3, -0.2e-3, 0.98, 1e-3, step) == pytest.approx(
+        1e-3 / step + converter.sar_offset(3e-3, -0.2e-3, 0.98, step), rel=1e-12)
+    with pytest.raises(ValueError):
+        converter.sar_offset(3e-3, 0.0, 0.0, step)

@@ -54,9 +54,14 @@ def converter_offset(trip, pedestal, gain, tia_offset, step):
     G (VIN - VREFN) > DAC + pedestal - trip, and the input looks (trip - pedestal) / G
     higher than it is. The TIA's own offset adds at the input. Volts in, step is 1 LSB.
     """
+    return tia_offset / step + sar_offset(trip, pedestal, gain, step)
+
+
+def sar_offset(trip, pedestal, gain, step):
+    """The SAR's own offset at its input in LSB, (trip - pedestal) / G, without the TIA's."""
     if gain <= 0:
         raise ValueError(f"array gain must be above zero, got {gain}")
-    return (tia_offset + (trip - pedestal) / gain) / step
+    return (trip - pedestal) / gain / step
 
 
 def dead_zone(offset, step, transimpedance):

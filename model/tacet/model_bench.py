@@ -201,7 +201,7 @@ def sar_model(root, figures, sample):
     gain = figures["dac_gain"]
     weights = [figures[f"w{bit}_lsb"] for bit in range(blocks.BITS)]
     sampled = np.hypot(figures["tia_noise_uv"], figures["ktc_uv"]) * 1e-6 / sample.lsb
-    offset = (figures["trip_mv"] - figures["pedestal_mv"]) * 1e-3 / gain / sample.lsb
+    offset = converter.sar_offset(figures["trip_mv"] * 1e-3, figures["pedestal_mv"] * 1e-3, gain, sample.lsb)
     return conversion.Converter(weights, figures["half_step_lsb"], gain, offset,
                                 figures["noise_lsb"] / gain, sampled, read_table(Path(root) / TABLE))
 
