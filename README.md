@@ -28,7 +28,7 @@ From `signoff run signoff/tacet.toml` in `build/signoff/tacet`, verdict PASS, at
 | dac_half_step | 0.45 to 0.55 | 0.4839 | 0.4895 (median of 8 draws) | 0.4948 | LSB | schematic, comparator extracted | model |
 | dac_carry_dnl | at most 1 | 0.07314 | 0.1855 (median of 8 draws) | 0.2867 | LSB | schematic, comparator extracted | model |
 | sndr_typical | at least 66 | 73.3 | 73.3 | 73.3 | dB | model, from blocks on the schematic, comparator extracted | model |
-| model_cpu (stretch) | at most 60 | 44.26 | 44.88 (median of 8 draws) | 49.66 | s | schematic, comparator extracted | model |
+| model_cpu (stretch) | at most 60 | 38.59 | 42.47 (median of 8 draws) | 49.46 | s | schematic, comparator extracted | model |
 | sndr | at least 66 | 71.3 | 73.52 (median of 8 draws) | 75.74 | dB | model, from blocks on the schematic, comparator extracted | model |
 | sndr_stretch (stretch) | at least 72 | 71.3 | 73.52 (median of 8 draws) | 75.74 | dB | model, from blocks on the schematic, comparator extracted | model |
 | agreement | at most 1.5 | 0.375 | 0.375 | 1 | LSB | model against the schematic, comparator extracted | agree |

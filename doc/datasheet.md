@@ -58,7 +58,7 @@ From `signoff run signoff/tacet.toml` in `build/signoff/tacet`, verdict PASS, at
 | converter_offset (stretch) | offset at the converter's input from the trip point, the pedestal and the TIA; positive raises every code | reported | -3.535 | 4.878 (median of 8 draws) | 11.27 | LSB | schematic, comparator extracted | model |
 | converter_offset_sigma (stretch) | spread of the converter's offset over the mismatch samples | reported | 3.636 | 3.699 (sigma of 8 draws) | 3.811 | LSB | schematic, comparator extracted | model |
 | dead_zone (stretch) | high-range photocurrent that still reads as zero current, from a negative offset and the measured transimpedance | reported | 0 | 0 (median of 8 draws) | 0.02813 | uA | schematic, comparator extracted | model |
-| model_cpu (stretch) | CPU time of one model bench sample, simulations included | at most 60 | 44.26 | 44.88 (median of 8 draws) | 49.66 | s | schematic, comparator extracted | model |
+| model_cpu (stretch) | CPU time of one model bench sample, simulations included | at most 60 | 38.59 | 42.47 (median of 8 draws) | 49.46 | s | schematic, comparator extracted | model |
 | logic_power (stretch) | tacet_ctrl's total power from the routed flow at its default activity, the larger of its two corners | reported | 0.2321 | 0.2321 | 0.2321 | mW | routed by the stock flow | flow |
 | sndr | SNDR in an fs/24 band at fs/4, -1 dBFS tone, behavioural model, worst corner and mismatch draw | at least 66 | 71.3 | 73.52 (median of 8 draws) | 75.74 | dB | model, from blocks on the schematic, comparator extracted | model |
 | sndr_stretch (stretch) | SNDR stretch goal, same conditions | at least 72 | 71.3 | 73.52 (median of 8 draws) | 75.74 | dB | model, from blocks on the schematic, comparator extracted | model |

@@ -94,7 +94,7 @@ Eight mismatch samples at each corner, from the last CI run of `signoff run sign
 | Converter offset | -3.02 to 9.71 | -3.54 to 8.91 | -1.96 to 11.27 | LSB |
 | Dead zone | 0 to 0.026 | 0 to 0.028 | 0 to 0.019 | µA |
 | SNDR, fs/24 band, -1 dBFS (model) | 72.90 to 74.06 | 74.92 to 75.74 | 71.30 to 72.21 | dB |
-| CPU time per sample | 44 to 47 | 45 to 50 | 44 to 49 | s |
+| CPU time per sample | 39 to 49 | 41 to 49 | 40 to 47 | s |
 | Agreement, largest difference of Y (nominal draw) | 0.375 | 1 | 1 | LSB |
 | Agreement codes, transistors (model) | 96/463/830 (96/463/829) | 105/507/910 (105/507/910) | 87/413/738 (88/413/738) | |
 
