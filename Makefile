@@ -1,4 +1,4 @@
-# TACET build: xschem netlists, the Icarus image of the control logic, the comparator layout, the Python tests
+# TACET build: xschem netlists, the Icarus image of the control logic, the drawn cells, the Python tests
 
 CELLS := tia_amp tia_feedback bias sample_tg dac_switch cdac top_switch comparator
 NETLISTS := $(CELLS:%=build/xschem/%.spice)
@@ -21,23 +21,25 @@ build/xschem/%.spice: xschem/%.sch $(wildcard xschem/*.sym) xschemrc
 
 include rtl/rtl.mk
 
-# The comparator layout. Magic exits 0 even when the script stops half way, so the old
-# GDS is removed first and the new one must exist.
+# Drawn cells, one Magic script each. Magic exits 0 even when a script stops half way, so
+# the old GDS is removed first and the new one must exist.
 MAGICRC := $(PDK_ROOT)/$(PDK)/libs.tech/magic/$(PDK).magicrc
+LAYOUT_CELLS := $(patsubst layout/%.tcl,%,$(wildcard layout/*.tcl))
+LAYOUTS := $(LAYOUT_CELLS:%=build/layout/%.gds)
 
-layout: build/layout/comparator.gds
+layout: $(LAYOUTS)
 
-build/layout/comparator.gds: layout/comparator.tcl
+build/layout/%.gds: layout/%.tcl
 	@mkdir -p $(@D)
 	@rm -f $@
-	magic -dnull -noconsole -rcfile $(MAGICRC) layout/comparator.tcl </dev/null >build/layout/comparator.log 2>&1
-	@test -s $@ || { tail -20 build/layout/comparator.log; exit 1; }
+	magic -dnull -noconsole -rcfile $(MAGICRC) $< </dev/null >build/layout/$*.log 2>&1
+	@test -s $@ || { tail -20 build/layout/$*.log; exit 1; }
 
-# Picture of the layout for the docs, through KLayout's Python module
+# Pictures of the layouts for the docs, through KLayout's Python module
 PYTHON_EXE ?= python3
 
-layout-picture: build/layout/comparator.gds
-	$(PYTHON_EXE) layout/picture.py build/layout/comparator.gds doc/comparator_layout.png
+layout-picture: $(LAYOUTS)
+	$(foreach cell,$(LAYOUT_CELLS),$(PYTHON_EXE) layout/picture.py build/layout/$(cell).gds doc/$(cell)_layout.png &&) true
 
 $(VENV)/done: pyproject.toml
 	$(PYTHON) -m venv $(VENV)
