@@ -6,7 +6,7 @@ TACET top_switch pedestal: TOP - VMID on the array half a cycle after SAMPLE_TOP
 * Parameters
 * sampled_at selects the bottom plates' level: 0 for VREFN, 1 for VREFP
 .param sampled_at=0
-.param t_open=10n t_read={10n + 15.625n}
+.param t_open=10n
 
 * Supplies and references, 10 ohm to 10 nF of board decoupling
 VDD vdd 0 {vdd}
@@ -42,7 +42,8 @@ CW_SAMPLE_TOP sample_top_i 0 5f
 .control
 set num_threads=1
 
-* sampled input at VREFN
+* Sampled input at VREFN. TOP is read half a cycle after SAMPLE_TOP falls at 10 ns,
+* where SAMPLE would fall and the plates move.
 tran 5p 26n
 let pedestal = v(top) - v(vmid)
 meas tran top_vrefn_v find pedestal at=25.625n
@@ -50,7 +51,7 @@ let lsb = v(span)[0]/1024
 set lsb_s = "$&lsb"
 set top_vrefn_s = "$&top_vrefn_v"
 
-* sampled input at VREFP
+* Sampled input at VREFP
 alterparam sampled_at=1
 reset
 tran 5p 26n

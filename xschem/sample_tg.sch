@@ -7,7 +7,6 @@ E {}
 T {Sampling switch} -200 -260 0 0 0.4 0.4 {}
 T {lvt N 12/0.15 and P 24/0.35: 1.0 kOhm at worst (mid-span, ss_cold)} 40 -170 0 0 0.2 0.2 {}
 T {standard devices were 150 kOhm at 0.85 V at ss_cold} 40 30 0 0 0.2 0.2 {}
-T {wire estimate: bus to eleven bottom-plate switches} 300 -60 0 0 0.2 0.2 {}
 C {iopin.sym} -200 -200 0 0 {name=p1 lab=VDD}
 C {iopin.sym} -200 -180 0 0 {name=p2 lab=VSS}
 C {iopin.sym} -200 -160 0 0 {name=p3 lab=IN}
@@ -50,10 +49,3 @@ C {lab_pin.sym} 0 40 0 0 {name=l5 lab=SAMPLE_B}
 C {lab_pin.sym} -30 0 0 0 {name=l6 lab=IN}
 C {lab_pin.sym} 30 0 0 1 {name=l7 lab=OUT}
 C {lab_pin.sym} 0 0 0 0 {name=l8 lab=VDD}
-C {capa.sym} 300 -100 0 0 {name=CW1
-m=1
-value=15f
-footprint=1206
-device="wire estimate"}
-C {lab_pin.sym} 300 -130 0 0 {name=l9 lab=OUT}
-C {lab_pin.sym} 300 -70 0 0 {name=l10 lab=VSS}
