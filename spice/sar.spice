@@ -48,6 +48,7 @@ XBCMP Q VSS VSS VDD VDD CMP sky130_fd_sc_hd__buf_2
 
 * Wire estimates (the array's own TOP routing is inside cdac)
 CW_TOP TOP VSS 5f
+CW_BUS VIN_BUS VSS 15f
 CW_B9 B9 VSS 30f
 CW_B8 B8 VSS 15f
 CW_REFP VREFP VSS 20f
