@@ -7,7 +7,6 @@ E {}
 T {Binary CDAC, bottom-plate sampled} -200 -300 0 0 0.4 0.4 {}
 T {cap_mim_m3_1 1x1 um units (2.65 fF at tt), each its own instance so each gets its own mismatch draw} -200 -250 0 0 0.25 0.25 {}
 T {c0 (capm) on TOP keeps the comparator node off the m3 plate's substrate capacitance} -200 -225 0 0 0.25 0.25 {}
-T {wire estimate: TOP routing over the array and to the comparator} 1240 -60 0 0 0.2 0.2 {}
 C {iopin.sym} -200 -180 0 0 {name=p1 lab=TOP}
 C {iopin.sym} -200 -160 0 0 {name=p2 lab=B9}
 C {iopin.sym} -200 -140 0 0 {name=p3 lab=B8}
@@ -65,10 +64,3 @@ C {sky130_fd_pr/cap_mim_m3_1.sym} 1100 0 0 0 {name=XCT model=cap_mim_m3_1 W=1 L=
 C {lab_pin.sym} 1100 -30 0 0 {name=lt10 lab=TOP}
 C {lab_pin.sym} 1100 30 0 0 {name=lb10 lab=BT}
 T {1} 1110 -10 0 0 0.2 0.2 {}
-C {capa.sym} 1240 0 0 0 {name=CW1
-m=1
-value=30f
-footprint=1206
-device="wire estimate"}
-C {lab_pin.sym} 1240 -30 0 0 {name=lw1 lab=TOP}
-C {lab_pin.sym} 1240 30 0 0 {name=lw2 lab=VSS}
