@@ -197,13 +197,24 @@ for {set column $low} {$column <= $high} {incr column} {
 }
 
 # TOP: one metal4 strap up each column over its units' contacts, joined by a bus along row 0
+#
+# An outer column has a strap on one side only, so it misses the fringe that an inner
+# column gets from its neighbour's strap. Its spine (below) grows outwards, and a 5 um TOP
+# stub beside it runs over that metal from the bus. The outer columns' coupling to TOP came
+# out 0.33 fF short each without either, 0.15 fF short with the wider spine alone, and within
+# 0.01 fF with both.
 
 set last_x [column_x [expr {$size - 1}]]
-set top_exit_x [expr {([column_x 0] + [column_x $low]) / 2.0}]
+set top_exit_x [expr {[column_x 0] - $pitch_x / 2.0}]
+set stub_x [expr {$last_x + $pitch_x / 2.0}]
+set stub_length 5.0
 for {set column 0} {$column < $size} {incr column} {
     vwire metal4 [column_x $column] 0 [row_y [expr {$size - 1}]] $strap
 }
-hwire metal4 [expr {$top_exit_x - $strap / 2.0}] $last_x 0 $strap
+hwire metal4 [expr {$top_exit_x - $strap / 2.0}] [expr {$stub_x + $strap / 2.0}] 0 $strap
+foreach x [list $top_exit_x $stub_x] {
+    vwire metal4 $x 0 $stub_length $strap
+}
 
 # Bit lines
 #
@@ -213,10 +224,8 @@ hwire metal4 [expr {$top_exit_x - $strap / 2.0}] $last_x 0 $strap
 # and each unit sees the same strap over the same metal whichever bit it is. With the plates
 # of a run joined instead, every end of a run in the central columns lost about 50 aF of its
 # coupling to TOP, 0.34 fF for b2.
-#
 # The outer columns' spines reach out towards the dummy columns, just short of met2.3b's
-# 3 um, to catch some of the fringe that an inner column gets from its neighbour's strap.
-# Without that the two outer columns came out 0.33 fF short each, with it 0.15 fF.
+# 3 um wide metal, under TOP's stubs.
 #
 # A column's lowest run drops from its spine to its bit's bus. The other runs of the central
 # columns each go down a metal1 track under their own column, shielded from TOP by the
