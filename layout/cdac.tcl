@@ -223,9 +223,8 @@ foreach x [list $top_exit_x $stub_x] {
 # under TOP's straps the array is metal2 of the bits throughout, split only by 0.14 um slits,
 # and each unit sees the same strap over the same metal whichever bit it is. With the plates
 # of a run joined instead, every end of a run in the central columns lost about 50 aF of its
-# coupling to TOP, 0.34 fF for b2.
-# The outer columns' spines reach out towards the dummy columns, just short of met2.3b's
-# 3 um wide metal, under TOP's stubs.
+# coupling to TOP, 0.34 fF for b2. The outer columns' spines reach out towards the dummy
+# columns, under TOP's stubs, to just short of the 3 um width where met2.3b asks 0.28 um.
 #
 # A column's lowest run drops from its spine to its bit's bus. The other runs of the central
 # columns each go down a metal1 track under their own column, shielded from TOP by the

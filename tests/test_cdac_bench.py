@@ -151,6 +151,13 @@ def test_netlist_that_is_not_the_array_fails(old, new, message):
         cdac_bench.read_couplings(text.replace(old, new))
 
 
+def test_netlist_without_wiring_fails():
+    lines = (CASES / "cdac_couplings.spice").read_text().splitlines()
+    text = "\n".join(line for line in lines if not line.startswith(("Cw", "+")))
+    with pytest.raises(NetlistError, match="no capacitance between TOP"):
+        cdac_bench.read_couplings(text)
+
+
 @pytest.mark.parametrize("text, value", [("5.71117e-15", 5.71117e-15), ("0.09513f", 0.09513e-15),
                                          ("1.2fF", 1.2e-15), ("2meg", 2e6), ("1m", 1e-3), ("0", 0.0)])
 def test_spice_numbers(text, value):

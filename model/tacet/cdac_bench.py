@@ -125,7 +125,7 @@ def figures(found, vrefp, vrefn, vmid):
         raise ValueError(f"no step for {', '.join(missing)}")
     for net in NETS:
         if not math.isfinite(found[net]) or found[net] <= 0:
-            raise ValueError(f"the step of {net} is {found[net]:g} V, not a rise of TOP")
+            raise ValueError(f"the step of {net} is {found[net]:g} V, where its weight should be")
     step = converter.lsb(vrefp, vrefn)
     weights = [found[f"b{bit}"] / step for bit in range(blocks.BITS)]
     half_step = found["bt"] / step
@@ -231,6 +231,7 @@ def read_couplings(text, cell="cdac"):
             else:
                 to_other += value
         elif head.startswith("x") and ports is not None and "cap_mim" in line.lower():
+            # A dummy is shorted
             if len(words) >= 4 and words[1].lower() == words[2].lower():
                 continue
             if len(words) < 4 or words[1].lower() != "top":
@@ -250,6 +251,8 @@ def read_couplings(text, cell="cdac"):
     empty = [net.upper() for net, count in units.items() if count == 0]
     if empty:
         raise NetlistError(f"no MIM unit on {', '.join(empty)}")
+    if sum(to_top.values()) <= 0:
+        raise NetlistError("no capacitance between TOP and the bit lines, so the netlist holds no wiring")
     return Couplings(units, to_top, to_vss, to_other)
 
 
