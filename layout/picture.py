@@ -16,13 +16,20 @@ LAYERS = [
     ((68, 20), 0x1E88E5, 2, "met1"),
     ((69, 20), 0xFB8C00, 2, "met2"),
     ((70, 20), 0x00ACC1, 2, "met3"),
+    ((89, 44), 0xF06292, 0, "capm"),
+    ((71, 20), 0x7CB342, 3, "met4"),
     ((68, 44), 0x000000, 0, "via1"),
     ((69, 44), 0x000000, 0, "via2"),
+    ((70, 44), 0x000000, 0, "via3"),
 ]
-LABEL_LAYERS = [(68, 5), (69, 5), (70, 5)]
+LABEL_LAYERS = [(68, 5), (69, 5), (70, 5), (71, 5)]
+
+# Longer side of the picture in pixels; the shorter follows the cell's shape
+SIZE = 900
+SHORTEST = 240
 
 
-def main(gds, png, width=900, height=900):
+def main(gds, png):
     view = lay.LayoutView()
     view.set_config("background-color", "#ffffff")
     view.set_config("grid-visible", "false")
@@ -34,6 +41,10 @@ def main(gds, png, width=900, height=900):
     if top is None or top.bbox().empty():
         sys.exit(f"{gds}: no drawn top cell")
     cell_view.cell = top
+    box = top.bbox()
+    ratio = box.height() / box.width()
+    width = SIZE if ratio <= 1 else max(SHORTEST, round(SIZE / ratio))
+    height = SIZE if ratio >= 1 else max(SHORTEST, round(SIZE * ratio))
     view.max_hier()
     view.clear_layers()
     for (layer, datatype), colour, stipple, name in LAYERS:
