@@ -55,6 +55,12 @@ channel: all
 comparator-memory: all $(VENV)/done
 	signoff sim signoff/tacet.toml comparator_memory --corner tt --samples 8 -j 3
 
+# The extracted array's couplings to TOP outside its MIM units, bit by bit
+.PHONY: cdac-couplings
+cdac-couplings: all $(VENV)/done
+	signoff extract signoff/cdac.toml cdac
+	$(VENV)/bin/python -m tacet.cdac_bench --couplings build/extracted/cdac.spice
+
 # Crossings of the specification's ranges, outside CI. Each configuration in crossings/ runs its
 # own benches at every crossing, and the report is written even when a row is missed.
 CROSSING_CORNERS := ss_cold_rc_low,ff_hot_1v62,ss_hot,ff_cold,sf_cold,sf_hot,fs_cold,fs_hot

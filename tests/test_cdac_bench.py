@@ -120,7 +120,7 @@ def test_couplings_known_answer():
     assert couplings.to_vss == pytest.approx(4e-15)
     assert couplings.to_other == pytest.approx(3e-15)
     moving = 1024 * 2.65 + 511.9
-    assert couplings.gain(2.65e-15) == pytest.approx(moving / (moving + 4 + 3 + 52))
+    assert couplings.gain(2.65e-15) == pytest.approx(moving / (moving + 4 + 3))
 
 
 def test_couplings_command_marks_the_bit_over_its_share(capsys):

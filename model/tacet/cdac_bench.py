@@ -22,9 +22,8 @@ ARRAY_UNITS = 1024
 # Coupling budget of one bit: 0.1 LSB at a carry, with a 2.65 fF unit
 COUPLING_LIMIT_FF = 0.27
 
-# Unit capacitance at each corner, and what the comparator and top_switch add to TOP
+# Unit capacitance at each corner
 CORNER_UNIT_FF = {"tt": 2.65, "ss_cold": 3.46, "ff_hot": 1.98}
-COMPARATOR_FF = 52.0
 
 
 def junctions(width, fingers):
@@ -198,9 +197,10 @@ class Couplings:
         return self.to_top[net] - UNITS[net] / ARRAY_UNITS * self.total
 
     def gain(self, unit):
-        """G at a unit capacitance, with the comparator and top_switch on TOP."""
+        """G of the array alone at a unit capacitance. The comparator, top_switch and the SAR's
+        wire load TOP further, so the model bench's G is lower."""
         moving = ARRAY_UNITS * unit + self.total
-        return moving / (moving + self.to_vss + self.to_other + COMPARATOR_FF * 1e-15)
+        return moving / (moving + self.to_vss + self.to_other)
 
 
 def read_couplings(text, cell="cdac"):
@@ -269,7 +269,7 @@ def coupling_table(couplings):
               f"TOP to VSS: {couplings.to_vss * 1e15:.2f} fF",
               f"TOP to every other net: {couplings.to_other * 1e15:.2f} fF",
               "",
-              f"| corner | unit (fF) | G with {COMPARATOR_FF:g} fF of comparator and top_switch |",
+              "| corner | unit (fF) | G of the array alone |",
               "|---|---|---|"]
     for corner, unit in CORNER_UNIT_FF.items():
         lines.append(f"| {corner} | {unit:g} | {couplings.gain(unit * 1e-15):.4f} |")
