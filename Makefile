@@ -98,9 +98,11 @@ clean:
 SHEET_DOCS ?= doc/datasheet.md README.md
 SHEET_PLOTS ?= noise loop sndr spectrum
 
+SHEET_CONFIGS ?= tacet comparator cdac dac_switch top_switch sample_tg
+
 datasheet: $(VENV)/doc
-	$(VENV)/bin/python -m tacet.datasheet --run build/signoff/tacet --run build/signoff/comparator \
-		--limits signoff/tacet.toml --limits signoff/comparator.toml $(SHEET_DOCS:%=--write %)
+	$(VENV)/bin/python -m tacet.datasheet $(SHEET_CONFIGS:%=--run build/signoff/%) \
+		$(SHEET_CONFIGS:%=--limits signoff/%.toml) $(SHEET_DOCS:%=--write %)
 	$(VENV)/bin/python -m tacet.plots --run build/signoff/tacet --limits signoff/tacet.toml --out doc --plot $(SHEET_PLOTS)
 
 $(VENV)/doc: $(VENV)/done

@@ -105,6 +105,28 @@ The drawn comparator has an 11/0.4 input pair in four fingers, 1/0.3 latch NMOS 
 
 **The kickback offset grew with the input pair.** The trip point on TOP at tt moved from 1.7 mV to 3.4 mV on the resized schematic and 2.9 mV on the extracted layout, and the channel's offset at tt from 3.4 LSB to 6.4 LSB and 4.7 LSB. It shifts every code by the same amount and gates nothing. In a transient of the trip deck at tt (nominal draw, extracted comparator, TOP 2.6 mV below VMID) one firing pulls TOP down by 7.3 mV (about 8 LSB, against 2.8 LSB on the first build) while the latch regenerates, and TOP comes back to within 0.01 mV of its level before the firing once CLK falls. The residue therefore stays frozen over the 18 repeat firings. The decision reaches Q 2.5 ns after CLK rises, and the kit NOR latch holds it through precharge.
 
+## SAR core layout
+
+The array, the eleven bottom-plate switches (one drawn cell), the top-plate switch and the sampling switch are drawn by `layout/cdac.tcl`, `layout/dac_switch.tcl`, `layout/top_switch.tcl` and `layout/sample_tg.tcl`, and every bench that holds one of them simulates its extracted netlist. The wire estimates inside their schematics are gone. The one on the bus (15 fF) stood for the wire between the sampling switch and the eleven bottom-plate switches, so it moved to the SAR level, which is not drawn. Where a schematic's device is drawn in fingers, its nf now follows the layout, so the schematic's junction estimate is the drawn one.
+
+**The kit's MIM procedure left no room for a 2.5 µm pitch.** Magic's cap_mim_m3_1 procedure always draws a bottom-plate contact up to metal4, 1.46 µm beside the unit, which puts the bottom plate on TOP's layer and takes the space that capm.11 leaves. The unit is painted in the script with the kit's layers and sizes (capm 1.0 by 1.0 µm, its contact and metal4) on a metal3 plate with a tab for a via2, and it extracts as `sky130_fd_pr__cap_mim_m3_1 w=1 l=1`. The pitch is 2.5 µm across and 2.76 µm down, because the tab's via2 needs the extra height under capm.11.
+
+**TOP's straps coupled to the substrate.** The first extraction gave 31 fF from TOP to the substrate, from the fringe of the metal4 straps over the bare gaps between the plates. A metal2 spine of the unit's own bit now lies under every gap, so the straps see the bit lines' metal throughout and TOP to VSS and the substrate fell to 16 fF.
+
+**Joined plates lost coupling at the ends of a run.** With the plates of a run of one bit joined in metal3, each end of a run in the central columns lost about 50 aF of its coupling to TOP, so b2 came out 0.34 fF short of its share (0.37 LSB at the MSB carry). The plates are never joined now. Each drops through its own via2 onto its run's spine, and the spines are split only by 0.14 µm slits, so every unit sees the same strap over the same metal.
+
+**The outer columns missed a neighbour's strap.** A column at the array's edge has a TOP strap on one side only, and its coupling to TOP came out 0.33 fF short, which put the nominal MSB carry at -0.11 LSB. Its spine is now wider towards the dummy column, and a TOP stub runs over that metal from the bus. The two bring the outer columns within 0.01 fF of their share. This trim follows Magic's fringe model and would have to be checked again with another extractor.
+
+**A wide spine needed more space.** One-piece outer spines 3.68 µm wide broke met2.3b, which asks 0.28 µm beside metal2 over 3 µm wide. They stay just under 3 µm.
+
+**KLU stopped as top_switch opened.** In two of eight draws at tt the CDAC bench's transient stopped with a time step too small with KLU, so that deck runs with ngspice's default solver.
+
+**Guard rings of different sizes cannot share a side.** In dac_switch and top_switch, two devices whose rings shared a side but differed in height or width put the rings' contacts out of step (licon.2, difftap.3). dac_switch drops the contacts on the right side of a device that has a right-hand neighbour, so one ring alone contacts the shared side, and fills each ring's metal1 side out to the supply rail, because the generator stops it 0.05 µm short of the neighbour's. In top_switch the rings stand 0.3 µm apart and a local-interconnect bridge joins them, which also gives the inverter's PMOS its VDD through metal rather than through the well.
+
+**The generator's fingers do not sit at l + 0.29.** With several fingers of L = 0.15 µm the generator spaces the strips 0.48 µm apart and alternates the gate pads between the bottom and the top, and with `topc 0` it shifts the device by 0.18 µm. The scripts read the pitch and the pads from that rule, and top_switch finds the channel's centre from the placed ring's edge.
+
+**Measures on a difference read in microvolt steps.** ngspice's `meas ... find v(a,b)` fails on a two-node expression, and a difference of two measured voltages comes out in 1 µV steps, because each measure keeps seven digits (5.7e-4 LSB in the dac_switch bench). The switch benches form the difference as a vector and measure that, and run at reltol 1e-5, since the default would allow 1.3 mV on a plate against a 0.18 mV limit.
+
 ## Benches
 
 **The MSB settling figure read an edge that was not there.** The channel bench took the MSB plate's fall from the 50 % conversion, on the assumption that the MSB is cleared there. At ss, 1.62 V, 85 °C the 50 % code is 537 (and 513 at ff, 1.98 V, -40 °C), so the plate stays on VREFP and the figure read 511.9 LSB. The rise and the fall are now read on the 10 % conversion (D9 = 0) and the plate that stays on VREFP at the next trial on the 90 % conversion (D9 = 1). If either code shows the other decision, the bench prints no msb_settle_lsb and the row fails. At tt the three readings are 0.00057, 0.00011 and 0 LSB (`signoff sim signoff/tacet.toml channel --corner tt`).
