@@ -1,7 +1,7 @@
 Design review
 =============
 
-The plan was reviewed before any design work by reviewers who had no part in it and were given only the requirements and the plan. Every finding below was shown with a failing case. A second reading of the plan and the specification, with nothing simulated, added cases C1 and C2. A reading of the first build added B1 to B9 (B7 to B9 are its minor findings), and the mismatch benches of the drawn comparator found D1 and D2. The table keeps the failing case, its severity, the fix, and the test or run that covers it. Where nothing covers a fix yet, the table says so and why.
+The plan was reviewed before any design work by reviewers who had no part in it and were given only the requirements and the plan. Every finding below was shown with a failing case. A second reading of the plan and the specification, with nothing simulated, added cases C1 and C2. A reading of the first build added B1 to B9 (B7 to B9 are its minor findings), and the mismatch benches of the drawn comparator found D1 and D2. A reading of the second build and one more reviewer of the plan's next part (the table's range, the programmable pilot-tone frequency, the SAR core's layout) added E1 to E9. E7 to E9 concern the drawn SAR core and are covered. E1 to E6 belong to the stretch rows and the programmable rate, which are not built yet. The table keeps the failing case, its severity, the fix, and the test or run that covers it. Where nothing covers a fix yet, the table says so and why.
 
 .. list-table::
    :header-rows: 1
@@ -117,6 +117,51 @@ The plan was reviewed before any design work by reviewers who had no part in it 
      - minor
      - The test formats sigma as the generator does and reads the entries from the committed table.
      - The table tests.
+   * - E1
+     - The table clips the ML estimate at ±½ LSB, the range of an ideal residue, while the comparator's noise on the ten trials leaves residues beyond it, so the SNDR stretch goal is missed at ff_hot by the table's range rather than by the circuit (71.30 dB at c = ½, 71.98 dB at c = 0.625, 72.42 dB at c = ¾ on a copy with the table regenerated).
+     - serious
+     - The range c taken from the residue's distribution with noisy trials at tt, between ½ and ¾, bounded by the agreement row (a noise-free flip at the repeat threshold moves Y by 2c).
+     - Not covered yet. The table still clips at ½ LSB, and sndr_stretch stays in the open items.
+   * - E2
+     - Each firing kicks the floating top plate, and the decision is taken while TOP moves through the bottom plates' switches, so the trip point depends on the code (3.40, 3.47 and 3.79 mV at codes 0, 511 and 512 at tt). The model takes one offset, and at ss_cold and ff_hot it put the 90 % code's residue 0.14 LSB below the repeat threshold while the transistors fired 18 ones.
+     - serious
+     - Lower the dependence at its source, or have the model take the trip point at each code that it converts.
+     - Not covered yet. comparator_trip_code stays in the open items. The agreement row holds at every corner (1 LSB at ff_hot on the drawn core).
+   * - E3
+     - The comparator's horizontal tracks run INN, XP, XN, TAIL, INP, so XN sits beside TAIL and XP does not (2.28 fF against 1.79 fF to TAIL), and the nominal trip point moved from 3.47 mV on the schematic to 2.91 mV extracted.
+     - minor
+     - Mirror the track stack as the devices are mirrored.
+     - Not covered yet. The comparator's layout is unchanged.
+   * - E4
+     - With c above ½, 16·0 + 8 + E(0) is negative, the commonest result at zero light, and a 15-bit unsigned Y wraps to 32766.
+     - serious
+     - Y = max(0, 16·CODE + 8 + E(k)) in the logic and the model.
+     - Not covered yet. It cannot arise while c = ½, where Y runs from exactly 0 to 16384, and it comes with E1.
+   * - E5
+     - The slower rate was to run on transistors at tt alone, while the specification's benches reach both ends of the temperature range.
+     - minor
+     - The slower channel at P near 96 at every corner.
+     - Not covered yet. The programmable rate is not built.
+   * - E6
+     - With δ = fs/144 exactly, the third harmonic folds onto the band's lower edge and half of its window lobe counts as in-band distortion.
+     - minor
+     - 3δ at least fs/48 + 5 bins, which still leaves three integer P at 128 kHz.
+     - Not covered yet. The programmable rate is not built.
+   * - E7
+     - At ff_hot the array is 2.03 pF, so 50 fF of top-plate parasitics give G = 0.976, below the plan's 0.98 (the second build measured 0.975).
+     - minor
+     - G at or above 0.97 at every corner, which allows 63 fF on TOP at ff_hot with the comparator's input. The drawn array adds 15.8 fF of its own to TOP (8.4 fF to VSS, 7.5 fF to the substrate), and its 292 fF to the bit lines outside the MIM units moves with the plates, so it counts in the signal.
+     - The model bench's dac_gain on the drawn core at every corner and draw: 0.9868, 0.9894 and 0.9831 at tt, ss_cold and ff_hot (`signoff run signoff/tacet.toml`), and the array's own cdac_gain in `signoff/cdac.toml`, 0.9872 to 0.9922 over 8 draws a corner.
+   * - E8
+     - The plan counted 1025 active units, and a 32 by 32 array has no centre cell for b0 and BT.
+     - minor
+     - 1024 units in a ring of 132 dummies. b0 and BT take two diagonal central cells and b1 the other two, and every bit from b1 up is point-symmetric about the array's centre by a rule in `layout/cdac.tcl`.
+     - LVS of the array in `signoff/cdac.toml`: the 1024 units match the schematic, and the dummies, with both plates on VSS, are dropped.
+   * - E9
+     - A met2 bit line's coupling to the met4 TOP straps grows with its routed length (b0's line would run about 40 µm to one 2.65 fF unit), and 0.27 fF is 0.1 LSB at a carry.
+     - minor
+     - Each plate drops onto a met2 spine of its own bit under its column, the spines fill the array between 0.14 µm slits, and TOP's straps run up the columns over them, so every unit sees the same strap over the same metal. The small bits' tracks in the central columns run in met1 under the spines. The straps run along the bit lines, not across them as the plan had it, because the spines leave no gap to cross.
+     - `make cdac-couplings`: every bit within 0.041 fF of its share of the 292 fF (the table is in the design notes). The array's carry DNL, cdac_carry_dnl, is at most 0.203 LSB over 8 draws at each corner, and dac_carry_dnl through the real switches at most 0.281 LSB.
    * - m1
      - Y was written two ways.
      - minor

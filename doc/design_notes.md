@@ -109,6 +109,24 @@ The drawn comparator has an 11/0.4 input pair in four fingers, 1/0.3 latch NMOS 
 
 The array, the eleven bottom-plate switches (one drawn cell), the top-plate switch and the sampling switch are drawn by `layout/cdac.tcl`, `layout/dac_switch.tcl`, `layout/top_switch.tcl` and `layout/sample_tg.tcl`, and every bench that holds one of them simulates its extracted netlist. The wire estimates inside their schematics are gone. The one on the bus (15 fF) stood for the wire between the sampling switch and the eleven bottom-plate switches, so it moved to the SAR level, which is not drawn. Where a schematic's device is drawn in fingers, its nf now follows the layout, so the schematic's junction estimate is the drawn one.
 
+The extracted array's couplings to TOP outside its MIM units (`make cdac-couplings`, which reads `build/extracted/cdac.spice` from `signoff extract signoff/cdac.toml cdac`) follow each bit's share of the array within 0.041 fF, against 0.27 fF, which is 0.1 LSB at a carry:
+
+| Bit | Units | To TOP (fF) | Share of coupling | Share of array | Excess (fF) |
+|---|---|---|---|---|---|
+| B9 | 512 | 146.220 | 0.50001 | 0.50000 | +0.003 |
+| B8 | 256 | 73.150 | 0.25014 | 0.25000 | +0.041 |
+| B7 | 128 | 36.565 | 0.12503 | 0.12500 | +0.010 |
+| B6 | 64 | 18.282 | 0.06252 | 0.06250 | +0.005 |
+| B5 | 32 | 9.119 | 0.03118 | 0.03125 | -0.020 |
+| B4 | 16 | 4.564 | 0.01561 | 0.01562 | -0.005 |
+| B3 | 8 | 2.274 | 0.00778 | 0.00781 | -0.011 |
+| B2 | 4 | 1.130 | 0.00386 | 0.00391 | -0.012 |
+| B1 | 2 | 0.565 | 0.00193 | 0.00195 | -0.006 |
+| B0 | 1 | 0.283 | 0.00097 | 0.00098 | -0.003 |
+| BT | 1 | 0.283 | 0.00097 | 0.00098 | -0.002 |
+
+The 292 fF between TOP and the bit lines moves with the plates, so it adds to every weight in proportion and makes the array about 11 % larger than its MIM units alone (3.0 pF at tt). TOP's own parasitic inside the array is 15.8 fF, 8.4 fF to VSS and 7.5 fF to the substrate, which signoff ties to ground. The array alone would give G = 0.9948, 0.9959 and 0.9932 at tt, ss_cold and ff_hot. With the comparator, top_switch and the SAR's wire on TOP, the model bench measures G = 0.9868, 0.9894 and 0.9831 on the drawn core (`signoff run signoff/tacet.toml`, the same at every draw to four digits), against 0.9928, 0.9944 and 0.9905 on the schematic core (`signoff sim signoff/tacet.toml channel agree model --schematic`), whose array no longer carries the 30 fF wire estimate. G stays above the 0.97 that the gain budget asks at every corner.
+
 **The kit's MIM procedure left no room for a 2.5 µm pitch.** Magic's cap_mim_m3_1 procedure always draws a bottom-plate contact up to metal4, 1.46 µm beside the unit, which puts the bottom plate on TOP's layer and takes the space that capm.11 leaves. The unit is painted in the script with the kit's layers and sizes (capm 1.0 by 1.0 µm, its contact and metal4) on a metal3 plate with a tab for a via2, and it extracts as `sky130_fd_pr__cap_mim_m3_1 w=1 l=1`. The pitch is 2.5 µm across and 2.76 µm down, because the tab's via2 needs the extra height under capm.11.
 
 **TOP's straps coupled to the substrate.** The first extraction gave 31 fF from TOP to the substrate, from the fringe of the metal4 straps over the bare gaps between the plates. A metal2 spine of the unit's own bit now lies under every gap, so the straps see the bit lines' metal throughout and TOP to VSS and the substrate fell to 16 fF.
