@@ -171,3 +171,15 @@ The TIA's loop gain and phase in both ranges, at each corner in the case with th
 ![Comparator layout](comparator_layout.png)
 
 The comparator as drawn, with its common-centroid input pair.
+
+![CDAC layout](cdac_layout.png)
+
+The capacitor array, 1024 units of 1 µm cap_mim_m3_1 in a 32 by 32 grid inside a ring of dummies, every bit from b1 up point-symmetric about the centre, with the bit lines leaving at the bottom edge.
+
+![dac_switch layout](dac_switch_layout.png)
+
+The bottom-plate switch, drawn once and placed eleven times: the decoding and break-before-make logic on the left, the bus, upper-level and lower-level gates on the right.
+
+![top_switch layout](top_switch_layout.png) ![sample_tg layout](sample_tg_layout.png)
+
+The top-plate switch and the sampling switch.
