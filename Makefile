@@ -21,15 +21,15 @@ build/xschem/%.spice: xschem/%.sch $(wildcard xschem/*.sym) xschemrc
 
 include rtl/rtl.mk
 
-# Drawn cells, one Magic script each. Magic exits 0 even when a script stops half way, so
+# Drawn cells, one Magic script each, with the helpers of layout/common.tcl. Magic exits 0 even when a script stops half way, so
 # the old GDS is removed first and the new one must exist.
 MAGICRC := $(PDK_ROOT)/$(PDK)/libs.tech/magic/$(PDK).magicrc
-LAYOUT_CELLS := $(patsubst layout/%.tcl,%,$(wildcard layout/*.tcl))
+LAYOUT_CELLS := $(filter-out common,$(patsubst layout/%.tcl,%,$(wildcard layout/*.tcl)))
 LAYOUTS := $(LAYOUT_CELLS:%=build/layout/%.gds)
 
 layout: $(LAYOUTS)
 
-build/layout/%.gds: layout/%.tcl
+build/layout/%.gds: layout/%.tcl layout/common.tcl
 	@mkdir -p $(@D)
 	@rm -f $@
 	magic -dnull -noconsole -rcfile $(MAGICRC) $< </dev/null >build/layout/$*.log 2>&1

@@ -8,27 +8,9 @@
 
 set out_dir build/layout
 file mkdir $out_dir
+source layout/common.tcl
 
 # Helpers
-
-proc um {value} {
-    return [format %.3fum $value]
-}
-
-proc rect {layer x1 y1 x2 y2} {
-    box [um $x1] [um $y1] [um $x2] [um $y2]
-    paint $layer
-}
-
-proc hwire {layer x1 x2 y width} {
-    set half [expr {$width / 2.0}]
-    rect $layer [expr {min($x1, $x2)}] [expr {$y - $half}] [expr {max($x1, $x2)}] [expr {$y + $half}]
-}
-
-proc vwire {layer x y1 y2 width} {
-    set half [expr {$width / 2.0}]
-    rect $layer [expr {$x - $half}] [expr {min($y1, $y2)}] [expr {$x + $half}] [expr {max($y1, $y2)}]
-}
 
 # Contacts and MIM layers are painted last, over the metal drawn around them
 set cuts {}
@@ -356,12 +338,6 @@ foreach item $cuts {
 }
 
 # Labels: ports in the schematic's order
-
-proc pin {name layer x y index} {
-    box [um [expr {$x - 0.05}]] [um [expr {$y - 0.05}]] [um [expr {$x + 0.05}]] [um [expr {$y + 0.05}]]
-    label $name c $layer
-    port make $index
-}
 
 set y_pin [expr {$y_edge + 0.1}]
 pin TOP metal4 $top_exit_x $y_pin 1

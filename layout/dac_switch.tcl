@@ -2,64 +2,16 @@
 
 set out_dir build/layout
 file mkdir $out_dir
+source layout/common.tcl
 
 # Helpers
-
-proc um {value} {
-    return [format %.3fum $value]
-}
-
-proc rect {layer x1 y1 x2 y2} {
-    box [um $x1] [um $y1] [um $x2] [um $y2]
-    paint $layer
-}
-
-# Contacts are painted last, over the metal drawn around them
-set contacts {}
-
-proc cut {layer x1 y1 x2 y2} {
-    global contacts
-    lappend contacts [list $layer $x1 $y1 $x2 $y2]
-}
-
-# via1 with its metal1 extended along dir (h or v), metal2 along x
-proc via1 {x y dir} {
-    if {$dir eq "h"} {
-        rect metal1 [expr {$x - 0.16}] [expr {$y - 0.13}] [expr {$x + 0.16}] [expr {$y + 0.13}]
-    } else {
-        rect metal1 [expr {$x - 0.13}] [expr {$y - 0.16}] [expr {$x + 0.13}] [expr {$y + 0.16}]
-    }
-    rect metal2 [expr {$x - 0.16}] [expr {$y - 0.13}] [expr {$x + 0.16}] [expr {$y + 0.13}]
-    cut via1 [expr {$x - 0.13}] [expr {$y - 0.13}] [expr {$x + 0.13}] [expr {$y + 0.13}]
-}
-
-proc via2 {x y} {
-    rect metal2 [expr {$x - 0.185}] [expr {$y - 0.14}] [expr {$x + 0.185}] [expr {$y + 0.14}]
-    rect metal3 [expr {$x - 0.165}] [expr {$y - 0.165}] [expr {$x + 0.165}] [expr {$y + 0.165}]
-    cut via2 [expr {$x - 0.14}] [expr {$y - 0.14}] [expr {$x + 0.14}] [expr {$y + 0.14}]
-}
 
 # A row of via2 cuts under a wide metal3 column
 proc via2_bar {x width y} {
     set half [expr {$width / 2.0}]
     rect metal2 [expr {$x - $half - 0.045}] [expr {$y - 0.14}] [expr {$x + $half + 0.045}] [expr {$y + 0.14}]
     rect metal3 [expr {$x - $half - 0.025}] [expr {$y - 0.165}] [expr {$x + $half + 0.025}] [expr {$y + 0.165}]
-    cut via2 [expr {$x - $half}] [expr {$y - 0.14}] [expr {$x + $half}] [expr {$y + 0.14}]
-}
-
-proc stack {x y dir} {
-    via1 $x $y $dir
-    via2 $x $y
-}
-
-proc hwire {layer x1 x2 y width} {
-    set half [expr {$width / 2.0}]
-    rect $layer $x1 [expr {$y - $half}] $x2 [expr {$y + $half}]
-}
-
-proc vwire {layer x y1 y2 width} {
-    set half [expr {$width / 2.0}]
-    rect $layer [expr {$x - $half}] $y1 [expr {$x + $half}] $y2
+    cut_box via2 [expr {$x - $half}] [expr {$y - 0.14}] [expr {$x + $half}] [expr {$y + 0.14}]
 }
 
 # Device placement
@@ -511,18 +463,9 @@ foreach name $nmos {
 rect nwell [expr {$x_left - 0.18}] [expr {$y_pbot - 0.18}] [expr {$x_right + 0.18}] [expr {[ring_edge MBP top] + 0.18}]
 
 # Contacts
-foreach item $contacts {
-    lassign $item layer x1 y1 x2 y2
-    rect $layer $x1 $y1 $x2 $y2
-}
+paint_contacts
 
 # Labels: ports in the schematic's order
-
-proc pin {name layer x y index} {
-    box [um [expr {$x - 0.05}]] [um [expr {$y - 0.05}]] [um [expr {$x + 0.05}]] [um [expr {$y + 0.05}]]
-    label $name c $layer
-    port make $index
-}
 
 proc track_pin {name index} {
     global track_of track_span

@@ -2,52 +2,7 @@
 
 set out_dir build/layout
 file mkdir $out_dir
-
-# Helpers
-
-proc um {value} {
-    return [format %.3fum $value]
-}
-
-proc rect {layer x1 y1 x2 y2} {
-    box [um $x1] [um $y1] [um $x2] [um $y2]
-    paint $layer
-}
-
-# Contacts are painted last, over the metal drawn around them
-set contacts {}
-
-proc cut {layer x y half} {
-    global contacts
-    lappend contacts [list $layer [expr {$x - $half}] [expr {$y - $half}] [expr {$x + $half}] [expr {$y + $half}]]
-}
-
-# via1 with its metal1 extended along dir (h or v), metal2 along x
-proc via1 {x y dir} {
-    if {$dir eq "h"} {
-        rect metal1 [expr {$x - 0.16}] [expr {$y - 0.13}] [expr {$x + 0.16}] [expr {$y + 0.13}]
-    } else {
-        rect metal1 [expr {$x - 0.13}] [expr {$y - 0.16}] [expr {$x + 0.13}] [expr {$y + 0.16}]
-    }
-    rect metal2 [expr {$x - 0.16}] [expr {$y - 0.13}] [expr {$x + 0.16}] [expr {$y + 0.13}]
-    cut via1 $x $y 0.13
-}
-
-proc via2 {x y} {
-    rect metal2 [expr {$x - 0.185}] [expr {$y - 0.14}] [expr {$x + 0.185}] [expr {$y + 0.14}]
-    rect metal3 [expr {$x - 0.165}] [expr {$y - 0.165}] [expr {$x + 0.165}] [expr {$y + 0.165}]
-    cut via2 $x $y 0.14
-}
-
-proc hwire {layer x1 x2 y width} {
-    set half [expr {$width / 2.0}]
-    rect $layer $x1 [expr {$y - $half}] $x2 [expr {$y + $half}]
-}
-
-proc vwire {layer x y1 y2 width} {
-    set half [expr {$width / 2.0}]
-    rect $layer [expr {$x - $half}] $y1 [expr {$x + $half}] $y2
-}
+source layout/common.tcl
 
 # Device placement
 #
@@ -188,18 +143,9 @@ set y_sample_b [pad_bar MP top]
 pad_bar MP bottom
 
 # Contacts
-foreach item $contacts {
-    lassign $item layer x1 y1 x2 y2
-    rect $layer $x1 $y1 $x2 $y2
-}
+paint_contacts
 
 # Ports, in the schematic's order
-
-proc pin {name layer x y index} {
-    box [um [expr {$x - 0.05}]] [um [expr {$y - 0.05}]] [um [expr {$x + 0.05}]] [um [expr {$y + 0.05}]]
-    label $name c $layer
-    port make $index
-}
 
 pin VDD metal1 $x_p [ring_m1_y MP top] 1
 pin VSS metal1 [expr {$x_n - [get MN ring_x] + 0.085}] $y_c 2

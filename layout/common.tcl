@@ -1,0 +1,69 @@
+# Drawing helpers shared by the layout scripts, in um
+
+proc um {value} {
+    return [format %.3fum $value]
+}
+
+proc rect {layer x1 y1 x2 y2} {
+    box [um $x1] [um $y1] [um $x2] [um $y2]
+    paint $layer
+}
+
+proc hwire {layer x1 x2 y width} {
+    set half [expr {$width / 2.0}]
+    rect $layer [expr {min($x1, $x2)}] [expr {$y - $half}] [expr {max($x1, $x2)}] [expr {$y + $half}]
+}
+
+proc vwire {layer x y1 y2 width} {
+    set half [expr {$width / 2.0}]
+    rect $layer [expr {$x - $half}] [expr {min($y1, $y2)}] [expr {$x + $half}] [expr {max($y1, $y2)}]
+}
+
+# Ports in the schematic's order, labelled on metal in the top cell
+proc pin {name layer x y index} {
+    box [um [expr {$x - 0.05}]] [um [expr {$y - 0.05}]] [um [expr {$x + 0.05}]] [um [expr {$y + 0.05}]]
+    label $name c $layer
+    port make $index
+}
+
+# Contacts are painted last, over the metal drawn around them
+set contacts {}
+
+proc cut_box {layer x1 y1 x2 y2} {
+    global contacts
+    lappend contacts [list $layer $x1 $y1 $x2 $y2]
+}
+
+proc cut {layer x y half} {
+    cut_box $layer [expr {$x - $half}] [expr {$y - $half}] [expr {$x + $half}] [expr {$y + $half}]
+}
+
+proc paint_contacts {} {
+    global contacts
+    foreach item $contacts {
+        lassign $item layer x1 y1 x2 y2
+        rect $layer $x1 $y1 $x2 $y2
+    }
+}
+
+# via1 with its metal1 extended along dir (h or v), metal2 along x
+proc via1 {x y dir} {
+    if {$dir eq "h"} {
+        rect metal1 [expr {$x - 0.16}] [expr {$y - 0.13}] [expr {$x + 0.16}] [expr {$y + 0.13}]
+    } else {
+        rect metal1 [expr {$x - 0.13}] [expr {$y - 0.16}] [expr {$x + 0.13}] [expr {$y + 0.16}]
+    }
+    rect metal2 [expr {$x - 0.16}] [expr {$y - 0.13}] [expr {$x + 0.16}] [expr {$y + 0.13}]
+    cut via1 $x $y 0.13
+}
+
+proc via2 {x y} {
+    rect metal2 [expr {$x - 0.185}] [expr {$y - 0.14}] [expr {$x + 0.185}] [expr {$y + 0.14}]
+    rect metal3 [expr {$x - 0.165}] [expr {$y - 0.165}] [expr {$x + 0.165}] [expr {$y + 0.165}]
+    cut via2 $x $y 0.14
+}
+
+proc stack {x y dir} {
+    via1 $x $y $dir
+    via2 $x $y
+}

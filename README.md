@@ -94,7 +94,7 @@ The comparator is drawn by `layout/comparator.tcl`, which places the kit's own d
 
 ### SAR core, schematic and layout
 
-The array, the bottom-plate switch (one cell, used eleven times), the top-plate switch and the sampling switch are drawn in Magic by one script each, like the comparator, and every bench of the channel that holds them simulates their extracted netlists (capacitance only). Each has a configuration of its own, which signs off its DRC in the kit's KLayout deck and in Magic's full rules, its LVS and one row on that cell alone, driven through a real source impedance with 100 ps edges and loaded as in the channel.
+The array, the bottom-plate switch (one cell, used eleven times), the top-plate switch and the sampling switch are drawn in Magic by one script each, like the comparator, with the drawing helpers that all the scripts share in `layout/common.tcl`, and every bench of the channel that holds them simulates their extracted netlists (capacitance only). Each has a configuration of its own, which signs off its DRC in the kit's KLayout deck and in Magic's full rules, its LVS and one row on that cell alone, driven through a real source impedance with 100 ps edges and loaded as in the channel.
 
 | Row | Limit | Schematic tt | ss_cold | ff_hot | Extracted tt | ss_cold | ff_hot | Unit |
 |---|---|---|---|---|---|---|---|---|
