@@ -67,3 +67,20 @@ proc stack {x y dir} {
     via1 $x $y $dir
     via2 $x $y
 }
+
+# One of the kit's transistors from Magic's generator, with its guard ring (guard 1), placed
+# with its bounding box centred on (x, y) and named as in the schematic. The box is left on it.
+proc place_device {name model w l nf x y extra} {
+    set params [sky130::sky130_fd_pr__${model}_defaults]
+    dict set params w $w
+    dict set params l $l
+    dict set params nf $nf
+    dict set params guard 1
+    foreach {key value} $extra {
+        dict set params $key $value
+    }
+    set cell [magic::gencell_makecell sky130::sky130_fd_pr__$model {*}$params]
+    box 0 0 0 0
+    getcell $cell child 0 0 parent [um $x] [um $y]
+    identify $name
+}

@@ -21,18 +21,7 @@ proc column {x y1 y2} {
 
 proc device {name type w l nf cx cy {extra {}}} {
     global geometry
-    set params [sky130::sky130_fd_pr__${type}_01v8_defaults]
-    dict set params w $w
-    dict set params l $l
-    dict set params nf $nf
-    dict set params guard 1
-    foreach {key value} $extra {
-        dict set params $key $value
-    }
-    set cell [magic::gencell_makecell sky130::sky130_fd_pr__${type}_01v8 {*}$params]
-    box 0 0 0 0
-    getcell $cell child 0 0 parent [um $cx] [um $cy]
-    identify $name
+    place_device $name ${type}_01v8 $w $l $nf $cx $cy $extra
 
     set pitch [expr {$l + 0.29}]
     set pad [expr {$type eq "nfet" ? 0.275 : 0.32}]

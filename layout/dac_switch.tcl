@@ -35,18 +35,7 @@ proc ring_half {l nf} {
 
 proc device {name model w l nf cx cy {extra {}}} {
     global geometry
-    set params [sky130::sky130_fd_pr__${model}_defaults]
-    dict set params w $w
-    dict set params l $l
-    dict set params nf $nf
-    dict set params guard 1
-    foreach {key value} $extra {
-        dict set params $key $value
-    }
-    set cell [magic::gencell_makecell sky130::sky130_fd_pr__$model {*}$params]
-    box 0 0 0 0
-    getcell $cell child 0 0 parent [um $cx] [um $cy]
-    identify $name
+    place_device $name $model $w $l $nf $cx $cy $extra
 
     set pfet [string match pfet* $model]
     set pitch [finger_pitch $l $nf]

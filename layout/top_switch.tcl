@@ -16,18 +16,7 @@ source layout/common.tcl
 
 proc device {name model w l nf x y {extra {}}} {
     global geometry
-    set params [sky130::sky130_fd_pr__${model}_defaults]
-    dict set params w $w
-    dict set params l $l
-    dict set params nf $nf
-    dict set params guard 1
-    foreach {key value} $extra {
-        dict set params $key $value
-    }
-    set cell [magic::gencell_makecell sky130::sky130_fd_pr__${model} {*}$params]
-    box 0 0 0 0
-    getcell $cell child 0 0 parent [um $x] [um $y]
-    identify $name
+    place_device $name $model $w $l $nf $x $y $extra
     set scale [cif scale out]
     lassign [box values] x1 y1 x2 y2
     set ring_bottom [expr {$y1 * $scale + 0.18}]
