@@ -28,7 +28,7 @@ From `signoff run signoff/tacet.toml` in `build/signoff/tacet`, verdict PASS, at
 | dac_half_step | 0.45 to 0.55 | 0.4883 | 0.4919 (median of 8 draws) | 0.4955 | LSB | schematic, cdac, comparator, dac_switch, sample_tg, top_switch extracted | model |
 | dac_carry_dnl | at most 1 | 0.03752 | 0.1161 (median of 8 draws) | 0.2806 | LSB | schematic, cdac, comparator, dac_switch, sample_tg, top_switch extracted | model |
 | sndr_typical | at least 66 | 73.57 | 73.57 | 73.57 | dB | model, from blocks on the schematic, cdac, comparator, dac_switch, sample_tg, top_switch extracted | model |
-| model_cpu (stretch) | at most 60 | 23.39 | 33.91 (median of 8 draws) | 35.49 | s | schematic, cdac, comparator, dac_switch, sample_tg, top_switch extracted | model |
+| model_cpu (stretch) | at most 60 | 28.88 | 40.38 (median of 8 draws) | 43.33 | s | schematic, cdac, comparator, dac_switch, sample_tg, top_switch extracted | model |
 | sndr | at least 66 | 71.28 | 73.43 (median of 8 draws) | 75.96 | dB | model, from blocks on the schematic, cdac, comparator, dac_switch, sample_tg, top_switch extracted | model |
 | sndr_stretch (stretch) | at least 72 | 71.28 | 73.43 (median of 8 draws) | 75.96 | dB | model, from blocks on the schematic, cdac, comparator, dac_switch, sample_tg, top_switch extracted | model |
 | agreement | at most 1.5 | 0 | 0.5625 | 1 | LSB | model against the schematic, cdac, comparator, dac_switch, sample_tg, top_switch extracted | agree |

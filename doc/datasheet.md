@@ -58,7 +58,7 @@ From `signoff run signoff/tacet.toml` in `build/signoff/tacet`, verdict PASS, at
 | converter_offset (stretch) | offset at the converter's input from the trip point, the pedestal and the TIA; positive raises every code | reported | -3.811 | 4.346 (median of 8 draws) | 10.23 | LSB | schematic, cdac, comparator, dac_switch, sample_tg, top_switch extracted | model |
 | converter_offset_sigma (stretch) | spread of the converter's offset over the mismatch samples | reported | 3.625 | 3.692 (sigma of 8 draws) | 3.797 | LSB | schematic, cdac, comparator, dac_switch, sample_tg, top_switch extracted | model |
 | dead_zone (stretch) | high-range photocurrent that still reads as zero current, from a negative offset and the measured transimpedance | reported | 0 | 0 (median of 8 draws) | 0.03108 | uA | schematic, cdac, comparator, dac_switch, sample_tg, top_switch extracted | model |
-| model_cpu (stretch) | CPU time of one model bench sample, simulations included | at most 60 | 23.39 | 33.91 (median of 8 draws) | 35.49 | s | schematic, cdac, comparator, dac_switch, sample_tg, top_switch extracted | model |
+| model_cpu (stretch) | CPU time of one model bench sample, simulations included | at most 60 | 28.88 | 40.38 (median of 8 draws) | 43.33 | s | schematic, cdac, comparator, dac_switch, sample_tg, top_switch extracted | model |
 | logic_power (stretch) | tacet_ctrl's total power from the routed flow at its default activity, the larger of its two corners | reported | 0.2321 | 0.2321 | 0.2321 | mW | routed by the stock flow | flow |
 | sndr | SNDR in an fs/24 band at fs/4, -1 dBFS tone, behavioural model, worst corner and mismatch draw | at least 66 | 71.28 | 73.43 (median of 8 draws) | 75.96 | dB | model, from blocks on the schematic, cdac, comparator, dac_switch, sample_tg, top_switch extracted | model |
 | sndr_stretch (stretch) | SNDR stretch goal, same conditions | at least 72 | 71.28 | 73.43 (median of 8 draws) | 75.96 | dB | model, from blocks on the schematic, cdac, comparator, dac_switch, sample_tg, top_switch extracted | model |
