@@ -58,13 +58,13 @@ Design failures met while building the channel, each with its cause and fix.
 
 **A noise analysis after .save lines has no vectors.** ngspice said "no data saved for Noise analysis" in the trip deck, whose .save keeps four nodes for the trials. The bench deletes the saves before .noise and sets them again after it. A second .noise in the same session stopped ngspice with an internal error, so each session runs one, last or before its transients.
 
-**The trip point through the SAR's own switches costs 10 CPU-seconds a trial.** A firing with the 100 ps step ceiling through the eleven dac_switch cells, the kit buffers and the array took 10 s with KLU and 14.6 s without, against well under a second in the 10 ohm deck, and a search takes 14 trials. A model bench that searched there took 209 CPU-s a sample against a budget of 60. The model bench keeps the 10 ohm deck, whose trip point only shifts the offset (2.91 mV against 3.46 mV at tt, nominal draw), and the agreement bench, which runs once a corner, searches through the switches.
+**The trip point through the SAR's own switches costs 10 CPU-seconds a trial.** A firing with the 100 ps step ceiling through the eleven dac_switch cells, the kit buffers and the array took 10 s with KLU and 14.6 s without, against well under a second in the 10 ohm deck, and a search takes 14 trials. A model bench that searched there took 209 CPU-s a sample against a budget of 60. The model bench keeps the 10 ohm deck, whose trip point only shifts the offset (2.91 mV against 3.46 mV at tt, nominal draw, on the schematic SAR core), and the agreement bench, which runs once a corner, searches through the switches.
 
 **The agreement bench's first runs failed after the channel had converted.** d_cosim could not open the logic's image, because `$ROOT` stands in spice/ctrl.spice, which the channel deck reaches through an include, and ngspice had lower-cased it. The bench now writes the SPICE levels into its run folder with the root written out, as signoff does for a deck. The next run converted and then failed on the channel's printed mid_error_lsb, which the bench's failure filter took for an error message. A line of the form name = number is no longer read as a failure.
 
 **SNDR at the crossings.** `signoff sim crossings/tacet.toml model --corner ss_cold_rc_low,ff_hot_1v62,ss_hot,ff_cold,sf_cold,sf_hot,fs_cold,fs_hot --samples 0 -j 4` gave, on the nominal draw, 74.8 dB at ss_cold_rc_low, 72.6 at ff_hot_1v62, 73.0 at ss_hot, 75.4 at ff_cold, 75.1 at sf_cold, 72.5 at sf_hot, 75.5 at fs_cold and 73.1 at fs_hot. The lowest figures follow the comparator's noise in the heat (0.42 to 0.43 LSB). The TIA sweep reached 10.75 µA at ss_cold_rc_low, where the resistor is low and the tone's peak current highest.
 
-**Three attempts at the 72 dB stretch goal at ff_hot.** The CI run's worst SNDR is 71.30 dB (ff_hot, sample 3), and seven of the eight ff_hot draws lie below 72 dB. The model puts the cause in the comparator's noise (0.44 LSB at the input at ff_hot) and the TIA's sampled noise (0.17 LSB): with an ideal array at G = 0.975 it gives 71.6 to 71.8 dB there, 72.2 to 72.4 dB with the comparator at 0.40 LSB, and 72.2 to 72.5 dB with the TIA's share at 0.12 LSB. The comparator's noise cannot fall much, because its ss_cold figure (0.287 LSB extracted) must stay above the specification's 0.25 LSB and the two move together. Each attempt ran `signoff sim signoff/tacet.toml tia_noise tia_loop startup model --corner ff_hot,tt,ss_cold --samples 0` on a copy with the netlist changed, and none was adopted.
+**Three attempts at the 72 dB stretch goal at ff_hot.** With the SAR core on its schematics, the CI run's worst SNDR was 71.30 dB (ff_hot, sample 3), and seven of the eight ff_hot draws lay below 72 dB. On the drawn core it is 71.28 dB (ff_hot, sample 8), with six of eight below. The model puts the cause in the comparator's noise (0.44 LSB at the input at ff_hot) and the TIA's sampled noise (0.17 LSB): with an ideal array at G = 0.975 it gives 71.6 to 71.8 dB there, 72.2 to 72.4 dB with the comparator at 0.40 LSB, and 72.2 to 72.5 dB with the TIA's share at 0.12 LSB. The comparator's noise cannot fall much, because its ss_cold figure (0.287 LSB extracted) must stay above the specification's 0.25 LSB and the two move together. Each attempt ran `signoff sim signoff/tacet.toml tia_noise tia_loop startup model --corner ff_hot,tt,ss_cold --samples 0` on a copy with the netlist changed, and none was adopted.
 
 | Attempt | TIA output noise at ff_hot | SNDR at ff_hot, nominal draw | Other effects |
 |---|---|---|---|

@@ -71,36 +71,37 @@ Without noise the tone's 21/80 of fs would make the quantization error repeat ev
 
 The agreement bench (`model/tacet/agree_bench.py`, bench `agree`) converts 10, 50 and 90 % of the high range's full scale on the transistor channel and on the model, at the same corner, and prints the largest difference of Y in LSB (`max_diff_lsb`) beside each code's frozen residue in the model. It runs the channel bench's own deck, with the run's models and cells in front and the corner's parameters and the three photocurrents after the deck's own, and measures the model's parameters itself, because benches share no results. The model then has every noise source at zero, since device noise is silent in the transient.
 
-The trip point there is searched through the SAR's own dac_switch cells (`sar_trip.sp`), in the repeat-firing state at mid-scale (code 511 with BT on VMID) and from the same sampling sequence. This deck holds exactly the circuit of the DAC deck, so the steps and the trip point come from one draw. The trip point moves with the plates' drive: at tt it is 3.46 mV through the real switches against 2.91 mV in the 10 ohm deck. A trial there costs about 10 CPU-seconds, which the agreement bench can spend once at each corner and the model bench could not spend at 24 samples. The model bench's printed offsets are therefore about 0.6 LSB low, which does not change its SNDR.
+The trip point there is searched through the SAR's own dac_switch cells (`sar_trip.sp`), in the repeat-firing state at mid-scale (code 511 with BT on VMID) and from the same sampling sequence. This deck holds exactly the circuit of the DAC deck, so the steps and the trip point come from one draw. The trip point moves with the plates' drive: at tt on the nominal draw the SAR's offset is 3.77 LSB through the real switches against 3.09 LSB from the 10 ohm deck (trip point 2.53 mV). A trial there costs about 10 CPU-seconds, which the agreement bench can spend once at each corner and the model bench could not spend at 24 samples. The model bench's printed offsets are therefore about 0.7 LSB low, which does not change its SNDR.
 
 ## Results
 
-Eight mismatch samples at each corner, from the last CI run of `signoff run signoff/tacet.toml` (the same figures as `signoff sim signoff/tacet.toml model agree`), with the comparator on its extracted layout, the SR latch of kit NOR gates, and the other blocks on their schematics. The sigma rows are over the eight samples, and the agreement bench runs on the nominal draw. The datasheet gives the rows' limits and the same figures from the run's values.
+Eight mismatch samples at each corner, from the last CI run of `signoff run signoff/tacet.toml` (the same figures as `signoff sim signoff/tacet.toml model agree`), with the comparator and the SAR core (cdac, dac_switch, top_switch, sample_tg) on their extracted layouts, the SR latch of kit NOR gates, and the TIA on its schematics. The sigma rows are over the eight samples, and the agreement bench runs on the nominal draw. The datasheet gives the rows' limits and the same figures from the run's values.
 
 | Figure | tt | ss_cold | ff_hot | Unit |
 |---|---|---|---|---|
-| MSB step w9 | 502.09 to 502.32 | 504.31 to 504.52 | 498.94 to 499.19 | LSB |
-| Half step | 0.487 to 0.493 | 0.490 to 0.495 | 0.484 to 0.490 | LSB |
-| Largest carry DNL | 0.075 to 0.267 | 0.073 to 0.276 | 0.097 to 0.287 | LSB |
-| Trip point, 10 ohm deck | -1.74 to 9.64 | -2.72 to 8.62 | -0.38 to 11.20 | mV |
-| Pedestal | -0.211 to -0.170 | -0.195 to -0.175 | -0.219 to -0.161 | mV |
+| MSB step w9 | 505.09 to 505.30 | 506.51 to 506.71 | 503.20 to 503.42 | LSB |
+| Half step | 0.490 to 0.494 | 0.492 to 0.496 | 0.488 to 0.492 | LSB |
+| Largest carry DNL | 0.038 to 0.271 | 0.066 to 0.262 | 0.046 to 0.281 | LSB |
+| G | 0.9868 | 0.9894 | 0.9831 | |
+| Trip point, 10 ohm deck | -2.14 to 9.26 | -2.93 to 8.40 | -1.12 to 10.46 | mV |
+| Pedestal | -0.159 to -0.126 | -0.161 to -0.143 | -0.146 to -0.102 | mV |
 | Comparator noise (estimate from .noise), at TOP | 0.359 to 0.370 | 0.284 to 0.295 | 0.427 to 0.439 | LSB |
 | TIA offset | -1.99 to 2.22 | -1.53 to 2.67 | -2.34 to 1.98 | mV |
 | Transimpedance, high range | 100.5 to 100.8 | 110.5 to 110.7 | 89.2 to 89.5 | kOhm |
-| TIA output noise, 1 Hz to 100 MHz (estimate from .noise) | 124.1 to 124.9 | 101.8 to 102.2 | 144.3 to 145.8 | µV |
-| kT/C of the array (estimate from .noise) | 35.6 to 35.7 | 23.7 to 24.9 | 45.1 | µV |
-| Sampled noise at the input, TIA and kT/C | 0.147 to 0.148 | 0.119 to 0.120 | 0.172 to 0.174 | LSB |
+| TIA output noise, 1 Hz to 100 MHz (estimate from .noise) | 123.7 to 124.4 | 101.2 to 101.7 | 144.2 to 145.6 | µV |
+| kT/C of the array (estimate from .noise) | 34.0 | 22.9 to 23.6 | 42.3 | µV |
+| Sampled noise at the input, TIA and kT/C | 0.146 to 0.147 | 0.118 to 0.119 | 0.171 to 0.172 | LSB |
 | TIA sweep's highest current | 8.85 to 8.90 | 8.05 to 8.10 | 9.98 to 10.04 | µA |
-| Converter offset | -3.02 to 9.71 | -3.54 to 8.91 | -1.96 to 11.27 | LSB |
-| Dead zone | 0 to 0.026 | 0 to 0.028 | 0 to 0.019 | µA |
-| SNDR, fs/24 band, -1 dBFS (model) | 72.90 to 74.06 | 74.92 to 75.74 | 71.30 to 72.21 | dB |
-| CPU time per sample | 39 to 49 | 41 to 49 | 40 to 47 | s |
-| Agreement, largest difference of Y (nominal draw) | 0.375 | 1 | 1 | LSB |
-| Agreement codes, transistors (model) | 96/463/830 (96/463/829) | 105/507/910 (105/507/910) | 87/413/738 (88/413/738) | |
+| Converter offset | -3.55 to 9.14 | -3.81 to 8.58 | -2.93 to 10.23 | LSB |
+| Dead zone | 0 to 0.031 | 0 to 0.030 | 0 to 0.029 | µA |
+| SNDR, fs/24 band, -1 dBFS (model) | 73.01 to 73.61 | 74.41 to 75.96 | 71.28 to 72.41 | dB |
+| CPU time per sample | 38 to 41 | 38 to 43 | 29 to 34 | s |
+| Agreement, largest difference of Y (nominal draw) | 0.5625 | 0 | 1 | LSB |
+| Agreement codes, transistors (model) | 96/462/829 (96/462/829) | 104/507/910 (105/507/910) | 87/411/738 (87/412/737) | |
 
-The CPU time includes every simulation, on a machine that ran the other benches at the same time. The SNDR is lowest at ff_hot, where the comparator's noise (0.44 LSB at the input) and the TIA's (0.17 LSB) are highest, and it misses the 72 dB stretch goal in seven of the eight draws there. The kT/C figures lie 8 to 20 % below kT/C of the array's nominal capacitance, most at ss_cold. We have not traced the difference, and they are small beside the TIA's share either way.
+The CPU time includes every simulation, on a machine that ran the other benches at the same time. The SNDR is lowest at ff_hot, where the comparator's noise (0.44 LSB at the input) and the TIA's (0.17 LSB) are highest, and it misses the 72 dB stretch goal in six of the eight draws there. The kT/C figures lie 13 to 23 % below kT/C of the MIM units' nominal capacitance, most at ss_cold. The drawn array's 292 fF between TOP and the bit lines adds about 11 % to the sampling capacitance, which accounts for about 5 % of the difference. We have not traced the rest, and the figures are small beside the TIA's share either way.
 
-In the agreement bench each difference of 1 LSB is a repeat-firing decision that goes the other way: at ss_cold the 90 % conversion's residue is -0.14 LSB in the model, and the transistors counted 18 ones, so the two stand about 0.14 LSB or more apart there. At tt the 50 % conversion split its 18 firings 6 to 12 on the transistors, where device noise is silent, so its residue sat at the trip point itself, while the model puts it at -0.20 LSB.
+In the agreement bench at ff_hot the 90 % conversion gives code 738 on the transistors and 737 in the model, both with no ones among the repeat firings, so Y differs by one LSB. The model puts that residue 0.17 LSB below its repeat threshold, while the transistors kept b0 at 738, so the two put that input at least 0.67 LSB apart. The model takes one trip point, measured at mid-scale, and the trip point's dependence on the code is an open item. At tt the 50 % and 90 % conversions split their 18 firings on the transistors, where device noise is silent, so those residues sat at the trip point itself, while the model puts them at +0.32 and -0.26 LSB.
 
 ## Comparator memory
 
