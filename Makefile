@@ -64,10 +64,15 @@ cdac-couplings: all $(VENV)/done
 # Crossings of the specification's ranges, outside CI. Each configuration in crossings/ runs its
 # own benches at every crossing, and the report is written even when a row is missed.
 CROSSING_CORNERS := ss_cold_rc_low,ff_hot_1v62,ss_hot,ff_cold,sf_cold,sf_hot,fs_cold,fs_hot
-CROSSING_CONFIGS := tacet
+CROSSING_CONFIGS := tacet cdac dac_switch top_switch sample_tg
 CROSSING_BENCHES_tacet := tia_loop tia_noise startup comparator_noise model channel
+CROSSING_BENCHES_cdac := cdac
+CROSSING_BENCHES_dac_switch := dac_switch_settling
+CROSSING_BENCHES_top_switch := top_switch_pedestal
+CROSSING_BENCHES_sample_tg := sample_tg_settling
+CROSSING_JOBS ?= 4
 
-crossing_command = signoff sim crossings/$(1).toml $(CROSSING_BENCHES_$(1)) --corner $(CROSSING_CORNERS) --samples 0 -j 4 --out build/crossings/$(1)
+crossing_command = signoff sim crossings/$(1).toml $(CROSSING_BENCHES_$(1)) --corner $(CROSSING_CORNERS) --samples 0 -j $(CROSSING_JOBS) --out build/crossings/$(1)
 
 define crossing_run
 printf 'config = "crossings/$(1).toml"\nbenches = "$(CROSSING_BENCHES_$(1))"\ncommand = "$(call crossing_command,$(1))"\n' > build/crossings/$(1).run

@@ -155,7 +155,7 @@ tacet_ctrl goes from its RTL through the stock ORFS flow on sky130hd (`flow/`), 
 
 ### Crossings
 
-The specification's ranges also cross in eight corners that the locked set leaves out. `make crossings` runs them outside CI, because CI signs off every configuration in `signoff/` and the crossings take about 35 minutes on 4 cores.
+The specification's ranges also cross in eight corners that the locked set leaves out. `make crossings` runs them outside CI, because CI signs off every configuration in `signoff/` and the crossings take about 11 minutes on 8 cores (`make crossings CROSSING_JOBS=8`).
 
 | Corner | Process | VDD (V) | Temperature (°C) | Res and cap |
 |---|---|---|---|---|
@@ -166,7 +166,7 @@ The specification's ranges also cross in eight corners that the locked set leave
 | sf_cold, sf_hot | sf | 1.62 | -40, 85 | high |
 | fs_cold, fs_hot | fs | 1.62 | -40, 85 | high |
 
-Where the specification leaves the supply or the passives open we took the harder value, and `crossings/corners.toml` gives the reason beside each corner. The target runs tia_loop, tia_noise, startup, comparator_noise, the model bench on its nominal draw and the channel at every crossing through `signoff sim`, and `crossings/report.py` writes the [Crossings document](doc/crossings.md) from signoff's own tables. In the last run, with the drawn comparator, every binding row held at every crossing. The lowest comparator noise was 0.281 LSB at fs_cold and the highest 90 % code 976 at fs_hot (`make crossings`). The 10 kOhm noise stretch goal was missed at ff_hot_1v62 (2.38 pA/rtHz) and fs_hot (2.16 pA/rtHz). The first crossings run found the TIA's input pair at the edge of saturation at fs_hot, and the mirror and output NMOS were resized (see the design notes). The model bench with its conversion ran again at the eight crossings on the nominal draw, and the SNDR lay between 72.5 dB (sf_hot) and 75.5 dB (fs_cold); the design notes give each figure and the command.
+Where the specification leaves the supply or the passives open we took the harder value, and `crossings/corners.toml` gives the reason beside each corner. The target runs tia_loop, tia_noise, startup, comparator_noise, the model bench on its nominal draw and the channel at every crossing through `signoff sim`, and the rows of the four drawn SAR cells on their own configurations, and `crossings/report.py` writes the [Crossings document](doc/crossings.md) from signoff's own tables. In the last run, with the comparator and the SAR core drawn, every binding row held at every crossing. The lowest comparator noise was 0.281 LSB at fs_cold, the highest 90 % code 976 at fs_hot, the SNDR on the nominal draw lay between 71.94 dB (ff_hot_1v62) and 75.46 dB (fs_cold), and the largest pedestal of top_switch was 0.34 LSB (ss_cold_rc_low). The 10 kOhm noise stretch goal was missed at ff_hot_1v62 (2.38 pA/rtHz) and fs_hot (2.16 pA/rtHz). The first crossings run found the TIA's input pair at the edge of saturation at fs_hot, and the mirror and output NMOS were resized (see the design notes).
 
 ### Open items
 

@@ -16,29 +16,79 @@ The blocks' short benches and the transistor channel, run at the crossings of th
 
 ## crossings/tacet.toml
 
-    signoff sim crossings/tacet.toml tia_loop tia_noise startup comparator_noise model channel --corner ss_cold_rc_low,ff_hot_1v62,ss_hot,ff_cold,sf_cold,sf_hot,fs_cold,fs_hot --samples 0 -j 4 --out build/crossings/tacet
+    signoff sim crossings/tacet.toml tia_loop tia_noise startup comparator_noise model channel --corner ss_cold_rc_low,ff_hot_1v62,ss_hot,ff_cold,sf_cold,sf_hot,fs_cold,fs_hot --samples 0 -j 8 --out build/crossings/tacet
 
 signoff exited with status 0.
 
-Benches: tia_loop, tia_noise, startup, comparator_noise, model, channel. No mismatch sample. signoff's closing line: Not a sign-off. Schematic of sample_tg, cdac, bias, tia_amp, tia_feedback and 9 more; runs in build/crossings/tacet/spec
+Benches: tia_loop, tia_noise, startup, comparator_noise, model, channel. No mismatch sample. signoff's closing line: Not a sign-off. Schematic of bias, tia_amp, tia_feedback, sky130_fd_sc_hd__clkbuf_2, sky130_fd_sc_hd__nor2_1 and 5 more; runs in build/crossings/tacet/spec
 
 | Row | Limit | Unit | ss_cold_rc_low | ff_hot_1v62 | ss_hot | ff_cold | sf_cold | sf_hot | fs_cold | fs_hot | signoff |
 |---|---|---|---|---|---|---|---|---|---|---|---|
-| linearity_tt | at most 3 | LSB | 0.4688 | 0 | 0 | 0.4375 | 0.5 | 0.1562 | 0.5 | 0 | met on the schematic |
-| linearity | at most 3 | LSB | 0.4688 | 0 | 0 | 0.4375 | 0.5 | 0.1562 | 0.5 | 0 | met on the schematic |
-| gain_error (stretch) | no limit | % | -16.92 | -10.46 | 17.83 | 11.94 | 11.37 | 18.61 | 11.37 | 18.65 | measured on the schematic (stretch) |
-| offset_error (stretch) | no limit | LSB | 6.445 | 6.5 | 2.75 | 5.109 | 4.625 | 3.352 | 4.625 | 5 | measured on the schematic (stretch) |
-| power | at most 0.9 | mW | 0.4364 | 0.5767 | 0.4127 | 0.367 | 0.2853 | 0.399 | 0.2893 | 0.4048 | met on the schematic |
+| linearity_tt | at most 3 | LSB | 0 | 5.684e-14 | 0 | 0.4688 | 0.4688 | 0.3125 | 0.0625 | 0.5 | met on the schematic |
+| linearity | at most 3 | LSB | 0 | 5.684e-14 | 0 | 0.4688 | 0.4688 | 0.3125 | 0.0625 | 0.5 | met on the schematic |
+| gain_error (stretch) | no limit | % | -17.05 | -10.46 | 17.83 | 11.93 | 11.37 | 18.57 | 11.37 | 18.52 | measured on the schematic (stretch) |
+| offset_error (stretch) | no limit | LSB | 6.5 | 5.5 | 3.75 | 5.055 | 4.633 | 3.078 | 4.625 | 5.125 | measured on the schematic (stretch) |
+| power | at most 0.9 | mW | 0.4386 | 0.5796 | 0.4152 | 0.3708 | 0.2877 | 0.4016 | 0.2919 | 0.4077 | met on the schematic |
 | tia_noise_high | at most 0.7 | pA/rtHz | 0.4243 | 0.5078 | 0.4391 | 0.3639 | 0.3671 | 0.4384 | 0.3659 | 0.4475 | met on the schematic |
 | tia_noise_low (stretch) | at most 2 | pA/rtHz | 1.974 | **2.377** missed | 1.978 | 1.653 | 1.699 | 1.985 | 1.68 | 2.161 | missed on the schematic (stretch), worst at ff_hot_1v62 |
-| pm_high | at least 55 | deg | 76.09 | 76.11 | 79.46 | 80.01 | 78.65 | 79.53 | 78.62 | 78.47 | met on the schematic |
-| pm_low | at least 55 | deg | 76.32 | 77.32 | 79.35 | 76.9 | 75.57 | 79.07 | 75.7 | 78.96 | met on the schematic |
+| pm_high | at least 55 | deg | 75.84 | 75.88 | 79.25 | 79.79 | 78.44 | 79.32 | 78.4 | 78.28 | met on the schematic |
+| pm_low | at least 55 | deg | 75.72 | 76.8 | 78.85 | 76.24 | 74.93 | 78.56 | 75.05 | 78.5 | met on the schematic |
 | startup | at most 20 | % | 0.1257 | 0.1004 | 0.05132 | 0.1697 | 0.1757 | 0.07396 | 0.1892 | 0.2186 | met on the schematic |
 | comparator_noise | at least 0.25, at most 1 | LSB | 0.2871 | 0.4208 | 0.3961 | 0.3157 | 0.3131 | 0.4291 | 0.2814 | 0.3887 | met on the schematic |
 | half_step | at least 0.45, at most 0.55 | LSB | 0.5 | 0.5001 | 0.5001 | 0.4999 | 0.5 | 0.5001 | 0.5 | 0.5001 | met on the schematic |
-| msb_settling | at most 0.1 | LSB | 0.0005689 | 0.0001707 | 0.0005689 | 0.0005689 | 0.0005689 | 0.0005689 | 0.0005689 | 0.001138 | met on the schematic |
-| nominal_dac_half_step | at least 0.45, at most 0.55 | LSB | 0.4863 | 0.4859 | 0.4914 | 0.4915 | 0.4917 | 0.4915 | 0.4914 | 0.4912 | met on the schematic |
-| nominal_dac_carry_dnl | at most 1 | LSB | 0.05356 | 0.04225 | 0.04326 | 0.03744 | 0.05459 | 0.05104 | 0.03681 | 0.0291 | met on the schematic |
-| nominal_comparator_trip (stretch) | no limit | mV | 4.004 | 3.847 | 1.627 | 2.303 | 1.817 | 1.507 | 1.983 | 1.698 | measured on the schematic (stretch) |
-| nominal_converter_offset (stretch) | no limit | LSB | 6.436 | 5.66 | 2.667 | 4.833 | 4.317 | 2.83 | 4.391 | 4.808 | measured on the schematic (stretch) |
-| nominal_model_cpu (stretch) | no limit | s | 38.89 | 35.93 | 37.54 | 40.25 | 38.29 | 37.13 | 36.99 | 33.37 | measured on the schematic (stretch) |
+| msb_settling | at most 0.1 | LSB | 0.0005689 | 0.001138 | 0.004608 | 0.001138 | 0.001138 | 0.001707 | 0.0006827 | 0.003641 | met on the schematic |
+| sndr_typical | at least 66 | dB | 75.11 | 71.94 | 72.98 | 75.12 | 75.01 | 72.34 | 75.46 | 73.08 | met on the schematic |
+| nominal_dac_half_step | at least 0.45, at most 0.55 | LSB | 0.4903 | 0.4899 | 0.4928 | 0.4936 | 0.4931 | 0.4928 | 0.4936 | 0.493 | met on the schematic |
+| nominal_dac_carry_dnl | at most 1 | LSB | 0.05071 | 0.0441 | 0.195 | 0.03907 | 0.08917 | 0.1495 | 0.04703 | 0.07131 | met on the schematic |
+| nominal_comparator_trip (stretch) | no limit | mV | 3.408 | 3.21 | 1.399 | 2.048 | 1.604 | 1.301 | 1.768 | 1.471 | measured on the schematic (stretch) |
+| nominal_converter_offset (stretch) | no limit | LSB | 5.629 | 4.872 | 2.374 | 4.485 | 4.023 | 2.556 | 4.116 | 4.534 | measured on the schematic (stretch) |
+| nominal_model_cpu (stretch) | no limit | s | 35.17 | 31.16 | 28.48 | 31.86 | 30.79 | 32.13 | 31.83 | 26.53 | measured on the schematic (stretch) |
+
+## crossings/cdac.toml
+
+    signoff sim crossings/cdac.toml cdac --corner ss_cold_rc_low,ff_hot_1v62,ss_hot,ff_cold,sf_cold,sf_hot,fs_cold,fs_hot --samples 0 -j 8 --out build/crossings/cdac
+
+signoff exited with status 0.
+
+Benches: cdac. No mismatch sample. signoff's closing line: Not a sign-off. Extracted netlists; runs in build/crossings/cdac/spec
+
+| Row | Limit | Unit | ss_cold_rc_low | ff_hot_1v62 | ss_hot | ff_cold | sf_cold | sf_hot | fs_cold | fs_hot | signoff |
+|---|---|---|---|---|---|---|---|---|---|---|---|
+| nominal_cdac_carry_dnl | at most 1 | LSB | 0.03838 | 0.03675 | 0.01886 | 0.01937 | 0.01807 | 0.01826 | 0.0193 | 0.01903 | met |
+| nominal_cdac_gain (stretch) | at least 0.97 |  | 0.9871 | 0.9872 | 0.9922 | 0.9922 | 0.9922 | 0.9922 | 0.9921 | 0.9922 | met (stretch) |
+
+## crossings/dac_switch.toml
+
+    signoff sim crossings/dac_switch.toml dac_switch_settling --corner ss_cold_rc_low,ff_hot_1v62,ss_hot,ff_cold,sf_cold,sf_hot,fs_cold,fs_hot --samples 0 -j 8 --out build/crossings/dac_switch
+
+signoff exited with status 0.
+
+Benches: dac_switch_settling. No mismatch sample. signoff's closing line: Not a sign-off. Extracted netlists; runs in build/crossings/dac_switch/spec
+
+| Row | Limit | Unit | ss_cold_rc_low | ff_hot_1v62 | ss_hot | ff_cold | sf_cold | sf_hot | fs_cold | fs_hot | signoff |
+|---|---|---|---|---|---|---|---|---|---|---|---|
+| dac_switch_settling | at most 0.1 | LSB | 6.665e-05 | 0.0003796 | 0.0002142 | 0.000129 | 0.0001853 | 0.0002125 | 0.0001317 | 0.001772 | met |
+
+## crossings/top_switch.toml
+
+    signoff sim crossings/top_switch.toml top_switch_pedestal --corner ss_cold_rc_low,ff_hot_1v62,ss_hot,ff_cold,sf_cold,sf_hot,fs_cold,fs_hot --samples 0 -j 8 --out build/crossings/top_switch
+
+signoff exited with status 0.
+
+Benches: top_switch_pedestal. No mismatch sample. signoff's closing line: Not a sign-off. Extracted netlists; runs in build/crossings/top_switch/spec
+
+| Row | Limit | Unit | ss_cold_rc_low | ff_hot_1v62 | ss_hot | ff_cold | sf_cold | sf_hot | fs_cold | fs_hot | signoff |
+|---|---|---|---|---|---|---|---|---|---|---|---|
+| top_switch_pedestal | at most 0.5 | LSB | 0.3375 | 0.173 | 0.05287 | 0.2407 | 0.2534 | 0.1339 | 0.02854 | 0.1929 | met |
+
+## crossings/sample_tg.toml
+
+    signoff sim crossings/sample_tg.toml sample_tg_settling --corner ss_cold_rc_low,ff_hot_1v62,ss_hot,ff_cold,sf_cold,sf_hot,fs_cold,fs_hot --samples 0 -j 8 --out build/crossings/sample_tg
+
+signoff exited with status 0.
+
+Benches: sample_tg_settling. No mismatch sample. signoff's closing line: Not a sign-off. Extracted netlists; runs in build/crossings/sample_tg/spec
+
+| Row | Limit | Unit | ss_cold_rc_low | ff_hot_1v62 | ss_hot | ff_cold | sf_cold | sf_hot | fs_cold | fs_hot | signoff |
+|---|---|---|---|---|---|---|---|---|---|---|---|
+| sample_tg_settling | at most 0.1 | LSB | 1.347e-06 | 1.923e-06 | 2.197e-06 | 1.593e-06 | 1.285e-06 | 2.219e-06 | 1.354e-06 | 1.969e-06 | met |
