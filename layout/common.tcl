@@ -84,3 +84,41 @@ proc place_device {name model w l nf x y extra} {
     getcell $cell child 0 0 parent [um $x] [um $y]
     identify $name
 }
+
+# A placed device's geometry, which each script's device procedure records: cx, cy, w,
+# strips, pad_top, pad_bottom, pad_half and ring_x at least
+proc get {name key} {
+    global geometry
+    return [dict get $geometry($name) $key]
+}
+
+proc strip {name k} {
+    return [lindex [get $name strips] $k]
+}
+
+# Source or drain strip k to its own guard ring, in local interconnect
+proc tie_to_ring {name k} {
+    set x [strip $name $k]
+    set cy [get $name cy]
+    set half_w [expr {min(0.4, [get $name w] / 2.0 - 0.01)}]
+    set ring_inner [expr {[get $name ring_x] - 0.17}]
+    if {$x < [get $name cx]} {
+        rect locali [expr {[get $name cx] - $ring_inner - 0.05}] [expr {$cy - $half_w}] [expr {$x + 0.05}] [expr {$cy + $half_w}]
+    } else {
+        rect locali [expr {$x - 0.05}] [expr {$cy - $half_w}] [expr {[get $name cx] + $ring_inner + 0.05}] [expr {$cy + $half_w}]
+    }
+}
+
+# An unused gate pad of minimum width is under metal1's minimum area: grow it away from
+# the channel
+proc pad_fill {name side} {
+    set x [get $name cx]
+    set half [get $name pad_half]
+    if {$side eq "top"} {
+        set y [get $name pad_top]
+        rect metal1 [expr {$x - $half}] [expr {$y - 0.115}] [expr {$x + $half}] [expr {$y + 0.175}]
+    } else {
+        set y [get $name pad_bottom]
+        rect metal1 [expr {$x - $half}] [expr {$y - 0.175}] [expr {$x + $half}] [expr {$y + 0.115}]
+    }
+}

@@ -41,24 +41,6 @@ proc device {name type w l nf cx cy {extra {}}} {
         ring_x [expr {$nf * $pitch / 2.0 + 0.655}] ring_y $ring_y]
 }
 
-proc get {name key} {
-    global geometry
-    return [dict get $geometry($name) $key]
-}
-
-# Source or drain strip k to its own guard ring, in local interconnect
-proc tie_to_ring {name k} {
-    set x [lindex [get $name strips] $k]
-    set cy [get $name cy]
-    set half_w [expr {min(0.4, [get $name w] / 2.0 - 0.01)}]
-    set ring_inner [expr {[get $name ring_x] - 0.17}]
-    if {$x < [get $name cx]} {
-        rect locali [expr {[get $name cx] - $ring_inner - 0.05}] [expr {$cy - $half_w}] [expr {$x + 0.05}] [expr {$cy + $half_w}]
-    } else {
-        rect locali [expr {$x - 0.05}] [expr {$cy - $half_w}] [expr {[get $name cx] + $ring_inner + 0.05}] [expr {$cy + $half_w}]
-    }
-}
-
 # Metal1 stub from strip k sideways to a stack at x_stack
 proc stub {name k x_stack} {
     set x [lindex [get $name strips] $k]
@@ -85,20 +67,6 @@ proc gate_stack {name side} {
     }
     stack $x $y v
     return $y
-}
-
-# An unused gate pad of minimum width is under metal1's minimum area: grow it away from
-# the channel
-proc pad_fill {name side} {
-    set x [get $name cx]
-    set half [get $name pad_half]
-    if {$side eq "top"} {
-        set y [get $name pad_top]
-        rect metal1 [expr {$x - $half}] [expr {$y - 0.115}] [expr {$x + $half}] [expr {$y + 0.175}]
-    } else {
-        set y [get $name pad_bottom]
-        rect metal1 [expr {$x - $half}] [expr {$y - 0.175}] [expr {$x + $half}] [expr {$y + 0.115}]
-    }
 }
 
 # Ring side in metal1 (the generator's viagt or viagb), its centre line

@@ -41,15 +41,6 @@ proc device {name model w l nf x y {extra {}}} {
         ring_x [expr {$nf * $pitch / 2.0 + 0.655}] ring_top $ring_top ring_bottom $ring_bottom]
 }
 
-proc get {name key} {
-    global geometry
-    return [dict get $geometry($name) $key]
-}
-
-proc strip {name k} {
-    return [lindex [get $name strips] $k]
-}
-
 # Gate pad at x grown away from the channel to a via1 and via2 just outside it
 proc gate_stack {name x side} {
     set half [get $name pad_half]

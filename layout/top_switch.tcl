@@ -36,28 +36,6 @@ proc device {name model w l nf x y {extra {}}} {
         ring_x [expr {$nf * $pitch / 2.0 + 0.655}] ring_top $ring_top ring_bottom $ring_bottom]
 }
 
-proc get {name key} {
-    global geometry
-    return [dict get $geometry($name) $key]
-}
-
-proc strip {name k} {
-    return [lindex [get $name strips] $k]
-}
-
-# Source or drain strip k to its own guard ring, in local interconnect
-proc tie_to_ring {name k} {
-    set x [strip $name $k]
-    set cy [get $name cy]
-    set half_w [expr {min(0.4, [get $name w] / 2.0 - 0.01)}]
-    set ring_inner [expr {[get $name ring_x] - 0.17}]
-    if {$x < [get $name cx]} {
-        rect locali [expr {[get $name cx] - $ring_inner - 0.05}] [expr {$cy - $half_w}] [expr {$x + 0.05}] [expr {$cy + $half_w}]
-    } else {
-        rect locali [expr {$x - 0.05}] [expr {$cy - $half_w}] [expr {[get $name cx] + $ring_inner + 0.05}] [expr {$cy + $half_w}]
-    }
-}
-
 # Gate pad grown away from the channel to a via1 just outside it
 proc gate_via {name side} {
     set x [get $name cx]
@@ -70,19 +48,6 @@ proc gate_via {name side} {
     rect metal1 [expr {$x - $half}] [expr {$y - 0.16}] [expr {$x + $half}] [expr {$y + 0.16}]
     via1 $x $y v
     return $y
-}
-
-# An unused gate pad is under metal1's minimum area: grow it away from the channel
-proc pad_fill {name side} {
-    set x [get $name cx]
-    set half [get $name pad_half]
-    if {$side eq "top"} {
-        set y [get $name pad_top]
-        rect metal1 [expr {$x - $half}] [expr {$y - 0.115}] [expr {$x + $half}] [expr {$y + 0.175}]
-    } else {
-        set y [get $name pad_bottom]
-        rect metal1 [expr {$x - $half}] [expr {$y - 0.175}] [expr {$x + $half}] [expr {$y + 0.115}]
-    }
 }
 
 proc ring_m1_y {name side} {
