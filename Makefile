@@ -55,6 +55,12 @@ channel: all
 comparator-memory: all $(VENV)/done
 	signoff sim signoff/tacet.toml comparator_memory --corner tt --samples 8 -j 3
 
+# The trip point through the SAR's own switches at codes 0, 511 and 512, at every locked corner.
+# Each corner searches its three codes side by side.
+.PHONY: trip-codes
+trip-codes: all $(VENV)/done
+	signoff sim signoff/tacet.toml trip_codes --corner tt,ss_cold,ff_hot -j 3 --out build/trip_codes
+
 # The extracted array's couplings to TOP outside its MIM units, bit by bit
 .PHONY: cdac-couplings
 cdac-couplings: all $(VENV)/done

@@ -58,3 +58,14 @@ def test_sndr_record_reads_back_and_refuses_a_short_or_garbled_one(tmp_path):
 def linear():
     from tacet import conversion
     return conversion.linear_transfer(100e3, 1e-3, 0.4, highest=9e-6, points=40)
+
+
+def test_trip_codes_are_read_sorted_once_each():
+    assert model_bench.codes_argument("512,0,511,0") == [0, 511, 512]
+
+
+@pytest.mark.parametrize("text", ["", "5l1", "0,1024", "-1,3"])
+def test_trip_codes_outside_the_range_or_garbled_fail(text):
+    import argparse
+    with pytest.raises(argparse.ArgumentTypeError):
+        model_bench.codes_argument(text)

@@ -141,16 +141,19 @@ def latch_nodeset(prefix):
     return [f".nodeset v({prefix}q)=0 v({prefix}qb)={{vdd}}", ""]
 
 
+@dataclass(frozen=True)
 class SarFiring:
-    """Sampling as tacet_ctrl ends it, then the plates straight to a repeat firing at mid-scale.
+    """Sampling as tacet_ctrl ends it, then the plates straight to a repeat firing at a code.
 
-    SAMPLE falls with code 511 and BT on VMID already set, a DAC level of 511.5 LSB, and the
-    comparator fires half a cycle later, as at every trial in the channel. The plates sit on
-    the real dac_switch cells while it fires, so their kickback is the channel's.
+    SAMPLE falls with the code and BT on VMID already set, a DAC level of code + 0.5 LSB, and
+    the comparator fires half a cycle later, as at every trial in the channel. The plates sit
+    on the real dac_switch cells while it fires, so their kickback is the channel's, and the
+    trip point found is the repeat threshold of a conversion that ends on that code.
     """
+    code: int = 511
+
     sample_top = TOP_OPEN
     sample = TOP_OPEN + TCK / 2
-    code = 511
     firing = sample + TCK / 2
     decision = sample + TCK
     end = decision + 0.5e-9
@@ -159,6 +162,10 @@ class SarFiring:
     def level(self):
         """The DAC level in LSB of an ideal array, code plus the half step."""
         return self.code + 0.5
+
+    def __post_init__(self):
+        if not 0 <= self.code < 2 ** BITS:
+            raise ValueError(f"a code from 0 to {2 ** BITS - 1} expected, got {self.code}")
 
     def edges(self):
         edges = {name: [(0, 0)] for name in CONTROLS}

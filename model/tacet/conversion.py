@@ -210,7 +210,11 @@ def model_sndr(converter, transfer, transimpedance, tia_offset, vrefp, vrefn, se
 
 # Agreement with the transistor channel
 
+def quiet_inputs(transfer, currents, vrefp, vrefn):
+    """The converter's inputs (LSB above VREFN) for photocurrents (A) through the TIA's transfer."""
+    return (transfer(np.atleast_1d(currents)) - vrefn) / ((vrefp - vrefn) / LEVELS)
+
+
 def quiet_conversions(converter, transfer, currents, vrefp, vrefn):
     """Photocurrents (A) through the transfer and the converter with every noise source at zero."""
-    inputs = (transfer(np.atleast_1d(currents)) - vrefn) / ((vrefp - vrefn) / LEVELS)
-    return converter.quiet().convert(inputs)
+    return converter.quiet().convert(quiet_inputs(transfer, currents, vrefp, vrefn))

@@ -4,6 +4,7 @@ import argparse
 import os
 import resource
 import sys
+from concurrent.futures import ThreadPoolExecutor
 from dataclasses import dataclass
 from pathlib import Path
 
@@ -117,18 +118,30 @@ def comparator_figures(root, sample):
             "ktc_uv": sampling * 1e6}
 
 
-def sar_trip_figures(root, sample):
-    """Trip point and pedestal as the SAR fires through its own dac_switch cells.
+def sar_trip_figures(root, sample, code=blocks.SarFiring.code):
+    """Trip point and pedestal as the SAR fires through its own dac_switch cells, at a code.
 
     The trip point moves with the plates' impedance, so this search gives the offset that
-    the channel sees. It costs about ten CPU-seconds a trial, too slow for every sample.
+    the channel sees at the repeat firings of a conversion that ends on that code. It costs
+    about ten CPU-seconds a trial, too slow for every sample.
     """
-    deck = sample.write("sar_trip.sp", blocks.sar_deck(root, sample.header, sample.netlist, blocks.SarFiring()))
-    with Session(deck, sample.folder / "sar_trip.log") as session:
-        bench = blocks.SarTripBench(session, sample.vrefp, sample.vrefn)
+    name = f"sar_trip_{code}"
+    deck = sample.write(f"{name}.sp", blocks.sar_deck(root, sample.header, sample.netlist, blocks.SarFiring(code)))
+    with Session(deck, sample.folder / f"{name}.log") as session:
+        bench = blocks.SarTripBench(session, sample.vrefp, sample.vrefn, blocks.SarFiring(code))
         found = find_trip(bench.trial, -blocks.SAR_TRIP_BRACKET, blocks.SAR_TRIP_BRACKET, blocks.TRIP_HALVINGS,
                           blocks.TRIP_SPAN)
     return {"trip_mv": found.trip * 1e3, "pedestal_mv": found.one.pedestal * 1e3}
+
+
+def sar_trips(root, sample, codes):
+    """sar_trip_figures at each code, searched side by side, as {code: figures}."""
+    codes = sorted(codes)
+    if not codes:
+        return {}
+    with ThreadPoolExecutor(max_workers=len(codes)) as pool:
+        found = list(pool.map(lambda code: sar_trip_figures(root, sample, code), codes))
+    return dict(zip(codes, found))
 
 
 def memory_figures(root, sample):
@@ -224,11 +237,24 @@ def cpu_seconds():
     return own.ru_utime + own.ru_stime + children.ru_utime + children.ru_stime
 
 
+def codes_argument(text):
+    try:
+        codes = sorted({int(word) for word in text.split(",")})
+    except ValueError:
+        raise argparse.ArgumentTypeError(f"codes must be integers with commas between them, got {text!r}") from None
+    if not codes or codes[0] < 0 or codes[-1] >= converter.LEVELS:
+        raise argparse.ArgumentTypeError(f"codes must lie from 0 to {converter.LEVELS - 1}, got {text!r}")
+    return codes
+
+
 def main(argv=None):
     parser = argparse.ArgumentParser(prog="python3 -m tacet.model_bench", description=__doc__)
     parser.add_argument("--root", default=".", help="project root")
     parser.add_argument("--memory", action="store_true",
                         help="measure the comparator's memory instead of the block parameters")
+    parser.add_argument("--trip-codes", type=codes_argument, metavar="CODES",
+                        help="measure the trip point through the SAR's own switches at these codes instead, "
+                             "with commas between them")
     arguments = parser.parse_args(argv)
     root = Path(arguments.root).resolve()
 
@@ -236,6 +262,11 @@ def main(argv=None):
         sample = sample_from_environment()
         if arguments.memory:
             figures = memory_figures(root, sample)
+        elif arguments.trip_codes:
+            figures = {}
+            for code, found in sar_trips(root, sample, arguments.trip_codes).items():
+                figures[f"trip_{code}_mv"] = found["trip_mv"]
+                figures[f"pedestal_{code}_mv"] = found["pedestal_mv"]
         else:
             figures = dac_figures(root, sample)
             figures.update(comparator_figures(root, sample))

@@ -85,15 +85,37 @@ def pick(found, name, source="the simulation"):
 
 def run_batch(deck, log):
     """Run a deck with ngspice -b in its own folder and return its printed figures."""
-    deck = Path(deck)
-    process = subprocess.run([executable(), "-b", deck.name], cwd=deck.parent, capture_output=True, text=True)
-    output = process.stdout + process.stderr
-    Path(log).write_text(output)
-    lines = output.splitlines()
-    wrong = failures(lines)
-    if process.returncode != 0 or wrong:
-        raise SimulationError(f"{deck.name} exited with {process.returncode}: " + "; ".join(wrong[:5]))
-    return values(lines)
+    return Batch(deck, log).wait()
+
+
+class Batch:
+    """A deck running with ngspice -b in its own folder while the caller goes on.
+
+    Its output goes straight to the log, because a pipe that nobody reads would stall a
+    long run once it fills.
+    """
+
+    def __init__(self, deck, log):
+        deck = Path(deck)
+        self.name = deck.name
+        self.log = Path(log)
+        with open(self.log, "w") as output:
+            self.process = subprocess.Popen([executable(), "-b", deck.name], cwd=deck.parent, text=True,
+                                            stdin=subprocess.DEVNULL, stdout=output, stderr=subprocess.STDOUT)
+
+    def wait(self):
+        """The printed figures, once the run has ended; raises if it failed."""
+        code = self.process.wait()
+        lines = self.log.read_text().splitlines()
+        wrong = failures(lines)
+        if code != 0 or wrong:
+            raise SimulationError(f"{self.name} exited with {code}: " + "; ".join(wrong[:5]))
+        return values(lines)
+
+    def stop(self):
+        if self.process.poll() is None:
+            self.process.kill()
+            self.process.wait()
 
 
 class Session:
