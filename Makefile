@@ -8,7 +8,7 @@ export PDK_ROOT ?= /opt/pdk
 export PDK ?= sky130A
 export PYTHONPATH := $(CURDIR)/model
 
-.PHONY: all netlists layout layout-picture channel comparator-memory crossings pytest clean
+.PHONY: all netlists layout layout-picture channel comparator-memory crossings views pytest clean
 all: netlists rtl layout
 
 netlists: $(NETLISTS)
@@ -86,6 +86,34 @@ crossings: all
 	$(foreach config,$(CROSSING_CONFIGS),$(call crossing_run,$(config)))
 	$(PYTHON) crossings/report.py --corners $(CROSSING_CORNERS) --output doc/crossings.md $(CROSSING_CONFIGS:%=build/crossings/%)
 	@! grep -h '^status' $(CROSSING_CONFIGS:%=build/crossings/%.run) | grep -qv '= 0$$'
+
+# Each drawn cell's own rows and the channel's benches on the schematics, outside CI, beside the last
+# sign-off on the extracted layouts. The tacet runs take several CPU-hours, so VIEWS_CONFIGS can leave
+# them out, and the report is written even when a row is missed.
+VIEWS_CONFIGS ?= comparator cdac dac_switch top_switch sample_tg tacet
+VIEWS_BENCHES_comparator := comparator_noise
+VIEWS_BENCHES_cdac := cdac
+VIEWS_BENCHES_dac_switch := dac_switch_settling
+VIEWS_BENCHES_top_switch := top_switch_pedestal
+VIEWS_BENCHES_sample_tg := sample_tg_settling
+VIEWS_BENCHES_tacet := channel agree model
+VIEWS_SAMPLES_tacet := 0
+VIEWS_JOBS ?= 2
+
+views_command = signoff sim signoff/$(1).toml $(VIEWS_BENCHES_$(1)) --schematic$(if $(VIEWS_SAMPLES_$(1)), --samples $(VIEWS_SAMPLES_$(1))) -j $(VIEWS_JOBS) --out build/views/$(1)
+
+define views_run
+printf 'config = "signoff/$(1).toml"\nbenches = "$(VIEWS_BENCHES_$(1))"\n$(if $(VIEWS_SAMPLES_$(1)),samples = $(VIEWS_SAMPLES_$(1))\n)command = "$(call views_command,$(1))"\n' > build/views/$(1).run
+$(call views_command,$(1)) > build/views/$(1).log 2>&1; echo "status = $$?" >> build/views/$(1).run
+tail -n 5 build/views/$(1).log
+
+endef
+
+views: all $(VENV)/done
+	@mkdir -p build/views
+	$(foreach config,$(VIEWS_CONFIGS),$(call views_run,$(config)))
+	$(PYTHON) views/report.py --output doc/views.md $(VIEWS_CONFIGS:%=build/views/%)
+	@! grep -h '^status' $(VIEWS_CONFIGS:%=build/views/%.run) | grep -qv '= 0$$'
 
 # The logic through the stock OpenROAD flow on 2 cores, from the RTL into build/flow
 .PHONY: flow

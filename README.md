@@ -86,7 +86,7 @@ Typical is the tt figure on the nominal draw, or the median of tt's draws where 
 |---|---|---|---|---|---|---|---|---|---|
 | Comparator input-referred noise (estimate from .noise) | 0.25 | 1.0 | 0.390 | 0.310 | 0.462 | 0.362 | 0.287 | 0.431 | LSB |
 
-The schematic column comes from `signoff sim signoff/tacet.toml comparator_noise --schematic`, and the extracted one from the comparator's own configuration in the CI run above. The figure is an estimate from .noise at the integration phase's operating point, because ngspice's devices are silent in transient. The residue estimate's table (`rtl/estimate_table.svh`) is built from the extracted figure at tt, 0.362 LSB.
+The schematic columns come from `make views`, which runs the comparator's own configuration on its schematic (`signoff sim signoff/comparator.toml comparator_noise --schematic`), and the extracted ones from that configuration's sign-off run in the summary above. The [views document](doc/views.md) sets the two side by side. The figure is an estimate from .noise at the integration phase's operating point, because ngspice's devices are silent in transient. The residue estimate's table (`rtl/estimate_table.svh`) is built from the extracted figure at tt, 0.362 LSB.
 
 ![Comparator layout](doc/comparator_layout.png)
 
@@ -104,7 +104,7 @@ The array, the bottom-plate switch (one cell, used eleven times), the top-plate 
 | top_switch_pedestal, TOP - VMID on the array after top_switch opens, input at VREFN or VREFP | at most 0.5 | 0.218 | 0.214 | 0.201 | 0.189 | 0.195 | 0.157 | LSB |
 | sample_tg_settling, the bus against the input at the end of sampling, from the opposite reference | at most 0.1 | 5e-7 | 6e-7 | 1.4e-6 | 1.5e-6 | 1.4e-6 | 1.1e-6 | LSB |
 
-The extracted columns are the configurations' own sign-off runs in the summary above, and the schematic columns come from `signoff sim signoff/CELL.toml BENCH --schematic`. The settling rows pass by a wide margin, and their benches also print the time to come within 0.1 LSB, at most 6.0 ns for the MSB plate (ss_cold, against the 15.4 ns to the firing edge) and 14.5 ns for the sampling switch (ss_cold, against a 1.125 µs sampling phase). On the whole channel, against the same benches on the schematic core (`signoff sim signoff/tacet.toml channel agree model --schematic`, where the comparator is a schematic too), the drawn core lowers the channel's codes by 1 to 3 LSB (96/462/829 against 98/463/830 at tt), a shift of the reported offset (4.3 against 6.4 LSB at tt) with the linearity rows met as before, and it raises the worst SNDR from 70.91 dB to 71.28 dB.
+The schematic columns come from `make views`, which runs each cell's own configuration on its schematic (`signoff sim signoff/CELL.toml BENCH --schematic`, the array with its 8 mismatch draws, where each column gives the worst draw), and the extracted columns are the configurations' own sign-off runs in the summary above. The last `make views VIEWS_CONFIGS="comparator cdac dac_switch top_switch sample_tg"`, at tt, ss_cold and ff_hot, set beside `signoff run signoff/CELL.toml` of the same five configurations, gave the figures of both tables again, and the [views document](doc/views.md) holds that run to four digits. The settling rows pass by a wide margin, and their benches also print the time to come within 0.1 LSB, at most 6.0 ns for the MSB plate (ss_cold, against the 15.4 ns to the firing edge) and 14.5 ns for the sampling switch (ss_cold, against a 1.125 µs sampling phase). On the whole channel, against the same benches on the schematic core (`signoff sim signoff/tacet.toml channel agree model --schematic`, where the comparator is a schematic too), the drawn core lowers the channel's codes by 1 to 3 LSB (96/462/829 against 98/463/830 at tt), a shift of the reported offset (4.3 against 6.4 LSB at tt) with the linearity rows met as before, and it raises the worst SNDR from 70.91 dB to 71.28 dB. `make views` runs these benches on the schematic core too, on the nominal draw alone (`--samples 0`, into `build/views/tacet`), but the run behind the views document left them out, so the channel's figures here still come from the command above with the model's 8 draws.
 
 | Cell | Area (µm²) | Wiring (fF) |
 |---|---|---|
@@ -218,4 +218,4 @@ Install what is missing, build everything, run the Python tests and the whole si
 
     bash .ci/run
 
-The Python package (`model/tacet`) needs numpy and scipy, and pytest for its tests. The build installs them in `build/venv`. `make pytest` runs the Python tests alone, `make layout` draws every cell of `layout/` into `build/layout/CELL.gds`, `make layout-picture` redraws the layout pictures with KLayout's Python module, `make cdac-couplings` prints the extracted array's couplings to TOP bit by bit, `make flow` takes the logic through the stock OpenROAD flow into `build/flow`, and `make crossings` runs the crossings. After a sign-off, `make datasheet` rewrites the generated tables of the datasheet and this file from `build/signoff/*/spec/values.csv` and redraws the plots, with matplotlib, which it installs in the venv.
+The Python package (`model/tacet`) needs numpy and scipy, and pytest for its tests. The build installs them in `build/venv`. `make pytest` runs the Python tests alone, `make layout` draws every cell of `layout/` into `build/layout/CELL.gds`, `make layout-picture` redraws the layout pictures with KLayout's Python module, `make cdac-couplings` prints the extracted array's couplings to TOP bit by bit, `make flow` takes the logic through the stock OpenROAD flow into `build/flow`, `make crossings` runs the crossings, and `make views` runs the drawn cells' rows and the channel's benches on the schematics and writes the [views document](doc/views.md) beside the last sign-off of each configuration (`VIEWS_CONFIGS` chooses the configurations and `VIEWS_JOBS` the cores). After a sign-off, `make datasheet` rewrites the generated tables of the datasheet and this file from `build/signoff/*/spec/values.csv` and redraws the plots, with matplotlib, which it installs in the venv.
