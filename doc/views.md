@@ -88,3 +88,32 @@ signoff's netlist column reads schematic on the schematic side and layout on the
 | Row | Limit | Unit | Schematic tt | Schematic ss_cold | Schematic ff_hot | Extracted tt | Extracted ss_cold | Extracted ff_hot | Schematic status | Extracted status |
 |---|---|---|---|---|---|---|---|---|---|---|
 | sample_tg_settling | at most 0.1 | LSB | 4.762e-07 | 6.079e-07 | 1.404e-06 | 1.543e-06 | 1.369e-06 | 1.123e-06 | met on the schematic | met |
+
+## signoff/tacet.toml
+
+Schematic:
+
+    signoff sim signoff/tacet.toml channel agree model --schematic --samples 0 -j 2 --out build/views/tacet
+
+signoff exited with status 0.
+Its closing line: Not a sign-off. Schematic of sky130_fd_sc_hd__clkbuf_4, sky130_fd_sc_hd__buf_2, sky130_fd_sc_hd__buf_4, sky130_fd_sc_hd__inv_2, sky130_fd_sc_hd__buf_1 and 10 more; runs in build/views/tacet/spec
+
+Extracted: no sign-off run.
+
+No extracted figures, because `build/signoff/tacet` holds no sign-off run.
+
+The schematic run takes no mismatch sample, so these rows are left out: sndr, sndr_stretch, dac_half_step, dac_carry_dnl, dac_gain, comparator_trip, comparator_trip_sigma, top_pedestal, comparator_noise_draw, tia_offset, converter_offset, converter_offset_sigma, dead_zone, model_cpu.
+
+| Row | Limit | Unit | Schematic tt | Schematic ss_cold | Schematic ff_hot | Extracted tt | Extracted ss_cold | Extracted ff_hot | Schematic status | Extracted status |
+|---|---|---|---|---|---|---|---|---|---|---|
+| agreement | at most 1.5 | LSB | 0 | 0 | 1 | missing | missing | missing | met on the schematic | missing |
+| linearity_tt | at most 3 | LSB | 0.5 |  |  | missing |  |  | met on the schematic | missing |
+| linearity | at most 3 | LSB | 0.5 | 0.5 | 0.5 | missing | missing | missing | met on the schematic | missing |
+| gain_error (stretch) | no limit | % | 0.6622 | 10.55 | -10.6 | missing | missing | missing | measured on the schematic (stretch) | missing |
+| offset_error (stretch) | no limit | LSB | 6.375 | 5.375 | 7.625 | missing | missing | missing | measured on the schematic (stretch) | missing |
+| power | at most 0.9 | mW | 0.474 |  |  | missing |  |  | met on the schematic | missing |
+| half_step | at least 0.45, at most 0.55 | LSB | 0.5 | 0.5 | 0.5 | missing | missing | missing | met on the schematic | missing |
+| msb_settling | at most 0.1 | LSB | 0.0001707 | 0.0005689 | 0.0005689 | missing | missing | missing | met on the schematic | missing |
+| sndr_typical | at least 66 | dB | 73.36 |  |  | missing |  |  | met on the schematic | missing |
+
+Missing: every extracted figure.
