@@ -88,7 +88,7 @@ crossings: all
 	@! grep -h '^status' $(CROSSING_CONFIGS:%=build/crossings/%.run) | grep -qv '= 0$$'
 
 # Each drawn cell's own rows and the channel's benches on the schematics, outside CI, beside the last
-# sign-off on the extracted layouts. The tacet runs take several CPU-hours, so VIEWS_CONFIGS can leave
+# sign-off on the extracted layouts. The tacet runs take about 1.5 CPU-hours, so VIEWS_CONFIGS can leave
 # them out, and the report is written even when a row is missed.
 VIEWS_CONFIGS ?= comparator cdac dac_switch top_switch sample_tg tacet
 VIEWS_BENCHES_comparator := comparator_noise
