@@ -134,23 +134,49 @@ set y_track0 0.60
 set track_pitch 0.46
 set y_pstack [expr {$y_pbot + 1.10}]
 
-# Switches on the right: MBP over MBN and MUP over MUN, with MDN between the two
+# Switches on the right: MBP over MBN and MUP over MUN, with MDN last. MDN's fingers are
+# the tallest, and a shorter ring on its right would meet its gate bar with its own
+# VSS metal. Name, model, finger width, length and fingers of each.
+set switches {
+    MBP pfet_01v8_lvt 4   0.35 4
+    MUP pfet_01v8_lvt 4   0.35 4
+    MBN nfet_01v8_lvt 2   0.15 4
+    MDN nfet_01v8     2.5 0.15 2
+    MUN nfet_01v8_lvt 2   0.15 2
+}
+foreach {name model w l nf} $switches {
+    dict set switch_size $name [list $model $w $l $nf]
+}
+
+proc switch_half {name} {
+    global switch_size
+    lassign [dict get $switch_size $name] - - l nf
+    return [ring_half $l $nf]
+}
+
+# Centre of finger k of a switch
+proc finger_x {name cx k} {
+    global switch_size
+    lassign [dict get $switch_size $name] - - l nf
+    return [expr {$cx + ($k + 0.5 - $nf / 2.0) * [finger_pitch $l $nf]}]
+}
+
 set slice_count [expr {[llength $slices] / 9}]
 set x_switch [expr {($slice_count - 1) * $slice_pitch + [ring_half 0.15 1] - 0.17}]
-set cx_mbp [expr {$x_switch + [ring_half 0.35 8]}]
-set cx_mup [expr {$cx_mbp + [ring_half 0.35 8] - 0.17 + [ring_half 0.35 8]}]
-set cx_mbn [expr {$x_switch + [ring_half 0.15 8]}]
-set cx_mdn [expr {$cx_mbn + [ring_half 0.15 8] - 0.17 + [ring_half 0.15 5]}]
-set cx_mun [expr {$cx_mdn + [ring_half 0.15 5] - 0.17 + [ring_half 0.15 4]}]
+set cx_mbp [expr {$x_switch + [switch_half MBP]}]
+set cx_mup [expr {$cx_mbp + [switch_half MBP] - 0.17 + [switch_half MUP]}]
+set cx_mbn [expr {$x_switch + [switch_half MBN]}]
+set cx_mun [expr {$cx_mbn + [switch_half MBN] - 0.17 + [switch_half MUN]}]
+set cx_mdn [expr {$cx_mun + [switch_half MUN] - 0.17 + [switch_half MDN]}]
 
-# Where each switch gate drops to its track: a PMOS finger and an NMOS top-pad finger
-# chosen so that no two drops share an x
+# Where each switch gate drops to its track: a PMOS finger and an NMOS top-pad (odd)
+# finger chosen so that no two drops come within 0.58 um of each other
 set switch_taps [list \
-    BUS_OFF [expr {$cx_mbp - 3.5 * 0.64}] \
-    UP_OFF [expr {$cx_mup + 3.5 * 0.64}] \
-    BUS_ON [expr {$cx_mbn + 3.5 * 0.48}] \
-    DN_ON [expr {$cx_mdn - 0.48}] \
-    UP_ON [expr {$cx_mun + 1.5 * 0.48}]]
+    BUS_OFF [finger_x MBP $cx_mbp 0] \
+    UP_OFF [finger_x MUP $cx_mup 1] \
+    BUS_ON [finger_x MBN $cx_mbn 3] \
+    DN_ON [finger_x MDN $cx_mdn 1] \
+    UP_ON [finger_x MUN $cx_mun 1]]
 
 # Nets of the logic: gate taps, and drain drops found from the strip nets. Neighbouring
 # strips of one net are joined by a metal1 jumper over the shared ring and drop once.
@@ -305,17 +331,22 @@ dict for {net span} $track_span {
 
 # Switches
 #
-# The PMOS fingers are 2 um and the NMOS fingers 1 um, so the switches keep the rows'
-# heights. OUT takes the odd strips, never more than the even ones, to keep its junctions
-# small.
+# The switches are drawn in few, tall fingers, because the extracted netlist carries every
+# finger as a device of its own and each one costs a model evaluation at every iteration.
+# Each keeps its edge on the routing channel and grows away from it, so the wiring heights
+# below still fall on its strips. OUT takes the odd strips, never more than the
+# even ones, to keep its junctions small.
 
-set y_pcy [expr {$y_pbot + 1.0 + 0.915}]
-set y_ncy [expr {$y_ntop - 0.87 - 0.5}]
-device MBP pfet_01v8_lvt 2 0.35 8 $cx_mbp $y_pcy {viagt 100 grc 0}
-device MUP pfet_01v8_lvt 2 0.35 8 $cx_mup $y_pcy {viagt 100}
-device MBN nfet_01v8_lvt 1 0.15 8 $cx_mbn $y_ncy {viagb 100 grc 0}
-device MDN nfet_01v8 1 0.15 5 $cx_mdn $y_ncy {viagb 100 grc 0}
-device MUN nfet_01v8_lvt 1 0.15 4 $cx_mun $y_ncy {viagb 100}
+foreach name {MBP MUP MBN MUN MDN} cx [list $cx_mbp $cx_mup $cx_mbn $cx_mun $cx_mdn] \
+        extra {{viagt 100 grc 0} {viagt 100} {viagb 100 grc 0} {viagb 100 grc 0} {viagb 100}} {
+    lassign [dict get $switch_size $name] model w l nf
+    if {[string match pfet* $model]} {
+        set cy [expr {$y_pbot + $w / 2.0 + 0.915}]
+    } else {
+        set cy [expr {$y_ntop - 0.87 - $w / 2.0}]
+    }
+    device $name $model $w $l $nf $cx $cy $extra
+}
 
 # PMOS gates: pads of both sides barred, the channel side dropped to its track
 foreach name {MBP MUP} net {BUS_OFF UP_OFF} {
@@ -339,7 +370,7 @@ foreach name {MBN MDN MUN} net {BUS_ON DN_ON UP_ON} {
     via1 $x $y v
 }
 
-# Sources (the even strips) on metal2 bars: BUS and VUP over the PMOS, BUS, VLO and VUP over
+# Sources (the even strips) on metal2 bars: BUS and VUP over the PMOS, BUS, VUP and VLO under
 # the NMOS
 set y_pbar [expr {$y_pbot + 1.35}]
 set y_nbar $y_nstack
@@ -360,7 +391,7 @@ foreach name {MBP MUP} {
     }
 }
 set x_out1 [expr {[strip MBP 1] - 0.4}]
-set x_out2 [expr {[strip MUP 7] + 0.4}]
+set x_out2 [expr {[lindex [get MUP strips] end-1] + 0.4}]
 hwire metal3 $x_out1 $x_out2 $y_pout 0.8
 foreach name {MBN MDN MUN} {
     set strips [get $name strips]
@@ -368,52 +399,73 @@ foreach name {MBN MDN MUN} {
         via1 [lindex $strips $k] $y_nout v
     }
 }
-hwire metal2 [expr {[strip MBN 1] - 0.16}] [expr {[strip MUN 3] + 0.16}] $y_nout 0.3
+hwire metal2 [expr {[strip MBN 1] - 0.16}] [expr {[lindex [get MDN strips] end-1] + 0.16}] $y_nout 0.3
 
-set out_columns [list [expr {$x_switch + 4.4}] [expr {$x_switch + 6.0}] [expr {$x_switch + 7.6}]]
+set out_columns [list [expr {$x_switch + 3.35}] [expr {$x_switch + 5.6}]]
 foreach x $out_columns {
     vwire metal3 $x [expr {$y_nout - 0.165}] $y_pout 0.8
     via2_bar $x 0.7 $y_nout
 }
 
 # BUS and VUP columns, each from its PMOS bar to its NMOS bar
-set bus_columns [list [expr {$x_switch + 1.7}] [expr {$x_switch + 3.3}]]
-set vup_columns [list [expr {$x_switch + 9.6}] [expr {$x_switch + 10.6}]]
-foreach x [concat $bus_columns $vup_columns] width {0.7 0.7 0.6 0.6} {
+set bus_columns [list [expr {$x_switch + 1.0}] [expr {$x_switch + 2.2}]]
+set vup_columns [list [expr {$x_switch + 4.5}]]
+foreach x [concat $bus_columns $vup_columns] width {0.7 0.7 0.6} {
     vwire metal3 $x [expr {$y_nbar - 0.165}] [expr {$y_pbar + 0.165}] $width
     via2_bar $x [expr {$width - 0.1}] $y_pbar
     via2_bar $x [expr {$width - 0.1}] $y_nbar
 }
 
-# Supplies: a metal1 rail over the PMOS rings and one under the NMOS rings. Each ring's
-# metal1 side is filled out to the rail over the ring's whole width, so the sides of
-# neighbouring rings of different heights merge instead of leaving slivers between them.
+# Supplies: a metal1 rail over the PMOS rings and one under the NMOS rings, each stepped
+# out where the switches stand taller than the logic. A metal1 block beside the first
+# switch joins the two heights. Each ring's metal1 side is filled out to its rail over the
+# ring's whole width, so the sides of neighbouring rings of different heights merge
+# instead of leaving slivers between them.
 
 set x_left [expr {-[ring_half 0.15 1]}]
-set x_right [expr {$cx_mup + [ring_half 0.35 8]}]
-set y_vdd_low [expr {[ring_edge MBP top] - 0.17}]
-set y_vss_high [expr {[ring_edge MBN bottom] + 0.17}]
-rect metal1 $x_left $y_vdd_low $x_right [expr {$y_vdd_low + 0.44}]
-rect metal1 $x_left [expr {$y_vss_high - 0.44}] [expr {$cx_mun + [ring_half 0.15 4]}] $y_vss_high
-set pmos {MBP MUP}
-set nmos {MBN MDN MUN}
+set x_right [expr {$cx_mup + [switch_half MUP]}]
+set x_nright [expr {$cx_mdn + [switch_half MDN]}]
+set logic_pmos {}
+set logic_nmos {}
 for {set i 0} {$i < $slice_count} {incr i} {
-    lappend pmos [lindex $slices [expr {9 * $i + 1}]]
-    lappend nmos [lindex $slices [expr {9 * $i + 5}]]
+    lappend logic_pmos [lindex $slices [expr {9 * $i + 1}]]
+    lappend logic_nmos [lindex $slices [expr {9 * $i + 5}]]
 }
-foreach name $pmos {
-    set x [get $name cx]
-    set half [get $name ring_x]
-    rect metal1 [expr {$x - $half}] [expr {[ring_edge $name top] - 0.2}] [expr {$x + $half}] [expr {$y_vdd_low + 0.1}]
+set logic_top [tcl::mathfunc::max {*}[lmap name $logic_pmos {ring_edge $name top}]]
+set logic_bottom [tcl::mathfunc::min {*}[lmap name $logic_nmos {ring_edge $name bottom}]]
+set switch_top [tcl::mathfunc::max {*}[lmap name {MBP MUP} {ring_edge $name top}]]
+set switch_bottom [tcl::mathfunc::min {*}[lmap name {MBN MDN MUN} {ring_edge $name bottom}]]
+
+set y_vdd_low [expr {$logic_top - 0.17}]
+set y_vdd_switch [expr {$switch_top - 0.17}]
+set y_vss_high [expr {$logic_bottom + 0.17}]
+set y_vss_switch [expr {$switch_bottom + 0.17}]
+set x_step [expr {$x_switch + 0.17}]
+rect metal1 $x_left $y_vdd_low $x_step [expr {$y_vdd_low + 0.44}]
+rect metal1 $x_switch $y_vdd_switch $x_right [expr {$y_vdd_switch + 0.44}]
+rect metal1 [expr {$x_switch - 0.5}] $y_vdd_low $x_step [expr {$y_vdd_switch + 0.44}]
+rect metal1 $x_left [expr {$y_vss_high - 0.44}] $x_step $y_vss_high
+rect metal1 $x_switch [expr {$y_vss_switch - 0.44}] $x_nright $y_vss_switch
+rect metal1 [expr {$x_switch - 0.5}] [expr {$y_vss_switch - 0.44}] $x_step $y_vss_high
+
+foreach names [list $logic_pmos {MBP MUP}] y_rail [list $y_vdd_low $y_vdd_switch] {
+    foreach name $names {
+        set x [get $name cx]
+        set half [get $name ring_x]
+        rect metal1 [expr {$x - $half}] [expr {[ring_edge $name top] - 0.2}] [expr {$x + $half}] [expr {$y_rail + 0.1}]
+    }
 }
-foreach name $nmos {
-    set x [get $name cx]
-    set half [get $name ring_x]
-    rect metal1 [expr {$x - $half}] [expr {$y_vss_high - 0.1}] [expr {$x + $half}] [expr {[ring_edge $name bottom] + 0.2}]
+foreach names [list $logic_nmos {MBN MDN MUN}] y_rail [list $y_vss_high $y_vss_switch] {
+    foreach name $names {
+        set x [get $name cx]
+        set half [get $name ring_x]
+        rect metal1 [expr {$x - $half}] [expr {$y_rail - 0.1}] [expr {$x + $half}] [expr {[ring_edge $name bottom] + 0.2}]
+    }
 }
 
-# One well under the PMOS row
-rect nwell [expr {$x_left - 0.18}] [expr {$y_pbot - 0.18}] [expr {$x_right + 0.18}] [expr {[ring_edge MBP top] + 0.18}]
+# One well under the PMOS row, taller over the switches
+rect nwell [expr {$x_left - 0.18}] [expr {$y_pbot - 0.18}] [expr {$x_right + 0.18}] [expr {$logic_top + 0.18}]
+rect nwell [expr {$x_switch - 0.18}] [expr {$y_pbot - 0.18}] [expr {$x_right + 0.18}] [expr {$switch_top + 0.18}]
 
 # Contacts
 paint_contacts
@@ -428,7 +480,7 @@ proc track_pin {name index} {
 pin VDD metal1 0 [expr {$y_vdd_low + 0.22}] 1
 pin VSS metal1 0 [expr {$y_vss_high - 0.22}] 2
 pin BUS metal2 [lindex $bus_columns 0] $y_pbar 3
-pin VUP metal2 [lindex $vup_columns 1] $y_pbar 4
+pin VUP metal2 [lindex $vup_columns end] $y_pbar 4
 pin VLO metal2 [strip MDN 2] $y_nbar 5
 track_pin SAMPLE 6
 track_pin D 7

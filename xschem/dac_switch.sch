@@ -752,7 +752,7 @@ T {Switches} -20 610 0 0 0.3 0.3 {}
 C {sky130_fd_pr/nfet_01v8_lvt.sym} 0 700 0 0 {name=MBN
 L=0.15
 W=8
-nf=8
+nf=4
 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'"
 pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
@@ -771,7 +771,7 @@ T {bus gate N (lvt): carries the low half of the 0.40 V to 1.30 V bus} 70 690 0 
 C {sky130_fd_pr/pfet_01v8_lvt.sym} 0 900 0 0 {name=MBP
 L=0.35
 W=16
-nf=8
+nf=4
 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'"
 pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
@@ -790,7 +790,7 @@ T {bus gate P (lvt, L=0.35 minimum): upper half, the pair is 1.5 kOhm at worst (
 C {sky130_fd_pr/nfet_01v8_lvt.sym} 700 700 0 0 {name=MUN
 L=0.15
 W=4
-nf=4
+nf=2
 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'"
 pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
@@ -809,7 +809,7 @@ T {upper N (lvt): helps the P carry VMID (0.85 V) for the terminating unit, wher
 C {sky130_fd_pr/pfet_01v8_lvt.sym} 700 900 0 0 {name=MUP
 L=0.35
 W=16
-nf=8
+nf=4
 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'"
 pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
@@ -828,7 +828,7 @@ T {upper P (lvt): about 430 Ohm to VREFP at ss_cold, tau 0.8 ns on the 1.77 pF M
 C {sky130_fd_pr/nfet_01v8.sym} 1400 700 0 0 {name=MDN
 L=0.15
 W=5
-nf=5
+nf=2
 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'"
 pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"

@@ -145,6 +145,41 @@ The 292 fF between TOP and the bit lines moves with the plates, so it adds to ev
 
 **Measures on a difference read in microvolt steps.** ngspice's `meas ... find v(a,b)` fails on a two-node expression, and a difference of two measured voltages comes out in 1 µV steps, because each measure keeps seven digits (5.7e-4 LSB in the dac_switch bench). The switch benches form the difference as a vector and measure that, and run at reltol 1e-5, since the default would allow 1.3 mV on a plate against a 0.18 mV limit.
 
+**The extracted switches doubled the channel's run time.** Magic extracts every finger as a device of its own, and every transistor of the kit carries a body resistor network with three internal nodes (the models set rbodymod = 1). Drawn in 1 µm and 2 µm fingers, dac_switch came out at 73 devices against the schematic's 45, and its eleven copies added model evaluations and matrix rows to every Newton iteration of the channel. The switches are now drawn in fewer, taller fingers, and the schematic's nf follows the layout:
+
+| Device | W/L (µm) | Fingers before | Fingers now | Finger width now (µm) |
+|---|---|---|---|---|
+| MBP | 16/0.35 | 8 | 4 | 4 |
+| MUP | 16/0.35 | 8 | 4 | 4 |
+| MBN | 8/0.15 | 8 | 4 | 2 |
+| MUN | 4/0.15 | 4 | 2 | 2 |
+| MDN | 5/0.15 | 5 | 2 | 2.5 |
+
+The switches now stand taller than the logic, so both supply rails step out over them. The logic keeps its 40 transistors, because every gate of the break-before-make chain either sets the non-overlap or drives a switch gate, and the fall to VREFN had only 24 ps left against 6 ns at ss_cold. The extracted cell (`signoff extract signoff/dac_switch.toml dac_switch`) went from 73 devices, 197 capacitors (20 below 10 aF) and 130.4 fF of wiring to 56 devices, 198 capacitors (22 below 10 aF) and 121.1 fF. Its bounding box grew from 408.6 µm² to 500.1 µm².
+
+We compared netlists on a copy of the channel bench that stops at 2.6 µs, after the first conversion, with `rusage all` added. Each ran through `signoff sim` at tt, with the netlist under test given through the cell's `extracted` key. The runs shared the machine with eight other simulations, so their CPU times carry some noise.
+
+| dac_switch netlist | Devices | Time points | Iterations | Load (s) | Factor (s) | Solve (s) | Analysis (s) |
+|---|---|---|---|---|---|---|---|
+| Magic, old layout | 73 | 9,522 | 31,753 | 296.6 | 112.6 | 49.5 | 506.9 |
+| Old layout, parallel fingers merged by hand | 45 | 9,580 | 32,123 | 210.7 | 74.7 | 29.2 | 350.2 |
+| Magic, new layout | 56 | 9,509 | 31,729 | 217.3 | 71.1 | 26.6 | 350.7 |
+| New layout, couplings between inner nets moved to VSS | 56 | 9,613 | 32,464 | 231.9 | 80.1 | 31.0 | 379.6 |
+| New layout, every coupling of an inner net moved to VSS | 56 | 9,700 | 32,366 | 238.8 | 83.0 | 33.9 | 392.2 |
+| Schematics of every cell (`--schematic`) | 45 | 9,682 | 32,552 | 162.1 | 51.1 | 17.6 | 258.3 |
+
+The new layout costs as little as one device per transistor would, so fewer fingers still would gain nothing measurable. Taking couplings out of the matrix did not make the run faster, so every bench simulates the cell as Magic extracts it. The rest of the gap to the schematics is not explained yet.
+
+The MSB plate settles faster at every corner. OUT's own capacitance fell by only 3 fF (wiring 16.4 to 13.2 fF, junction area 7.59 to 7.45 µm²) against more than a picofarad of plate, so the gain does not come from the load. `signoff run signoff/dac_switch.toml` gives:
+
+| Corner | dac_switch_settling before (LSB) | Now (LSB) | Rise into 0.1 LSB before / now (ns) | Fall into 0.1 LSB before / now (ns) |
+|---|---|---|---|---|
+| tt | 0.000105 | 0.000099 | 4.17 / 4.02 | 3.19 / 3.00 |
+| ss_cold | 0.000179 | 0.000166 | 5.88 / 5.65 | 5.98 / 5.31 |
+| ff_hot | 0.000057 | 0.000053 | 2.95 / 2.85 | 2.10 / 2.02 |
+
+**MDN's gate bar met a shorter ring's VSS metal.** With MDN between MBN and MUN as before, its 2.5 µm fingers made its ring taller than MUN's. The gate bar that runs over its right-hand ring side then reached below MUN's ring into MUN's bottom-side metal1 and its fill to the rail, and LVS found DN_ON shorted to VSS. MDN now stands last in the row, where no ring is beside its gate bar.
+
 ## Benches
 
 **The MSB settling figure read an edge that was not there.** The channel bench took the MSB plate's fall from the 50 % conversion, on the assumption that the MSB is cleared there. At ss, 1.62 V, 85 °C the 50 % code is 537 (and 513 at ff, 1.98 V, -40 °C), so the plate stays on VREFP and the figure read 511.9 LSB. The rise and the fall are now read on the 10 % conversion (D9 = 0) and the plate that stays on VREFP at the next trial on the 90 % conversion (D9 = 1). If either code shows the other decision, the bench prints no msb_settle_lsb and the row fails. At tt the three readings are 0.00057, 0.00011 and 0 LSB (`signoff sim signoff/tacet.toml channel --corner tt`).
