@@ -145,7 +145,7 @@ The 292 fF between TOP and the bit lines moves with the plates, so it adds to ev
 
 **Measures on a difference read in microvolt steps.** ngspice's `meas ... find v(a,b)` fails on a two-node expression, and a difference of two measured voltages comes out in 1 µV steps, because each measure keeps seven digits (5.7e-4 LSB in the dac_switch bench). The switch benches form the difference as a vector and measure that, and run at reltol 1e-5, since the default would allow 1.3 mV on a plate against a 0.18 mV limit.
 
-**The extracted switches doubled the channel's run time.** Magic extracts every finger as a device of its own, and every transistor of the kit carries a body resistor network with three internal nodes (the models set rbodymod = 1). Drawn in 1 µm and 2 µm fingers, dac_switch came out at 73 devices against the schematic's 45, and its eleven copies added model evaluations and matrix rows to every Newton iteration of the channel. The switches are now drawn in fewer, taller fingers, and the schematic's nf follows the layout:
+**The extracted switches slowed the channel.** Magic extracts every finger as a device of its own, and every transistor of the kit brings internal nodes into the matrix (its body resistor network alone adds three, since the models set rbodymod = 1). Drawn in 1 µm and 2 µm fingers, dac_switch came out at 73 devices against the schematic's 45, and its eleven copies added model evaluations and matrix rows to every Newton iteration of the channel. The switches are now drawn in fewer, taller fingers, and the schematic's nf follows the layout:
 
 | Device | W/L (µm) | Fingers before | Fingers now | Finger width now (µm) |
 |---|---|---|---|---|
@@ -157,7 +157,16 @@ The 292 fF between TOP and the bit lines moves with the plates, so it adds to ev
 
 The switches now stand taller than the logic, so both supply rails step out over them. The logic keeps its 40 transistors, because every gate of the break-before-make chain either sets the non-overlap or drives a switch gate, and the fall to VREFN had only 24 ps left against 6 ns at ss_cold. The extracted cell (`signoff extract signoff/dac_switch.toml dac_switch`) went from 73 devices, 197 capacitors (20 below 10 aF) and 130.4 fF of wiring to 56 devices, 198 capacitors (22 below 10 aF) and 121.1 fF. Its bounding box grew from 408.6 µm² to 500.1 µm².
 
-We compared netlists on a copy of the channel bench that stops at 2.6 µs, after the first conversion, with `rusage all` added. Each ran through `signoff sim` at tt, with the netlist under test given through the cell's `extracted` key. The runs shared the machine with eight other simulations, so their CPU times carry some noise.
+We measured the cost on the channel bench with `rusage all` added before `quit`, run by `signoff sim` at tt. The old layout's extraction was given through the cell's `extracted` key and ran beside the new layout, on a machine that eight other simulations shared, so both read high against an idle one:
+
+| dac_switch | Equations | Matrix entries | Time points | Iterations | Load (s) | Factor (s) | Solve (s) | Analysis (s) |
+|---|---|---|---|---|---|---|---|---|
+| Old layout, 73 devices | 5,233 | 34,543 | 24,876 | 84,945 | 787.4 | 279.0 | 116.2 | 1,302.0 |
+| New layout, 56 devices | 4,298 | 28,614 | 24,873 | 84,947 | 658.8 | 212.0 | 82.8 | 1,060.7 |
+
+The time points and iterations stay where they were, the matrix lost five equations for every finger removed, and each iteration costs 19 % less. A second run of the new layout alone gave 645.7 s of load, 229.4 s of factor, 93.9 s of solve and 1,072.1 s in all, which shows the spread of such figures here. The channel still converts to codes 96, 462 and 829, with half_step at 0.49997 LSB and msb_settling at 0.00114 LSB (`signoff sim signoff/tacet.toml channel --corner tt`).
+
+To see what else costs, we ran the same bench stopped at 2.6 µs, after the first conversion, with variants of the netlist:
 
 | dac_switch netlist | Devices | Time points | Iterations | Load (s) | Factor (s) | Solve (s) | Analysis (s) |
 |---|---|---|---|---|---|---|---|
@@ -168,7 +177,7 @@ We compared netlists on a copy of the channel bench that stops at 2.6 µs, after
 | New layout, every coupling of an inner net moved to VSS | 56 | 9,700 | 32,366 | 238.8 | 83.0 | 33.9 | 392.2 |
 | Schematics of every cell (`--schematic`) | 45 | 9,682 | 32,552 | 162.1 | 51.1 | 17.6 | 258.3 |
 
-The new layout costs as little as one device per transistor would, so fewer fingers still would gain nothing measurable. Taking couplings out of the matrix did not make the run faster, so every bench simulates the cell as Magic extracts it. The rest of the gap to the schematics is not explained yet.
+In this deck the new layout costs as little as one device per transistor would, so fewer fingers still would gain nothing measurable. Taking couplings out of the matrix did not make the run faster, so every bench simulates the cell as Magic extracts it. The rest of the gap to the schematics is not explained yet.
 
 The MSB plate settles faster at every corner. OUT's own capacitance fell by only 3 fF (wiring 16.4 to 13.2 fF, junction area 7.59 to 7.45 µm²) against more than a picofarad of plate, so the gain does not come from the load. `signoff run signoff/dac_switch.toml` gives:
 
@@ -177,6 +186,8 @@ The MSB plate settles faster at every corner. OUT's own capacitance fell by only
 | tt | 0.000105 | 0.000099 | 4.17 / 4.02 | 3.19 / 3.00 |
 | ss_cold | 0.000179 | 0.000166 | 5.88 / 5.65 | 5.98 / 5.31 |
 | ff_hot | 0.000057 | 0.000053 | 2.95 / 2.85 | 2.10 / 2.02 |
+
+At the eight crossings of `make crossings` (its dac_switch configuration run alone) the row is met everywhere, worst at fs_hot with 0.00065 LSB against 0.0018 LSB before. The Crossings document keeps the old layout's row until the next full run.
 
 **MDN's gate bar met a shorter ring's VSS metal.** With MDN between MBN and MUN as before, its 2.5 µm fingers made its ring taller than MUN's. The gate bar that runs over its right-hand ring side then reached below MUN's ring into MUN's bottom-side metal1 and its fill to the rail, and LVS found DN_ON shorted to VSS. MDN now stands last in the row, where no ring is beside its gate bar.
 
