@@ -65,6 +65,9 @@ Cvalid valid 0 5f
 + v(count4) v(count3) v(count2) v(count1) v(count0) v(valid) v(vdd) v(vrefp) v(vrefn) v(vmid) v(refp_s) v(refn_s) v(mid_s) v(clk_s) v(rst_s) v(range_s)
 + v(xdut.out) v(xdut.sample) v(xdut.d_half) v(xdut.xsar.b9) v(xdut.xsar.bt) i(vvdd) i(vrefp_s) i(vrefn_s) i(vmid_s) i(vclk) i(vrst) i(vrange)
 
+* Gear integration at trtol 1 reads the comparator's decisions truly, as in the model's trip decks.
+* The trapezoidal default split the 18 firings on a frozen residue.
+.option method=gear trtol=1
 .tran 0.1n 6.5u 0 1n
 
 .control

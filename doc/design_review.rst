@@ -1,7 +1,7 @@
 Design review
 =============
 
-The plan was reviewed before any design work by reviewers who had no part in it and were given only the requirements and the plan. Every finding below was shown with a failing case. A second reading of the plan and the specification, with nothing simulated, added cases C1 and C2. A reading of the first build added B1 to B9 (B7 to B9 are its minor findings), and the mismatch benches of the drawn comparator found D1 and D2. A reading of the second build and one more reviewer of the plan's next part (the table's range, the programmable pilot-tone frequency, the SAR core's layout) added E1 to E9. E7 to E9 concern the drawn SAR core and are covered. E1 to E6 belong to the stretch rows and the programmable rate, which are not built yet. The table keeps the failing case, its severity, the fix, and the test or run that covers it. Where nothing covers a fix yet, the table says so and why.
+The plan was reviewed before any design work by reviewers who had no part in it and were given only the requirements and the plan. Every finding below was shown with a failing case. A second reading of the plan and the specification, with nothing simulated, added cases C1 and C2. A reading of the first build added B1 to B9 (B7 to B9 are its minor findings), and the mismatch benches of the drawn comparator found D1 and D2. A reading of the second build and one more reviewer of the plan's next part (the table's range, the programmable pilot-tone frequency, the SAR core's layout) added E1 to E9. E7 to E9 concern the drawn SAR core and are covered. E2 is covered by the agreement bench, which takes the trip point at each code. E1 and E3 to E6 belong to the stretch rows, the comparator's layout and the programmable rate, which are not built yet. A reading of the drawn SAR core, and one more reviewer of the TIA's layout plan, added F1 to F8. F1, F2 and F8 are covered, and F3 to F7 belong to the datasheet's mismatch rows and the TIA's layout, which are not built yet. The table keeps the failing case, its severity, the fix, and the test or run that covers it. Where nothing covers a fix yet, the table says so and why.
 
 .. list-table::
    :header-rows: 1
@@ -162,6 +162,46 @@ The plan was reviewed before any design work by reviewers who had no part in it 
      - minor
      - Each plate drops onto a met2 spine of its own bit under its column, the spines fill the array between 0.14 µm slits, and TOP's straps run up the columns over them, so every unit sees the same strap over the same metal. The small bits' tracks in the central columns run in met1 under the spines. The straps run along the bit lines, not across them as the plan had it, because the spines leave no gap to cross.
      - `make cdac-couplings`: every bit within 0.041 fF of its share of the 292 fF (the table is in the design notes). The array's carry DNL, cdac_carry_dnl, is at most 0.203 LSB over 8 draws at each corner, and dac_carry_dnl through the real switches at most 0.281 LSB.
+   * - F1
+     - cdac_gain carried ``stretch = true``, so G's bound of 0.97 gated nothing, and a change that put 100 fF on TOP would pass with G near 0.95.
+     - minor
+     - The row gates.
+     - cdac_gain in ``signoff/cdac.toml`` at every corner and draw, at least 0.97 (@@F1@@).
+   * - F2
+     - CI took 30.5 minutes. The agreement bench at ff_hot was its critical path (about 250 s of parameter decks, then about 1165 s of transistor channel), the extracted switches doubled the channel's cost per Newton iteration, and the small configurations ran one after another after tacet.toml.
+     - serious
+     - The agreement bench starts its channel first and runs its decks beside it. dac_switch is drawn in fewer, wider fingers (56 extracted devices against 73), which takes 19 % off each iteration of the channel. The small configurations run beside tacet.toml, each with its own log. Schematic-against-extracted figures come from ``make views``, outside CI.
+     - The channel's rusage before and after the new layout, and CI's wall time with the tacet spec folder's start and end (@@F2@@). Both are in the design notes.
+   * - F3
+     - The array's mismatch comes from the kit's combined models (0.41 % for the drawn unit). The kit's per-device model files give about 2.8 % per √µm², which would put the MSB carry's sigma near 0.8 LSB.
+     - minor
+     - The datasheet states which model set its mismatch figures come from, and the carry DNL's sensitivity to the unit's sigma.
+     - Not covered yet. The datasheet does not state it.
+   * - F4
+     - tia_noise reads Rf's noise by device name, which an extracted tia_feedback renames, so the row would fail at every corner with its noise unchanged.
+     - serious
+     - tia_noise reads nets and sources only; the 4kT/R check moves to tia_feedback's own row.
+     - Not covered yet. The TIA is not drawn.
+   * - F5
+     - The planted fault tia_cf_high_label patches the schematic, which an extracted tia_feedback no longer simulates, so pm_high would not move and the fault would not be caught.
+     - serious
+     - The label slip moves to tia_feedback.toml against LVS, and a fault that moves a row goes into hand-written SPICE.
+     - Not covered yet. The TIA is not drawn, and the fault is caught today on the schematic.
+   * - F6
+     - Each res_high_po segment carries about 278 Ω of head and extra length, so a serpentine with the schematic's total length reads 278·(N − 1) Ω high and still passes LVS.
+     - serious
+     - The schematic draws each resistor as the layout's N segments, with lengths that give the intended value heads included.
+     - Not covered yet. The TIA is not drawn.
+   * - F7
+     - tia_feedback's noise row with one window for three corners cannot catch two strapped segments of sixteen (7 %).
+     - serious
+     - The row is the ratio to a kit res_high_po of the intended value in the same deck, bounded at 0.97 to 1.03.
+     - Not covered yet. The TIA is not drawn.
+   * - F8
+     - The channel and agreement benches fired the comparator under ngspice's trapezoidal default at a 1 ns ceiling, and the noise-free channel at tt split its 18 firings (13 and 10 ones) on residues that a 100 ps ceiling fires 18 times. The agreement row and E2 were read through that error.
+     - serious
+     - Eight settings were run side by side on the channel at tt and seven on the memory search. Gear at trtol 1 with a 1 ns ceiling gives the reference's counts and Y at 1.3 times the default's iterations and puts the trip point within 0.037 LSB of the reference, and every deck in which the comparator decides runs it (a test holds the model's decks equal to the channel bench).
+     - The comparison tables in the design notes, and the agreement bench's counts at every corner beside the model's residues (@@F8@@).
    * - m1
      - Y was written two ways.
      - minor

@@ -265,3 +265,17 @@ def test_sar_trip_trial_reads_level_decision_and_pedestal():
     assert trial.level == pytest.approx(-0.2e-3 - 0.98 * 3e-3, rel=1e-6)
     assert trial.pedestal == pytest.approx(-0.2e-3, rel=1e-9)
     assert blocks.SarTripBench(session, 1.3, 0.4).trial(1e-3).decision is False
+
+
+def test_decision_decks_and_the_channel_share_one_integration():
+    channel = (ROOT / "benches" / "channel.sp").read_text().splitlines()
+    assert blocks.DECISION_OPTIONS in channel
+    ceiling = [line.split()[-1] for line in channel if line.startswith(".tran")]
+    assert ceiling == ["1n"] and blocks.DECISION_MAX_STEP == 1e-9
+    assert blocks.FIRING_MAX_STEP == blocks.DECISION_MAX_STEP
+
+    trip = blocks.comparator_deck(Path("header.spice"), Path("cells.spice")).splitlines()
+    firing = blocks.sar_deck(ROOT, Path("/h.spice"), Path("/n.spice"), blocks.SarFiring()).splitlines()
+    tia = blocks.tia_deck(ROOT, Path("header.spice"), Path("cells.spice")).splitlines()
+    assert blocks.DECISION_OPTIONS in trip and blocks.DECISION_OPTIONS in firing
+    assert blocks.DECISION_OPTIONS not in tia

@@ -75,12 +75,21 @@ def control_sources(edges):
     return lines
 
 
-def header_lines(title, header, netlist, includes=(), klu=True):
+# Integration of every deck in which the comparator decides, the channel bench included, which
+# carries the same line and step ceiling. Trapezoidal integration, and gear with ngspice's
+# default trtol of 7, read decisions near the trip point wrongly at a 1 ns ceiling.
+DECISION_OPTIONS = ".option method=gear trtol=1"
+DECISION_MAX_STEP = 1e-9
+
+
+def header_lines(title, header, netlist, includes=(), klu=True, decisions=False):
     # reltol is tightened because TOP floats: at the default, steps read on it moved by up
     # to 0.1 LSB with the time step.
-    options = ".option method=gear klu reltol=3e-4" if klu else ".option method=gear reltol=3e-4"
+    options = [".option method=gear klu reltol=3e-4" if klu else ".option method=gear reltol=3e-4"]
+    if decisions:
+        options.append(DECISION_OPTIONS)
     return [title, "", "* Include", f".include {header}", f".include {netlist}",
-            *(f".include {path}" for path in includes), "", "* Options", options]
+            *(f".include {path}" for path in includes), "", "* Options", *options]
 
 
 REFERENCES = [
@@ -190,7 +199,7 @@ def sar_deck(root, header, netlist, sequence=None):
         title = "TACET model bench: DAC steps through the SAR's own switches"
     else:
         title = "TACET agreement bench: trip point as the SAR fires, through its own switches"
-    lines = header_lines(title, header, netlist, [Path(root) / "spice" / "sar.spice"])
+    lines = header_lines(title, header, netlist, [Path(root) / "spice" / "sar.spice"], decisions=True)
     lines += ["", *REFERENCES, "",
               "* Input through 100 ohm, and controls from 50 ohm drivers with 100 ps edges",
               "Vin_s vin_s 0 {(vrefp+vrefn)/2}", f"Rin vin_s vin {SAR_INPUT_OHMS}",
@@ -261,7 +270,7 @@ def comparator_deck(header, netlist, firings=Firings()):
     # KLU failed the operating point of this deck with the extracted comparator, where the
     # default solver converges, and the deck is small enough not to need it.
     lines = header_lines("TACET model bench: comparator trip point on the floating top plate", header, netlist,
-                         klu=False)
+                         klu=False, decisions=True)
     lines += ["", *REFERENCES, "",
               "* Controls from 50 ohm drivers with 100 ps edges", *control_sources(firings.edges()), "",
               "* Bottom plates: the sampled level, the step to the first level, the move to the tested one",
@@ -389,10 +398,10 @@ class Trial:
     run: tuple = ()    # decisions of the run before the tested firing
 
 
-# A decision near the trip point hangs on the time steps taken through regeneration. With
-# ngspice's default 1 ns ceiling the trip point moved by up to 0.7 LSB with the firings that
-# came before (a false memory), and by 0.02 LSB or less once the step is held to 100 ps.
-FIRING_MAX_STEP = 100e-12
+# A decision near the trip point hangs on the integration through regeneration. With gear at
+# ngspice's default trtol and a 1 ns ceiling the trip point moved by up to 0.69 LSB with the
+# firings that came before (a false memory); at trtol 1 it moves by 0.016 LSB or less.
+FIRING_MAX_STEP = DECISION_MAX_STEP
 
 
 class ComparatorBench:

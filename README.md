@@ -99,7 +99,7 @@ The array, the bottom-plate switch (one cell, used eleven times), the top-plate 
 | Row | Limit | Schematic tt | ss_cold | ff_hot | Extracted tt | ss_cold | ff_hot | Unit |
 |---|---|---|---|---|---|---|---|---|
 | cdac_carry_dnl, the array's largest carry DNL over 8 draws | at most 1 | 0.298 | 0.273 | 0.332 | 0.190 | 0.175 | 0.203 | LSB |
-| cdac_gain, G of the array with top_switch's devices and the comparator's input on TOP, least of 8 draws | 0.97 (stretch) | 0.9947 | 0.9960 | 0.9930 | 0.9900 | 0.9922 | 0.9872 | |
+| cdac_gain, G of the array with top_switch's devices and the comparator's input on TOP, least of 8 draws | at least 0.97 | 0.9947 | 0.9960 | 0.9930 | 0.9900 | 0.9922 | 0.9872 | |
 | dac_switch_settling, the MSB plate's distance from its reference at the firing edge | at most 0.1 | 0.00011 | 0.00018 | 0.00006 | 0.00011 | 0.00018 | 0.00006 | LSB |
 | top_switch_pedestal, TOP - VMID on the array after top_switch opens, input at VREFN or VREFP | at most 0.5 | 0.218 | 0.214 | 0.201 | 0.189 | 0.195 | 0.157 | LSB |
 | sample_tg_settling, the bus against the input at the end of sampling, from the opposite reference | at most 0.1 | 5e-7 | 6e-7 | 1.4e-6 | 1.5e-6 | 1.4e-6 | 1.1e-6 | LSB |
@@ -109,7 +109,7 @@ The schematic columns come from `make views`, which runs each cell's own configu
 | Cell | Area (µm²) | Wiring (fF) |
 |---|---|---|
 | cdac | 8798 (83.8 by 105.0 µm) | 1092 |
-| dac_switch | 409 (44.6 by 9.2 µm) | 130 |
+| dac_switch | 500 (39.5 by 12.7 µm) | 121 |
 | top_switch | 32 | 7.4 |
 | sample_tg | 57 | 18.0 |
 
@@ -123,13 +123,13 @@ The array holds the 1024 units of 1 µm cap_mim_m3_1 in a 32 by 32 grid at a pit
 
 ### Behavioural model and agreement
 
-The model bench draws 8 fixed-seed mismatch samples at each corner. At each it measures, on the transistors, the DAC's steps at the comparator's firing edge through the real dac_switch cells, the terminating unit's half step, the comparator's trip point and noise, the top plate's pedestal, the array's kT/C, and the TIA's offset, transimpedance, integrated output noise and DC transfer past the tone's peak. It then converts 2^14 samples of the -1 dBFS pilot tone with those parameters, ten trials and 18 repeat firings with the committed table, and measures the SNDR in the fs/24 band with a 4-term Blackman-Harris window. The agreement bench runs the transistor channel's three conversions and the model with every noise source at zero, at the same corner, and prints the largest difference of Y. The [Model bench document](doc/model_bench.md) explains each deck and the conversion.
+The model bench draws 8 fixed-seed mismatch samples at each corner. At each it measures, on the transistors, the DAC's steps at the comparator's firing edge through the real dac_switch cells, the terminating unit's half step, the comparator's trip point and noise, the top plate's pedestal, the array's kT/C, and the TIA's offset, transimpedance, integrated output noise and DC transfer past the tone's peak. It then converts 2^14 samples of the -1 dBFS pilot tone with those parameters, ten trials and 18 repeat firings with the committed table, and measures the SNDR in the fs/24 band with a 4-term Blackman-Harris window. The agreement bench runs the transistor channel's three conversions and the model with every noise source at zero, at the same corner, and prints the largest difference of Y. The channel starts first, and the model's decks run beside it. The comparator's trip point depends on which plates sit on VREFP, so the model converts each photocurrent with the trip point that a search through the real switches finds at the repeat firings of the code that the conversion reaches, and searches again if a code moves. Every deck in which the comparator decides runs gear integration at trtol 1 with a 1 ns step ceiling, because ngspice's trapezoidal default split the 18 firings on a frozen residue (see the design notes). The bench also prints the transistors' count of ones at each code beside the model's residue, and `make trip-codes` searches the trip point at codes 0, 511 and 512 at every corner. The [Model bench document](doc/model_bench.md) explains each deck and the conversion.
 
 ![SNDR over corners and draws](doc/sndr.png)
 
 ![Output spectrum at the worst draw](doc/spectrum.png)
 
-The comparator shows no memory. `make comparator-memory` searches the trip point after a run of eight ones and after eight zeros, at tt for the same 8 samples, and the two differ by at most 0.0013 LSB against a search resolution of 0.018 LSB.
+The comparator shows no memory. `make comparator-memory` searches the trip point after a run of eight ones and after eight zeros, at tt for the same 8 samples, under the integration of the decision decks, and the two differ by at most 0.016 LSB against a search resolution of 0.018 LSB.
 
 ### Offset, gain error and dead zone
 
@@ -214,8 +214,8 @@ Run the transistor channel at typical and print its codes:
 
     make channel
 
-Install what is missing, build everything, run the Python tests and the whole sign-off, and print the open items (this is what CI runs):
+Install what is missing, build everything, run the Python tests and the whole sign-off, and print the open items (this is what CI runs). The small configurations run beside `signoff/tacet.toml`, each with its log in `build/ci/`, and the script fails if any of them fails:
 
     bash .ci/run
 
-The Python package (`model/tacet`) needs numpy and scipy, and pytest for its tests. The build installs them in `build/venv`. `make pytest` runs the Python tests alone, `make layout` draws every cell of `layout/` into `build/layout/CELL.gds`, `make layout-picture` redraws the layout pictures with KLayout's Python module, `make cdac-couplings` prints the extracted array's couplings to TOP bit by bit, `make flow` takes the logic through the stock OpenROAD flow into `build/flow`, `make crossings` runs the crossings, and `make views` runs the drawn cells' rows and the channel's benches on the schematics and writes the [views document](doc/views.md) beside the last sign-off of each configuration (`VIEWS_CONFIGS` chooses the configurations and `VIEWS_JOBS` the cores). After a sign-off, `make datasheet` rewrites the generated tables of the datasheet and this file from `build/signoff/*/spec/values.csv` and redraws the plots, with matplotlib, which it installs in the venv.
+The Python package (`model/tacet`) needs numpy and scipy, and pytest for its tests. The build installs them in `build/venv`. `make pytest` runs the Python tests alone, `make layout` draws every cell of `layout/` into `build/layout/CELL.gds`, `make layout-picture` redraws the layout pictures with KLayout's Python module, `make cdac-couplings` prints the extracted array's couplings to TOP bit by bit, `make trip-codes` searches the comparator's trip point through the real switches at codes 0, 511 and 512 at every corner, `make comparator-memory` runs the memory search at tt, `make flow` takes the logic through the stock OpenROAD flow into `build/flow`, `make crossings` runs the crossings, and `make views` runs the drawn cells' rows and the channel's benches on the schematics and writes the [views document](doc/views.md) beside the last sign-off of each configuration (`VIEWS_CONFIGS` chooses the configurations and `VIEWS_JOBS` the cores). After a sign-off, `make datasheet` rewrites the generated tables of the datasheet and this file from `build/signoff/*/spec/values.csv` and redraws the plots, with matplotlib, which it installs in the venv.

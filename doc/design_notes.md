@@ -52,7 +52,7 @@ Design failures met while building the channel, each with its cause and fix.
 
 **G is 0.9795 at ff_hot.** The plan gave G ≥ 0.98 for top-plate parasitics below 50 fF, a figure worked out on the typical array. The parasitics come to about 43 fF at every corner, but the cap-low array of 2.03 pF gives 0.9795. G shows in the gain error, which is reported and not bound, and the weights and the half step carry it alike.
 
-**A false memory of the comparator came from the time step.** After a run of ones the trip point rose by up to 1.55 LSB against a run of zeros in two of eight mismatch samples at typical, and by up to 0.70 LSB in six of eight with the drawn comparator. Neither a kit NOR latch in place of the project's own nor buffers between the comparator and the latch removed it. With the transient's step held to 20 ps or 100 ps the shift fell below 0.002 LSB in every sample, and the trip point itself moved by 0.3 mV, so the search's firings now run with a 100 ps ceiling (`make comparator-memory`). Note that the channel bench's repeat firings take ngspice's default step, so a residue that lies within a few tenths of an LSB of the trip point can read differently there for the same reason.
+**A false memory of the comparator came from the time step.** After a run of ones the trip point rose by up to 1.55 LSB against a run of zeros in two of eight mismatch samples at typical, and by up to 0.70 LSB in six of eight with the drawn comparator. Neither a kit NOR latch in place of the project's own nor buffers between the comparator and the latch removed it. With the transient's step held to 20 ps or 100 ps the shift fell below 0.002 LSB in every sample, and the trip point itself moved by 0.3 mV, so the search's firings ran with a 100 ps ceiling (`make comparator-memory`). The cause was the integration's error control, not the step as such, and the decks now run gear at trtol 1 with a 1 ns ceiling, like the channel (see "The channel's repeat firings split on a frozen residue" under Benches).
 
 **kT/C read on TOP alone was three times too large.** With top_switch closed, the integrated noise of TOP in the trip deck was 128 µV at tt, 122 µV of it from the bench's 10 ohm plate driver. That noise moves TOP and every plate together and leaves the sampled charge as it is. The bench now integrates TOP against the plates, which gives 35.7 µV, near kT/C of the 2.7 pF array.
 
@@ -194,3 +194,33 @@ At the eight crossings of `make crossings` (its dac_switch configuration run alo
 ## Benches
 
 **The MSB settling figure read an edge that was not there.** The channel bench took the MSB plate's fall from the 50 % conversion, on the assumption that the MSB is cleared there. At ss, 1.62 V, 85 °C the 50 % code is 537 (and 513 at ff, 1.98 V, -40 °C), so the plate stays on VREFP and the figure read 511.9 LSB. The rise and the fall are now read on the 10 % conversion (D9 = 0) and the plate that stays on VREFP at the next trial on the 90 % conversion (D9 = 1). If either code shows the other decision, the bench prints no msb_settle_lsb and the row fails. At tt the three readings are 0.00057, 0.00011 and 0 LSB (`signoff sim signoff/tacet.toml channel --corner tt`).
+
+**The channel's repeat firings split on a frozen residue.** Without noise the 18 repeat firings see the same residue, so they must all agree unless the residue sits on the trip point. At tt the channel bench gave 13 and 10 ones at its 50 % and 90 % codes under ngspice's defaults (trapezoidal integration, reltol 1e-3, chgtol 1e-14 C, a 1 ns ceiling). We ran eight copies of the bench side by side at tt (`signoff sim` with one `.option` line changed in each and `rusage all` before `quit`, on the drawn core with the earlier dac_switch layout), with a 100 ps ceiling as the reference:
+
+| Setting | Ones at 10/50/90 % | Y at 50/90 % | Time points | Rejected | Iterations | Load (s) | Factor (s) | Analysis (CPU s) |
+|---|---|---|---|---|---|---|---|---|
+| Defaults | 0/13/10 | 7403/13273 | 24,876 | 4,144 | 84,945 | 1,307 | 532 | 2,331 |
+| trtol 1 | 0/13/10 | 7403/13273 | 24,876 | 4,144 | 84,945 | 1,292 | 525 | 2,305 |
+| chgtol 1e-16 | 0/18/12 | 7408/13274 | 64,077 | 15,606 | 187,020 | 2,343 | 926 | 4,145 |
+| gear | 0/18/18 | 7408/13280 | 34,065 | 7,463 | 110,572 | 1,670 | 671 | 2,968 |
+| gear, reltol 3e-4 | 0/18/18 | 7408/13280 | 46,839 | 10,701 | 148,611 | 2,057 | 807 | 3,615 |
+| reltol 1e-4 | 0/18/18 | 7408/13280 | 48,809 | 10,946 | 155,343 | 2,059 | 823 | 3,644 |
+| 100 ps ceiling while the comparator fires | 0/18/18 | 7408/13280 | 63,503 | 3,345 | 166,818 | 2,133 | 855 | 3,873 |
+| 100 ps ceiling (reference) | 0/18/18 | 7408/13280 | 77,966 | 3,699 | 218,048 | 2,559 | 1,010 | 4,548 |
+
+The codes were 96, 462 and 829 in every run. The eighth setting put a PWL source with a corner every 100 ps from 15.6 ns to 20 ns of every clock cycle beside the circuit, which holds the step down only while the comparator regenerates. The machine was shared, so the CPU times compare only within the table. trtol 1 changed nothing, because ngspice sets trtol to 1 by itself in a deck that holds XSPICE devices, and the channel's logic runs through d_cosim. chgtol alone did not read the 90 % conversion truly, and cost almost twice the defaults.
+
+Gear is the cheapest setting that gives the reference's counts and Y, at 1.3 times the defaults' iterations, so every deck in which the comparator decides now runs `.option method=gear trtol=1` with a 1 ns ceiling: the channel bench, the agreement bench's copy of it, and the model bench's trip decks (`DECISION_OPTIONS` in `model/tacet/blocks.py`, which a test holds equal to the channel bench's line). The trip decks hold no XSPICE device, so there trtol 1 must be written out. Gear alone at ngspice's default trtol of 7 was what those decks had run at 1 ns, and it gave the false memory above. The comparator memory search (`signoff sim signoff/tacet.toml comparator_memory --corner tt --samples 8 -j 1`, with the setting and ceiling changed in a copy of the model package, every deck at reltol 3e-4 unless the row says otherwise) gave:
+
+| Firings in the search | Draws | Largest memory (LSB) | Trip point against the reference (LSB) | CPU s a draw |
+|---|---|---|---|---|
+| gear, trtol 7, 100 ps ceiling (the reference) | 8 | 0.0009 | 0 | 74 to 105 |
+| gear, trtol 1, 100 ps ceiling | 5 | 0.015 | -0.001 to 0 | 111 to 131 |
+| gear, trtol 7, 1 ns ceiling | 8 | 0.69 | -0.40 to +0.38 | 36 to 49 |
+| gear, trtol 7, reltol 1e-4, 1 ns ceiling | 8 | 0.056 | -0.073 to +0.054 | 43 to 70 |
+| trapezoidal, trtol 7, reltol 1e-4, 1 ns ceiling | 8 | 0.41 | -0.32 to +0.35 | 39 to 57 |
+| gear, trtol 1, 1 ns ceiling (chosen) | 8 | 0.016 | -0.037 to -0.019 | 48 to 76 |
+| gear, trtol 1, reltol 1e-4, 1 ns ceiling | 8 | 0.019 | -0.037 to -0.019 | 61 to 108 |
+
+The search resolves 0.018 LSB, and memories of 0.015 LSB came at the 100 ps ceiling too. The chosen setting puts the trip point up to 0.037 LSB below the 100 ps reference, two steps of the search at most, against the 0.05 LSB within which a residue may split the firings. It costs half the reference's CPU time in the trip searches.
+
