@@ -71,7 +71,11 @@ Without noise the tone's 21/80 of fs would make the quantization error repeat ev
 
 The agreement bench (`model/tacet/agree_bench.py`, bench `agree`) converts 10, 50 and 90 % of the high range's full scale on the transistor channel and on the model, at the same corner, and prints the largest difference of Y in LSB (`max_diff_lsb`) beside each code's frozen residue in the model. It runs the channel bench's own deck, with the run's models and cells in front and the corner's parameters and the three photocurrents after the deck's own, and measures the model's parameters itself, because benches share no results. The model then has every noise source at zero, since device noise is silent in the transient.
 
-The trip point there is searched through the SAR's own dac_switch cells (`sar_trip.sp`), in the repeat-firing state at mid-scale (code 511 with BT on VMID) and from the same sampling sequence. This deck holds exactly the circuit of the DAC deck, so the steps and the trip point come from one draw. The trip point moves with the plates' drive: at tt on the nominal draw the SAR's offset is 3.77 LSB through the real switches against 3.09 LSB from the 10 ohm deck (trip point 2.53 mV). A trial there costs about 10 CPU-seconds, which the agreement bench can spend once at each corner and the model bench could not spend at 24 samples. The model bench's printed offsets are therefore about 0.7 LSB low, which does not change its SNDR.
+The channel is started first and runs in the background while the model's decks run beside it, so the bench takes about as long as the channel alone.
+
+The trip point there is searched through the SAR's own dac_switch cells (`sar_trip_CODE.sp`), in the repeat-firing state of a code (the code's plates set and BT on VMID as sampling ends) and from the same sampling sequence. This deck holds exactly the circuit of the DAC deck, so the steps and the trip point come from one draw. The trip point moves with the plates' drive, so it depends on the code. At tt on the nominal draw it is 2.965, 3.033 and 3.298 mV at codes 0, 511 and 512, at ss_cold 2.135, 2.187 and 2.309 mV, and at ff_hot 4.093, 4.177 and 4.496 mV (`make trip-codes`), so the step from 511 to 512 alone is 0.14 to 0.36 LSB. The model therefore converts each photocurrent first with the trip point at code 511, then with the trip point at the code that the conversion reached, and searches again wherever a code moves, three passes at most. The searches of one pass run side by side, each about 14 trials of a few CPU-seconds. The bench prints each code's trip point (`trip_10_mv` and so on), the transistors' count of ones and the model's, and `split_counts`, the number of conversions whose 18 firings split on the transistors while the model's residue lies more than 0.05 LSB from the threshold. Without noise such a split can only come from the integration.
+
+The model bench itself keeps the 10 ohm deck for every sample, because a search through the switches costs about 500 CPU-seconds for three codes. Its printed offsets are therefore about 0.7 LSB low, which does not change its SNDR, and its conversion does not see the code dependence of the trip point.
 
 ## Results
 
@@ -109,13 +113,13 @@ The residue estimate takes the 18 repeat firings as independent. `make comparato
 
 | Sample | First firing | After ones | After zeros | Memory |
 |---|---|---|---|---|
-| 1 | 1.3151 mV | 1.3158 mV | 1.3161 mV | -0.0003 LSB |
-| 2 | 2.6109 mV | 2.6117 mV | 2.6114 mV | 0.0003 LSB |
-| 3 | 5.5797 mV | 5.5808 mV | 5.5811 mV | -0.0004 LSB |
-| 4 | 3.3060 mV | 3.3065 mV | 3.3067 mV | -0.0002 LSB |
-| 5 | 2.9418 mV | 2.9421 mV | 2.9432 mV | -0.0013 LSB |
-| 6 | -1.7417 mV | -1.7408 mV | -1.7402 mV | -0.0006 LSB |
-| 7 | 5.1967 mV | 5.1975 mV | 5.1972 mV | 0.0003 LSB |
-| 8 | 9.6442 mV | 9.6449 mV | 9.6450 mV | -0.0001 LSB |
+| 1 | 0.9026 mV | 0.9056 mV | 0.9079 mV | -0.0025 LSB |
+| 2 | 2.1810 mV | 2.1845 mV | 2.1709 mV | 0.0155 LSB |
+| 3 | 5.1601 mV | 5.1647 mV | 5.1619 mV | 0.0033 LSB |
+| 4 | 2.8941 mV | 2.8952 mV | 2.8979 mV | -0.0031 LSB |
+| 5 | 2.5208 mV | 2.5275 mV | 2.5276 mV | -0.0002 LSB |
+| 6 | -2.1540 mV | -2.1534 mV | -2.1514 mV | -0.0023 LSB |
+| 7 | 4.7793 mV | 4.7850 mV | 4.7846 mV | 0.0005 LSB |
+| 8 | 9.2243 mV | 9.2296 mV | 9.2302 mV | -0.0007 LSB |
 
-Every shift is far below the search's resolution, so the comparator shows no memory at typical. The firings of the search run with a 100 ps ceiling on the time step. With ngspice's default ceiling of 1 ns the same bench showed shifts of up to 0.70 LSB, which came from the time steps taken through regeneration and not from the circuit (see the design notes).
+Every shift lies within the search's resolution of 0.018 LSB, so the comparator shows no memory at typical. The firings run gear integration at trtol 1 with a 1 ns ceiling, as every deck in which the comparator decides does. Gear at ngspice's default trtol of 7 and the same ceiling showed shifts of up to 0.69 LSB, which came from the integration and not from the circuit (see the design notes). The figures above come from `signoff sim signoff/tacet.toml comparator_memory --corner tt --samples 8 -j 2`, the target's own command on two cores.
