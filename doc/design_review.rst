@@ -125,8 +125,8 @@ The plan was reviewed before any design work by reviewers who had no part in it 
    * - E2
      - Each firing kicks the floating top plate, and the decision is taken while TOP moves through the bottom plates' switches, so the trip point depends on the code (3.40, 3.47 and 3.79 mV at codes 0, 511 and 512 at tt). The model takes one offset, and at ss_cold and ff_hot it put the 90 % code's residue 0.14 LSB below the repeat threshold while the transistors fired 18 ones.
      - serious
-     - Lower the dependence at its source, or have the model take the trip point at each code that it converts.
-     - Not covered yet. comparator_trip_code stays in the open items. The agreement row holds at every corner (1 LSB at ff_hot on the drawn core).
+     - Lower the dependence at its source, or have the model take the trip point at each code that it converts. The agreement bench now takes the trip point through the real switches at the code that each conversion reaches. The dependence itself stays (0.14 to 0.37 LSB between codes 511 and 512).
+     - ``make trip-codes`` at every corner (the design notes' table), and the agreement row at every corner with the trip point at each code (@@E2@@). On a copy with c = ¾ the agreement bench gave 0, 0.625 and 0 LSB at tt, ss_cold and ff_hot. The model bench's SNDR conversion still takes one trip point, so comparator_trip_code stays in the open items for the sndr row.
    * - E3
      - The comparator's horizontal tracks run INN, XP, XN, TAIL, INP, so XN sits beside TAIL and XP does not (2.28 fF against 1.79 fF to TAIL), and the nominal trip point moved from 3.47 mV on the schematic to 2.91 mV extracted.
      - minor

@@ -228,6 +228,8 @@ def test_sar_firing_sets_code_511_and_the_half_step_as_sampling_ends():
 def test_sar_trip_deck_is_the_dac_deck_with_other_controls():
     dac = blocks.sar_deck(ROOT, Path("/h.spice"), Path("/n.spice")).splitlines()
     trip = blocks.sar_deck(ROOT, Path("/h.spice"), Path("/n.spice"), blocks.SarFiring()).splitlines()
+    assert blocks.DECISION_OPTIONS in trip and blocks.DECISION_OPTIONS not in dac
+    trip.remove(blocks.DECISION_OPTIONS)
     assert len(dac) == len(trip)
     differ = [index for index, (first, second) in enumerate(zip(dac, trip)) if first != second]
     assert differ[0] == 0

@@ -75,6 +75,14 @@ def test_batch_reads_a_known_answer(folder):
     assert found["v_tau"] == pytest.approx(1 - math.exp(-1), abs=2e-3)
 
 
+def test_batch_in_the_background_keeps_its_own_cpu_time(folder):
+    run = ngspice.Batch(folder / "rc_print.sp", folder / "background.log")
+    found = run.wait()
+    assert found["v_tau"] == pytest.approx(1 - math.exp(-1), abs=2e-3)
+    assert run.process.returncode == 0
+    assert 0 < run.cpu_seconds < 60
+
+
 def test_batch_fails_on_a_failed_measure(folder):
     # v_late keeps its old value of 0.5 and is printed, so only the failure shows it
     with pytest.raises(SimulationError, match="failed"):

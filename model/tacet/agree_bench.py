@@ -170,6 +170,7 @@ def main(argv=None):
                         f"trip_{share}_mv": trips[reached]["trip_mv"],
                         f"residue_{share}_lsb": model.residue[index], f"diff_{share}_lsb": differences[share]})
     printed["max_diff_lsb"] = largest_difference(differences)[1]
+    printed["channel_cpu_s"] = channel.cpu_seconds
     printed["split_counts"] = split_counts([transistors[share][2] for share in SHARES], model.residue)
     printed["cpu_s"] = model_bench.cpu_seconds()
     for name, value in printed.items():

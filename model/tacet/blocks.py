@@ -194,12 +194,14 @@ def sar_deck(root, header, netlist, sequence=None):
     Both decks hold the same circuit in the same order, so a mismatch sample gives the DAC
     steps and the trip point of one and the same array, switches and comparator.
     """
+    decisions = sequence is not None
     if sequence is None:
         sequence = DacSequence()
         title = "TACET model bench: DAC steps through the SAR's own switches"
     else:
         title = "TACET agreement bench: trip point as the SAR fires, through its own switches"
-    lines = header_lines(title, header, netlist, [Path(root) / "spice" / "sar.spice"], decisions=True)
+    # The DAC deck keeps the comparator in precharge, so only the trip deck takes the decision setting
+    lines = header_lines(title, header, netlist, [Path(root) / "spice" / "sar.spice"], decisions=decisions)
     lines += ["", *REFERENCES, "",
               "* Input through 100 ohm, and controls from 50 ohm drivers with 100 ps edges",
               "Vin_s vin_s 0 {(vrefp+vrefn)/2}", f"Rin vin_s vin {SAR_INPUT_OHMS}",

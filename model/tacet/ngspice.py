@@ -1,6 +1,7 @@
 """ngspice for the model bench: decks run in batch, or driven one command at a time."""
 
 import math
+import os
 import re
 import shutil
 import subprocess
@@ -104,8 +105,14 @@ class Batch:
                                             stdin=subprocess.DEVNULL, stdout=output, stderr=subprocess.STDOUT)
 
     def wait(self):
-        """The printed figures, once the run has ended; raises if it failed."""
-        code = self.process.wait()
+        """The printed figures, once the run has ended; raises if it failed.
+
+        The run's own CPU time is kept in cpu_seconds, so that a bench can print it.
+        """
+        _, status, usage = os.wait4(self.process.pid, 0)
+        code = os.waitstatus_to_exitcode(status)
+        self.process.returncode = code
+        self.cpu_seconds = usage.ru_utime + usage.ru_stime
         lines = self.log.read_text().splitlines()
         wrong = failures(lines)
         if code != 0 or wrong:

@@ -89,6 +89,16 @@ A larger feedback capacitor lowers the noise gain at high frequency, but even at
 
 The figures are in pA/rtHz. A wider input pair cuts its flicker noise, but the gain flattens near 2.05 pA/rtHz, where the pair's white noise, the mirror's degeneration and the resistor remain. More tail current lowers the figure at tt and ss_cold and raises it at ff_hot, which we have not traced. A larger input pair also lowers the pair's source voltage, which the crossings showed to be short of headroom at fs_hot, so none of these goes in without the crossings again. The goal stays open.
 
+**The trip point moves with the code.** Each firing kicks TOP by about 7 mV, and the decision is taken while TOP moves through the bottom plates' switches, so the trip point depends on which plates sit on VREFP. Read again under the new integration, through the real switches on the drawn core (nominal draw, `make trip-codes`):
+
+| Corner | Code 0 (mV) | Code 511 (mV) | Code 512 (mV) | 511 to 512 (LSB at the input) |
+|---|---|---|---|---|
+| tt | 2.965 | 3.033 | 3.298 | 0.31 |
+| ss_cold | 2.135 | 2.187 | 2.309 | 0.14 |
+| ff_hot | 4.093 | 4.177 | 4.496 | 0.37 |
+
+With one trip point the model put the 90 % conversion's residue on the wrong side of the repeat threshold at tt, which the transistors, read truly, fire 18 times. We did not lower the dependence at its source. The agreement bench instead converts each photocurrent with the trip point at the code that it reaches (three extra searches a corner, side by side, beside the channel). On a copy with the table regenerated at c = ¾, `signoff sim signoff/tacet.toml agree --corner tt,ss_cold,ff_hot -j 3` gave the same codes and counts on the model and the transistors at every corner, except the 50 % conversion at ss_cold, whose residue lies 0.009 LSB from the threshold and fired 6 ones against the model's 0. The largest difference of Y was 0, 0.625 and 0 LSB at tt, ss_cold and ff_hot, so the row keeps 0.875 LSB of margin at c = ¾. The model bench's conversion for the SNDR still takes one trip point, so the step at the MSB carry is not in the sndr row (an open item).
+
 ## Comparator
 
 The drawn comparator has an 11/0.4 input pair in four fingers, 1/0.3 latch NMOS and the first build's PMOS, precharge and output devices. On the extracted layout comparator_noise gives 0.362, 0.287 and 0.431 LSB at tt, ss_cold and ff_hot, and the trip point's spread from mismatch is estimated at 3.0 mV (sigma) against 7.2 mV for the first build.
