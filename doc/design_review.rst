@@ -126,7 +126,7 @@ The plan was reviewed before any design work by reviewers who had no part in it 
      - Each firing kicks the floating top plate, and the decision is taken while TOP moves through the bottom plates' switches, so the trip point depends on the code (3.40, 3.47 and 3.79 mV at codes 0, 511 and 512 at tt). The model takes one offset, and at ss_cold and ff_hot it put the 90 % code's residue 0.14 LSB below the repeat threshold while the transistors fired 18 ones.
      - serious
      - Lower the dependence at its source, or have the model take the trip point at each code that it converts. The agreement bench now takes the trip point through the real switches at the code that each conversion reaches. The dependence itself stays (0.14 to 0.37 LSB between codes 511 and 512).
-     - ``make trip-codes`` at every corner (the design notes' table), and the agreement row at every corner with the trip point at each code (@@E2@@). On a copy with c = ¾ the agreement bench gave 0, 0.625 and 0 LSB at tt, ss_cold and ff_hot. The model bench's SNDR conversion still takes one trip point, so comparator_trip_code stays in the open items for the sndr row.
+     - ``make trip-codes`` at every corner (the design notes' table), and the agreement row at every corner with the trip point at each code (0, 0.625 and 0 LSB at tt, ss_cold and ff_hot in CI, every code equal). On a copy with c = ¾ the agreement bench gave 0, 0.625 and 0 LSB at tt, ss_cold and ff_hot. The model bench's SNDR conversion still takes one trip point, so comparator_trip_code stays in the open items for the sndr row.
    * - E3
      - The comparator's horizontal tracks run INN, XP, XN, TAIL, INP, so XN sits beside TAIL and XP does not (2.28 fF against 1.79 fF to TAIL), and the nominal trip point moved from 3.47 mV on the schematic to 2.91 mV extracted.
      - minor
@@ -166,12 +166,12 @@ The plan was reviewed before any design work by reviewers who had no part in it 
      - cdac_gain carried ``stretch = true``, so G's bound of 0.97 gated nothing, and a change that put 100 fF on TOP would pass with G near 0.95.
      - minor
      - The row gates.
-     - cdac_gain in ``signoff/cdac.toml`` at every corner and draw, at least 0.97 (@@F1@@).
+     - cdac_gain in ``signoff/cdac.toml`` at every corner and draw, at least 0.97 (0.9872 to 0.9922 over 8 draws at each corner, ``bash .ci/run``).
    * - F2
      - CI took 30.5 minutes. The agreement bench at ff_hot was its critical path (about 250 s of parameter decks, then about 1165 s of transistor channel), the extracted switches doubled the channel's cost per Newton iteration, and the small configurations ran one after another after tacet.toml.
      - serious
      - The agreement bench starts its channel first and runs its decks beside it. dac_switch is drawn in fewer, wider fingers (56 extracted devices against 73), which takes 19 % off each iteration of the channel. The small configurations run beside tacet.toml, each with its own log. Schematic-against-extracted figures come from ``make views``, outside CI.
-     - The channel's rusage before and after the new layout, and CI's wall time with the tacet spec folder's start and end (@@F2@@). Both are in the design notes.
+     - The channel's rusage before and after the new layout, and CI's wall time with the tacet spec folder's start and end (30 min 39 s for the whole run, the tacet spec folder written from 14:10:31 to 14:38:56, the channel's own CPU time 1,265 s at tt). Both are in the design notes.
    * - F3
      - The array's mismatch comes from the kit's combined models (0.41 % for the drawn unit). The kit's per-device model files give about 2.8 % per √µm², which would put the MSB carry's sigma near 0.8 LSB.
      - minor
@@ -201,7 +201,7 @@ The plan was reviewed before any design work by reviewers who had no part in it 
      - The channel and agreement benches fired the comparator under ngspice's trapezoidal default at a 1 ns ceiling, and the noise-free channel at tt split its 18 firings (13 and 10 ones) on residues that a 100 ps ceiling fires 18 times. The agreement row and E2 were read through that error.
      - serious
      - Eight settings were run side by side on the channel at tt and seven on the memory search. Gear at trtol 1 with a 1 ns ceiling gives the reference's counts and Y at 1.3 times the default's iterations and puts the trip point within 0.037 LSB of the reference, and every deck in which the comparator decides runs it (a test holds the model's decks equal to the channel bench).
-     - The comparison tables in the design notes, and the agreement bench's counts at every corner beside the model's residues (@@F8@@).
+     - The comparison tables in the design notes, and the agreement bench's counts at every corner beside the model's residues (in CI every count is 0 or 18 except the 50 % conversion at ss_cold, whose residue lies 0.005 LSB from the threshold, and split_counts is 0 at every corner).
    * - m1
      - Y was written two ways.
      - minor

@@ -24,17 +24,17 @@ From `signoff run signoff/tacet.toml` in `build/signoff/tacet`, verdict PASS, at
 | Row | Limit | Min | Typical | Max | Unit | Netlist | Bench |
 |---|---|---|---|---|---|---|---|
 | half_step | 0.45 to 0.55 | 0.5 | 0.5 | 0.5 | LSB | schematic, cdac, comparator, dac_switch, sample_tg, top_switch extracted | channel |
-| msb_settling | at most 0.1 | 0.0005689 | 0.0005689 | 0.001138 | LSB | schematic, cdac, comparator, dac_switch, sample_tg, top_switch extracted | channel |
-| dac_half_step | 0.45 to 0.55 | 0.4883 | 0.4919 (median of 8 draws) | 0.4955 | LSB | schematic, cdac, comparator, dac_switch, sample_tg, top_switch extracted | model |
-| dac_carry_dnl | at most 1 | 0.03752 | 0.1161 (median of 8 draws) | 0.2806 | LSB | schematic, cdac, comparator, dac_switch, sample_tg, top_switch extracted | model |
-| sndr_typical | at least 66 | 73.57 | 73.57 | 73.57 | dB | model, from blocks on the schematic, cdac, comparator, dac_switch, sample_tg, top_switch extracted | model |
-| model_cpu (stretch) | at most 60 | 28.88 | 40.38 (median of 8 draws) | 43.33 | s | schematic, cdac, comparator, dac_switch, sample_tg, top_switch extracted | model |
-| sndr | at least 66 | 71.28 | 73.43 (median of 8 draws) | 75.96 | dB | model, from blocks on the schematic, cdac, comparator, dac_switch, sample_tg, top_switch extracted | model |
-| sndr_stretch (stretch) | at least 72 | 71.28 | 73.43 (median of 8 draws) | 75.96 | dB | model, from blocks on the schematic, cdac, comparator, dac_switch, sample_tg, top_switch extracted | model |
-| agreement | at most 1.5 | 0 | 0.5625 | 1 | LSB | model against the schematic, cdac, comparator, dac_switch, sample_tg, top_switch extracted | agree |
-| linearity_tt | at most 3 | 0.09375 | 0.09375 | 0.09375 | LSB | schematic, cdac, comparator, dac_switch, sample_tg, top_switch extracted | channel |
-| linearity | at most 3 | 0.09375 | 0.09375 | 0.5 | LSB | schematic, cdac, comparator, dac_switch, sample_tg, top_switch extracted | channel |
-| power | at most 0.9 | 0.4787 | 0.4787 | 0.4787 | mW | schematic, cdac, comparator, dac_switch, sample_tg, top_switch extracted | channel |
+| msb_settling | at most 0.1 | 0.0005689 | 0.001138 | 0.001138 | LSB | schematic, cdac, comparator, dac_switch, sample_tg, top_switch extracted | channel |
+| dac_half_step | 0.45 to 0.55 | 0.485 | 0.4923 (median of 8 draws) | 0.4974 | LSB | schematic, cdac, comparator, dac_switch, sample_tg, top_switch extracted | model |
+| dac_carry_dnl | at most 1 | 0.03048 | 0.1147 (median of 8 draws) | 0.2425 | LSB | schematic, cdac, comparator, dac_switch, sample_tg, top_switch extracted | model |
+| sndr_typical | at least 66 | 73.69 | 73.69 | 73.69 | dB | model, from blocks on the schematic, cdac, comparator, dac_switch, sample_tg, top_switch extracted | model |
+| model_cpu (stretch) | at most 60 | 41.38 | 45.27 (median of 8 draws) | 46.87 | s | schematic, cdac, comparator, dac_switch, sample_tg, top_switch extracted | model |
+| sndr | at least 66 | 71.3 | 73.41 (median of 8 draws) | 75.51 | dB | model, from blocks on the schematic, cdac, comparator, dac_switch, sample_tg, top_switch extracted | model |
+| sndr_stretch (stretch) | at least 72 | 71.3 | 73.41 (median of 8 draws) | 75.51 | dB | model, from blocks on the schematic, cdac, comparator, dac_switch, sample_tg, top_switch extracted | model |
+| agreement | at most 1.5 | 0 | 0 | 0.625 | LSB | model against the schematic, cdac, comparator, dac_switch, sample_tg, top_switch extracted | agree |
+| linearity_tt | at most 3 | 5.684e-14 | 5.684e-14 | 5.684e-14 | LSB | schematic, cdac, comparator, dac_switch, sample_tg, top_switch extracted | channel |
+| linearity | at most 3 | 5.684e-14 | 5.684e-14 | 0.5 | LSB | schematic, cdac, comparator, dac_switch, sample_tg, top_switch extracted | channel |
+| power | at most 0.9 | 0.4783 | 0.4783 | 0.4783 | mW | schematic, cdac, comparator, dac_switch, sample_tg, top_switch extracted | channel |
 | tia_noise_high | at most 0.7 | 0.3671 | 0.4357 | 0.5054 | pA/rtHz | schematic, cdac, sample_tg extracted | tia_noise |
 | tia_noise_low (stretch) | at most 2 | 1.682 | 1.994 | 2.325 | pA/rtHz | schematic, cdac, sample_tg extracted | tia_noise |
 | pm_high | at least 55 | 77.28 | 78.3 | 78.67 | deg | schematic, cdac, sample_tg extracted | tia_loop |
@@ -57,13 +57,13 @@ From `signoff run signoff/cdac.toml` in `build/signoff/cdac`, verdict PASS, at t
 | Row | Limit | Min | Typical | Max | Unit | Netlist | Bench |
 |---|---|---|---|---|---|---|---|
 | cdac_carry_dnl | at most 1 | 0.06397 | 0.124 (median of 8 draws) | 0.2034 | LSB | extracted | cdac |
-| cdac_gain (stretch) | at least 0.97 | 0.9872 | 0.99 (median of 8 draws) | 0.9922 |  | extracted | cdac |
+| cdac_gain | at least 0.97 | 0.9872 | 0.99 (median of 8 draws) | 0.9922 |  | extracted | cdac |
 
 From `signoff run signoff/dac_switch.toml` in `build/signoff/dac_switch`, verdict PASS, at tt, ss_cold, ff_hot, on the nominal draw.
 
 | Row | Limit | Min | Typical | Max | Unit | Netlist | Bench |
 |---|---|---|---|---|---|---|---|
-| dac_switch_settling | at most 0.1 | 5.672e-05 | 0.0001051 | 0.0001785 | LSB | extracted | dac_switch_settling |
+| dac_switch_settling | at most 0.1 | 5.336e-05 | 9.892e-05 | 0.0001663 | LSB | extracted | dac_switch_settling |
 
 From `signoff run signoff/top_switch.toml` in `build/signoff/top_switch`, verdict PASS, at tt, ss_cold, ff_hot, on the nominal draw.
 
@@ -100,11 +100,11 @@ The array, the bottom-plate switch (one cell, used eleven times), the top-plate 
 |---|---|---|---|---|---|---|---|---|
 | cdac_carry_dnl, the array's largest carry DNL over 8 draws | at most 1 | 0.298 | 0.273 | 0.332 | 0.190 | 0.175 | 0.203 | LSB |
 | cdac_gain, G of the array with top_switch's devices and the comparator's input on TOP, least of 8 draws | at least 0.97 | 0.9947 | 0.9960 | 0.9930 | 0.9900 | 0.9922 | 0.9872 | |
-| dac_switch_settling, the MSB plate's distance from its reference at the firing edge | at most 0.1 | 0.00011 | 0.00018 | 0.00006 | 0.00011 | 0.00018 | 0.00006 | LSB |
+| dac_switch_settling, the MSB plate's distance from its reference at the firing edge | at most 0.1 | 0.00010 | 0.00017 | 0.00006 | 0.00010 | 0.00017 | 0.00005 | LSB |
 | top_switch_pedestal, TOP - VMID on the array after top_switch opens, input at VREFN or VREFP | at most 0.5 | 0.218 | 0.214 | 0.201 | 0.189 | 0.195 | 0.157 | LSB |
 | sample_tg_settling, the bus against the input at the end of sampling, from the opposite reference | at most 0.1 | 5e-7 | 6e-7 | 1.4e-6 | 1.5e-6 | 1.4e-6 | 1.1e-6 | LSB |
 
-The schematic columns come from `make views`, which runs each cell's own configuration on its schematic (`signoff sim signoff/CELL.toml BENCH --schematic`, the array with its 8 mismatch draws, where each column gives the worst draw), and the extracted columns are the configurations' own sign-off runs in the summary above. The last `make views VIEWS_JOBS=2`, at tt, ss_cold and ff_hot, set beside `signoff run signoff/CELL.toml` of the same five configurations, gave the figures of both tables again, and the [views document](doc/views.md) holds that run to four digits. The settling rows pass by a wide margin, and their benches also print the time to come within 0.1 LSB, at most 6.0 ns for the MSB plate (ss_cold, against the 15.4 ns to the firing edge) and 14.5 ns for the sampling switch (ss_cold, against a 1.125 µs sampling phase). On the whole channel, against the same benches on the schematic core (`signoff sim signoff/tacet.toml channel agree model --schematic`, where the comparator is a schematic too), the drawn core lowers the channel's codes by 1 to 3 LSB (96/462/829 against 98/463/830 at tt), a shift of the reported offset (4.3 against 6.4 LSB at tt) with the linearity rows met as before, and it raises the worst SNDR from 70.91 dB to 71.28 dB. `make views` runs these benches on the schematic core too, on the nominal draw alone (`--samples 0`, into `build/views/tacet`). Its last run gave the same codes at tt (98/463/830) and an offset of 6.375 LSB. That build held no sign-off run of `signoff/tacet.toml`, so the views document has no extracted column for the channel, and the worst SNDR over the draws is still the one from the command above.
+The schematic columns come from `make views`, which runs each cell's own configuration on its schematic (`signoff sim signoff/CELL.toml BENCH --schematic`, the array with its 8 mismatch draws, where each column gives the worst draw), and the extracted columns are the configurations' own sign-off runs in the summary above. The last `make views VIEWS_JOBS=2`, at tt, ss_cold and ff_hot, set beside `signoff run signoff/CELL.toml` of the same five configurations, gave the figures of both tables again, and the [views document](doc/views.md) holds that run to four digits. The settling rows pass by a wide margin, and their benches also print the time to come within 0.1 LSB, at most 5.6 ns for the MSB plate (ss_cold, against the 15.4 ns to the firing edge) and 14.5 ns for the sampling switch (ss_cold, against a 1.125 µs sampling phase). On the whole channel, against the same benches on the schematic core (`signoff sim signoff/tacet.toml channel agree model --schematic`, where the comparator is a schematic too), the drawn core lowers the channel's codes by 1 to 3 LSB (96/462/829 against 98/463/830 at tt), a shift of the reported offset (4.3 against 6.4 LSB at tt) with the linearity rows met as before, and it raised the worst SNDR from 70.91 dB to 71.28 dB in that comparison (71.30 dB in the CI run above). `make views` runs these benches on the schematic core too, on the nominal draw alone (`--samples 0`, into `build/views/tacet`). Its last run gave the same codes at tt (98/463/830) and an offset of 6.375 LSB. That build held no sign-off run of `signoff/tacet.toml`, so the views document has no extracted column for the channel, and the worst SNDR over the draws is still the one from the command above.
 
 | Cell | Area (µm²) | Wiring (fF) |
 |---|---|---|
@@ -133,20 +133,20 @@ The comparator shows no memory. `make comparator-memory` searches the trip point
 
 ### Offset, gain error and dead zone
 
-The channel has no trim, so its offset and gain error are reported and not bound. The converter's offset is the trip point and the pedestal referred to the input, plus the TIA's output at zero current, and a positive offset raises every code. A draw with a negative offset reads the smallest photocurrents as code 0, and the widest such dead zone is in the table below. We designed in no pedestal beyond what the kickback gives, because a further pedestal would take span from every photocurrent to gain a few tens of nA at the bottom of a monitor's range. The model bench's trip deck drives every bottom plate from one source through 10 ohm, and its printed offsets are about 0.7 LSB below those that a search through the real switches gives (see the open items).
+The channel has no trim, so its offset and gain error are reported and not bound. The converter's offset is the trip point and the pedestal referred to the input, plus the TIA's output at zero current, and a positive offset raises every code. A draw with a negative offset reads the smallest photocurrents as code 0, and the widest such dead zone is in the table below. We designed in no pedestal beyond what the kickback gives, because a further pedestal would take span from every photocurrent to gain a few tens of nA at the bottom of a monitor's range. The model bench's trip deck drives every bottom plate from one source through 10 ohm, and its printed offsets are about 0.6 LSB below those that a search through the real switches gives at code 511 (see the open items).
 
 <!-- begin offset, generated by python -m tacet.datasheet --run build/signoff/tacet --run build/signoff/comparator --run build/signoff/cdac --run build/signoff/dac_switch --run build/signoff/top_switch --run build/signoff/sample_tg --limits signoff/tacet.toml --limits signoff/comparator.toml --limits signoff/cdac.toml --limits signoff/dac_switch.toml --limits signoff/top_switch.toml --limits signoff/sample_tg.toml --write doc/datasheet.md --write README.md -->
 From `signoff run signoff/tacet.toml` in `build/signoff/tacet`, verdict PASS, at tt, ss_cold, ff_hot, with 8 mismatch draws a corner where a row takes them.
 
 | Figure | tt | ss_cold | ff_hot | Unit | Netlist | Bench |
 |---|---|---|---|---|---|---|
-| Offset error of the high range, reported and not bound | 4.305 | 4.375 | 5.625 | LSB | schematic, cdac, comparator, dac_switch, sample_tg, top_switch extracted | channel |
-| Gain error of the high range, reported and not bound | 0.7395 | 10.55 | -10.6 | % | schematic, cdac, comparator, dac_switch, sample_tg, top_switch extracted | channel |
-| Offset at the converter's input from the trip point, the pedestal and the TIA; positive raises every code | -3.555 to 9.142 | -3.811 to 8.58 | -2.93 to 10.23 | LSB | schematic, cdac, comparator, dac_switch, sample_tg, top_switch extracted | model |
-| Spread of the converter's offset over the mismatch samples | 3.692 | 3.625 | 3.797 | LSB | schematic, cdac, comparator, dac_switch, sample_tg, top_switch extracted | model |
-| High-range photocurrent that still reads as zero current, from a negative offset and the measured transimpedance | 0 to 0.03108 | 0 to 0.03032 | 0 to 0.02887 | uA | schematic, cdac, comparator, dac_switch, sample_tg, top_switch extracted | model |
+| Offset error of the high range, reported and not bound | 4.25 | 4.375 | 5.625 | LSB | schematic, cdac, comparator, dac_switch, sample_tg, top_switch extracted | channel |
+| Gain error of the high range, reported and not bound | 0.7996 | 10.55 | -10.6 | % | schematic, cdac, comparator, dac_switch, sample_tg, top_switch extracted | channel |
+| Offset at the converter's input from the trip point, the pedestal and the TIA; positive raises every code | -3.573 to 9.105 | -3.829 to 8.58 | -2.949 to 10.21 | LSB | schematic, cdac, comparator, dac_switch, sample_tg, top_switch extracted | model |
+| Spread of the converter's offset over the mismatch samples | 3.687 | 3.629 | 3.796 | LSB | schematic, cdac, comparator, dac_switch, sample_tg, top_switch extracted | model |
+| High-range photocurrent that still reads as zero current, from a negative offset and the measured transimpedance | 0 to 0.03124 | 0 to 0.03047 | 0 to 0.02905 | uA | schematic, cdac, comparator, dac_switch, sample_tg, top_switch extracted | model |
 
-The largest offset error is 5.625 LSB at ff_hot. The largest gain error is -10.6 % at ff_hot. The largest converter offset is 10.23 LSB at ff_hot sample 8. The widest dead zone is 0.03108 uA at tt sample 6.
+The largest offset error is 5.625 LSB at ff_hot. The largest gain error is -10.6 % at ff_hot. The largest converter offset is 10.21 LSB at ff_hot sample 8. The widest dead zone is 0.03124 uA at tt sample 6.
 <!-- end offset -->
 
 ### Logic through OpenROAD
@@ -170,7 +170,7 @@ Where the specification leaves the supply or the passives open we took the harde
 
 ### Open items
 
-`signoff/pending` lists what is not met, and CI prints it. Two stretch goals are missed, and a stretch row gates nothing. The SNDR's 72 dB stretch goal is missed at ff_hot (71.28 dB at the worst draw), where the comparator's noise is 0.44 LSB and the TIA's share 0.17 LSB against the 0.35 and 0.15 that the budget asks for. The 10 kOhm noise stretch goal is missed at ff_hot (2.33 pA/rtHz), where the 8.9 kOhm resistor alone gives 1.5 pA/rtHz and the op-amp's input noise adds the rest. The design notes record the attempts at both, none of which was adopted. The trip point's dependence on the code (0.37 LSB between codes 511 and 512 at tt) is not in the model, and the model bench's printed offsets are about 0.7 LSB low because its trip deck drives the plates from one source.
+`signoff/pending` lists what is not met, and CI prints it. Two stretch goals are missed, and a stretch row gates nothing. The SNDR's 72 dB stretch goal is missed at ff_hot (71.30 dB at the worst draw), where the comparator's noise is 0.44 LSB and the TIA's share 0.17 LSB against the 0.35 and 0.15 that the budget asks for. The 10 kOhm noise stretch goal is missed at ff_hot (2.33 pA/rtHz), where the 8.9 kOhm resistor alone gives 1.5 pA/rtHz and the op-amp's input noise adds the rest. The design notes record the attempts at both, none of which was adopted. The trip point depends on the code (0.31 LSB between codes 511 and 512 at tt, 0.14 to 0.37 LSB over the corners). The agreement bench takes the trip point at each code that it converts, but the model bench's SNDR conversion takes one, so that step is not in the sndr row, and the model bench's printed offsets are about 0.6 LSB low because its trip deck drives the plates from one source.
 
 The four planted faults are patches in `tests/faults/`: a reversed comparator sense in the logic (caught by the logic bench), a mislabelled high-range feedback capacitor (caught by pm_high), two CDAC bit lines swapped in the SAR (caught by sndr_typical, 49.4 dB against 73.3 dB at tt) and the layout fault above.
 

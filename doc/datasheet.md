@@ -45,29 +45,29 @@ From `signoff run signoff/tacet.toml` in `build/signoff/tacet`, verdict PASS, at
 | Row | Description | Limit | Min | Typical | Max | Unit | Netlist | Bench |
 |---|---|---|---|---|---|---|---|---|
 | half_step | terminating unit's step where the first repeat firing happens, as a DAC level in LSB (0.5 intended); a switch too weak to reach VMID loses the residue estimate | 0.45 to 0.55 | 0.5 | 0.5 | 0.5 | LSB | schematic, cdac, comparator, dac_switch, sample_tg, top_switch extracted | channel |
-| msb_settling | MSB bottom plate's distance from its reference where the comparator fires, as a DAC level in LSB: on the MSB trial, and at the next trial on VREFN where the MSB is cleared (10 % conversion) and on VREFP where it is kept (90 % conversion) | at most 0.1 | 0.0005689 | 0.0005689 | 0.001138 | LSB | schematic, cdac, comparator, dac_switch, sample_tg, top_switch extracted | channel |
-| dac_half_step | BT's step from VREFN to VMID on TOP at the firing edge, through its own switch, G included; the residue estimate needs half an LSB | 0.45 to 0.55 | 0.4883 | 0.4919 (median of 8 draws) | 0.4955 | LSB | schematic, cdac, comparator, dac_switch, sample_tg, top_switch extracted | model |
-| dac_carry_dnl | largest DNL at the major carries (511 to 512 down to 1 to 2), from the DAC weights on TOP at the firing edge; at 1 LSB a code goes missing | at most 1 | 0.03752 | 0.1161 (median of 8 draws) | 0.2806 | LSB | schematic, cdac, comparator, dac_switch, sample_tg, top_switch extracted | model |
-| sndr_typical | SNDR in the fs/24 band at fs/4, -1 dBFS tone, behavioural model at typical on the nominal draw | at least 66 | 73.57 | 73.57 | 73.57 | dB | model, from blocks on the schematic, cdac, comparator, dac_switch, sample_tg, top_switch extracted | model |
-| dac_gain (stretch) | G, TOP's move for a move of the sampled input, from the sum of the plates' steps | reported | 0.9831 | 0.9868 (median of 8 draws) | 0.9894 |  | schematic, cdac, comparator, dac_switch, sample_tg, top_switch extracted | model |
-| comparator_trip (stretch) | TOP - VMID at the firing edge where CMP changes, first firing after sampling on the floating top plate with the SR latch at 0; CMP = 1 below it | reported | -2.926 | 2.732 (median of 8 draws) | 10.46 | mV | schematic, cdac, comparator, dac_switch, sample_tg, top_switch extracted | model |
-| comparator_trip_sigma (stretch) | spread of the comparator's trip point over the mismatch samples | reported | 3.31 | 3.346 (sigma of 8 draws) | 3.429 | mV | schematic, cdac, comparator, dac_switch, sample_tg, top_switch extracted | model |
-| top_pedestal (stretch) | TOP - VMID once top_switch has opened, before the plates move: its charge injection | reported | -0.1605 | -0.1431 (median of 8 draws) | -0.1017 | mV | schematic, cdac, comparator, dac_switch, sample_tg, top_switch extracted | model |
+| msb_settling | MSB bottom plate's distance from its reference where the comparator fires, as a DAC level in LSB: on the MSB trial, and at the next trial on VREFN where the MSB is cleared (10 % conversion) and on VREFP where it is kept (90 % conversion) | at most 0.1 | 0.0005689 | 0.001138 | 0.001138 | LSB | schematic, cdac, comparator, dac_switch, sample_tg, top_switch extracted | channel |
+| dac_half_step | BT's step from VREFN to VMID on TOP at the firing edge, through its own switch, G included; the residue estimate needs half an LSB | 0.45 to 0.55 | 0.485 | 0.4923 (median of 8 draws) | 0.4974 | LSB | schematic, cdac, comparator, dac_switch, sample_tg, top_switch extracted | model |
+| dac_carry_dnl | largest DNL at the major carries (511 to 512 down to 1 to 2), from the DAC weights on TOP at the firing edge; at 1 LSB a code goes missing | at most 1 | 0.03048 | 0.1147 (median of 8 draws) | 0.2425 | LSB | schematic, cdac, comparator, dac_switch, sample_tg, top_switch extracted | model |
+| sndr_typical | SNDR in the fs/24 band at fs/4, -1 dBFS tone, behavioural model at typical on the nominal draw | at least 66 | 73.69 | 73.69 | 73.69 | dB | model, from blocks on the schematic, cdac, comparator, dac_switch, sample_tg, top_switch extracted | model |
+| dac_gain (stretch) | G, TOP's move for a move of the sampled input, from the sum of the plates' steps | reported | 0.9831 | 0.9868 (median of 8 draws) | 0.9895 |  | schematic, cdac, comparator, dac_switch, sample_tg, top_switch extracted | model |
+| comparator_trip (stretch) | TOP - VMID at the firing edge where CMP changes, first firing after sampling on the floating top plate with the SR latch at 0; CMP = 1 below it | reported | -2.942 | 2.707 (median of 8 draws) | 10.44 | mV | schematic, cdac, comparator, dac_switch, sample_tg, top_switch extracted | model |
+| comparator_trip_sigma (stretch) | spread of the comparator's trip point over the mismatch samples | reported | 3.314 | 3.342 (sigma of 8 draws) | 3.429 | mV | schematic, cdac, comparator, dac_switch, sample_tg, top_switch extracted | model |
+| top_pedestal (stretch) | TOP - VMID once top_switch has opened, before the plates move: its charge injection | reported | -0.1604 | -0.1436 (median of 8 draws) | -0.1017 | mV | schematic, cdac, comparator, dac_switch, sample_tg, top_switch extracted | model |
 | comparator_noise_draw (stretch) | comparator noise from the comparator_noise deck at each mismatch sample, estimated from .noise | reported | 0.2839 | 0.3629 (median of 8 draws) | 0.4388 | LSB | schematic, cdac, comparator, dac_switch, sample_tg, top_switch extracted | model |
 | tia_offset (stretch) | TIA output at zero photocurrent against VREFN, high range, DC point | reported | -2.341 | -0.2321 (median of 8 draws) | 2.671 | mV | schematic, cdac, comparator, dac_switch, sample_tg, top_switch extracted | model |
-| converter_offset (stretch) | offset at the converter's input from the trip point, the pedestal and the TIA; positive raises every code | reported | -3.811 | 4.346 (median of 8 draws) | 10.23 | LSB | schematic, cdac, comparator, dac_switch, sample_tg, top_switch extracted | model |
-| converter_offset_sigma (stretch) | spread of the converter's offset over the mismatch samples | reported | 3.625 | 3.692 (sigma of 8 draws) | 3.797 | LSB | schematic, cdac, comparator, dac_switch, sample_tg, top_switch extracted | model |
-| dead_zone (stretch) | high-range photocurrent that still reads as zero current, from a negative offset and the measured transimpedance | reported | 0 | 0 (median of 8 draws) | 0.03108 | uA | schematic, cdac, comparator, dac_switch, sample_tg, top_switch extracted | model |
-| model_cpu (stretch) | CPU time of one model bench sample, simulations included | at most 60 | 28.88 | 40.38 (median of 8 draws) | 43.33 | s | schematic, cdac, comparator, dac_switch, sample_tg, top_switch extracted | model |
+| converter_offset (stretch) | offset at the converter's input from the trip point, the pedestal and the TIA; positive raises every code | reported | -3.829 | 4.31 (median of 8 draws) | 10.21 | LSB | schematic, cdac, comparator, dac_switch, sample_tg, top_switch extracted | model |
+| converter_offset_sigma (stretch) | spread of the converter's offset over the mismatch samples | reported | 3.629 | 3.687 (sigma of 8 draws) | 3.796 | LSB | schematic, cdac, comparator, dac_switch, sample_tg, top_switch extracted | model |
+| dead_zone (stretch) | high-range photocurrent that still reads as zero current, from a negative offset and the measured transimpedance | reported | 0 | 0 (median of 8 draws) | 0.03124 | uA | schematic, cdac, comparator, dac_switch, sample_tg, top_switch extracted | model |
+| model_cpu (stretch) | CPU time of one model bench sample, simulations included | at most 60 | 41.38 | 45.27 (median of 8 draws) | 46.87 | s | schematic, cdac, comparator, dac_switch, sample_tg, top_switch extracted | model |
 | logic_power (stretch) | tacet_ctrl's total power from the routed flow at its default activity, the larger of its two corners | reported | 0.2321 | 0.2321 | 0.2321 | mW | routed by the stock flow | flow |
-| sndr | SNDR in an fs/24 band at fs/4, -1 dBFS tone, behavioural model, worst corner and mismatch draw | at least 66 | 71.28 | 73.43 (median of 8 draws) | 75.96 | dB | model, from blocks on the schematic, cdac, comparator, dac_switch, sample_tg, top_switch extracted | model |
-| sndr_stretch (stretch) | SNDR stretch goal, same conditions | at least 72 | 71.28 | 73.43 (median of 8 draws) | 75.96 | dB | model, from blocks on the schematic, cdac, comparator, dac_switch, sample_tg, top_switch extracted | model |
-| agreement | model against transistor channel on the 10/50/90 % codes, estimate added, comparator noise zero in the model | at most 1.5 | 0 | 0.5625 | 1 | LSB | model against the schematic, cdac, comparator, dac_switch, sample_tg, top_switch extracted | agree |
-| linearity_tt | 50 % code against the line through the 10 % and 90 % codes, high range, transistor channel, typical | at most 3 | 0.09375 | 0.09375 | 0.09375 | LSB | schematic, cdac, comparator, dac_switch, sample_tg, top_switch extracted | channel |
-| linearity | 50 % code against the line through the 10 % and 90 % codes, high range, transistor channel, every corner | at most 3 | 0.09375 | 0.09375 | 0.5 | LSB | schematic, cdac, comparator, dac_switch, sample_tg, top_switch extracted | channel |
-| gain_error (stretch) | gain error of the high range, reported and not bound | reported | -10.6 | 0.7395 | 10.55 | % | schematic, cdac, comparator, dac_switch, sample_tg, top_switch extracted | channel |
-| offset_error (stretch) | offset error of the high range, reported and not bound | reported | 4.305 | 4.305 | 5.625 | LSB | schematic, cdac, comparator, dac_switch, sample_tg, top_switch extracted | channel |
-| power | power from every bench source with the clock running, transistor channel | at most 0.9 | 0.4787 | 0.4787 | 0.4787 | mW | schematic, cdac, comparator, dac_switch, sample_tg, top_switch extracted | channel |
+| sndr | SNDR in an fs/24 band at fs/4, -1 dBFS tone, behavioural model, worst corner and mismatch draw | at least 66 | 71.3 | 73.41 (median of 8 draws) | 75.51 | dB | model, from blocks on the schematic, cdac, comparator, dac_switch, sample_tg, top_switch extracted | model |
+| sndr_stretch (stretch) | SNDR stretch goal, same conditions | at least 72 | 71.3 | 73.41 (median of 8 draws) | 75.51 | dB | model, from blocks on the schematic, cdac, comparator, dac_switch, sample_tg, top_switch extracted | model |
+| agreement | model against transistor channel on the 10/50/90 % codes, estimate added, comparator noise zero in the model | at most 1.5 | 0 | 0 | 0.625 | LSB | model against the schematic, cdac, comparator, dac_switch, sample_tg, top_switch extracted | agree |
+| linearity_tt | 50 % code against the line through the 10 % and 90 % codes, high range, transistor channel, typical | at most 3 | 5.684e-14 | 5.684e-14 | 5.684e-14 | LSB | schematic, cdac, comparator, dac_switch, sample_tg, top_switch extracted | channel |
+| linearity | 50 % code against the line through the 10 % and 90 % codes, high range, transistor channel, every corner | at most 3 | 5.684e-14 | 5.684e-14 | 0.5 | LSB | schematic, cdac, comparator, dac_switch, sample_tg, top_switch extracted | channel |
+| gain_error (stretch) | gain error of the high range, reported and not bound | reported | -10.6 | 0.7996 | 10.55 | % | schematic, cdac, comparator, dac_switch, sample_tg, top_switch extracted | channel |
+| offset_error (stretch) | offset error of the high range, reported and not bound | reported | 4.25 | 4.25 | 5.625 | LSB | schematic, cdac, comparator, dac_switch, sample_tg, top_switch extracted | channel |
+| power | power from every bench source with the clock running, transistor channel | at most 0.9 | 0.4783 | 0.4783 | 0.4783 | mW | schematic, cdac, comparator, dac_switch, sample_tg, top_switch extracted | channel |
 | tia_noise_high | TIA input current noise at 125 kHz, 100 kOhm range, schematic .noise | at most 0.7 | 0.3671 | 0.4357 | 0.5054 | pA/rtHz | schematic, cdac, sample_tg extracted | tia_noise |
 | tia_noise_low (stretch) | TIA input current noise at 125 kHz, 10 kOhm range, stretch goal | at most 2 | 1.682 | 1.994 | 2.325 | pA/rtHz | schematic, cdac, sample_tg extracted | tia_noise |
 | pm_high | TIA loop phase margin, 100 kOhm range, photodiode at the input and the CDAC as load | at least 55 | 77.28 | 78.3 | 78.67 | deg | schematic, cdac, sample_tg extracted | tia_loop |
@@ -90,13 +90,13 @@ From `signoff run signoff/cdac.toml` in `build/signoff/cdac`, verdict PASS, at t
 | Row | Description | Limit | Min | Typical | Max | Unit | Netlist | Bench |
 |---|---|---|---|---|---|---|---|---|
 | cdac_carry_dnl | largest DNL at the major carries (511 to 512 down to 1 to 2) of the array alone, from each bit's settled step on the floating top plate; at 1 LSB a code goes missing | at most 1 | 0.06397 | 0.124 (median of 8 draws) | 0.2034 | LSB | extracted | cdac |
-| cdac_gain (stretch) | G, TOP's move for a move of the sampled input, with top_switch's devices and the comparator's input on TOP | at least 0.97 | 0.9872 | 0.99 (median of 8 draws) | 0.9922 |  | extracted | cdac |
+| cdac_gain | G, TOP's move for a move of the sampled input, with top_switch's devices and the comparator's input on TOP | at least 0.97 | 0.9872 | 0.99 (median of 8 draws) | 0.9922 |  | extracted | cdac |
 
 From `signoff run signoff/dac_switch.toml` in `build/signoff/dac_switch`, verdict PASS, at tt, ss_cold, ff_hot, on the nominal draw.
 
 | Row | Description | Limit | Min | Typical | Max | Unit | Netlist | Bench |
 |---|---|---|---|---|---|---|---|---|
-| dac_switch_settling | MSB plate's distance from its reference where the comparator fires, 15.4 ns after the D edge, as a DAC level (worst of the rise to VREFP and the fall to VREFN) | at most 0.1 | 5.672e-05 | 0.0001051 | 0.0001785 | LSB | extracted | dac_switch_settling |
+| dac_switch_settling | MSB plate's distance from its reference where the comparator fires, 15.4 ns after the D edge, as a DAC level (worst of the rise to VREFP and the fall to VREFN) | at most 0.1 | 5.336e-05 | 9.892e-05 | 0.0001663 | LSB | extracted | dac_switch_settling |
 
 From `signoff run signoff/top_switch.toml` in `build/signoff/top_switch`, verdict PASS, at tt, ss_cold, ff_hot, on the nominal draw.
 
@@ -122,13 +122,13 @@ From `signoff run signoff/tacet.toml` in `build/signoff/tacet`, verdict PASS, at
 
 | Figure | tt | ss_cold | ff_hot | Unit | Netlist | Bench |
 |---|---|---|---|---|---|---|
-| Offset error of the high range, reported and not bound | 4.305 | 4.375 | 5.625 | LSB | schematic, cdac, comparator, dac_switch, sample_tg, top_switch extracted | channel |
-| Gain error of the high range, reported and not bound | 0.7395 | 10.55 | -10.6 | % | schematic, cdac, comparator, dac_switch, sample_tg, top_switch extracted | channel |
-| Offset at the converter's input from the trip point, the pedestal and the TIA; positive raises every code | -3.555 to 9.142 | -3.811 to 8.58 | -2.93 to 10.23 | LSB | schematic, cdac, comparator, dac_switch, sample_tg, top_switch extracted | model |
-| Spread of the converter's offset over the mismatch samples | 3.692 | 3.625 | 3.797 | LSB | schematic, cdac, comparator, dac_switch, sample_tg, top_switch extracted | model |
-| High-range photocurrent that still reads as zero current, from a negative offset and the measured transimpedance | 0 to 0.03108 | 0 to 0.03032 | 0 to 0.02887 | uA | schematic, cdac, comparator, dac_switch, sample_tg, top_switch extracted | model |
+| Offset error of the high range, reported and not bound | 4.25 | 4.375 | 5.625 | LSB | schematic, cdac, comparator, dac_switch, sample_tg, top_switch extracted | channel |
+| Gain error of the high range, reported and not bound | 0.7996 | 10.55 | -10.6 | % | schematic, cdac, comparator, dac_switch, sample_tg, top_switch extracted | channel |
+| Offset at the converter's input from the trip point, the pedestal and the TIA; positive raises every code | -3.573 to 9.105 | -3.829 to 8.58 | -2.949 to 10.21 | LSB | schematic, cdac, comparator, dac_switch, sample_tg, top_switch extracted | model |
+| Spread of the converter's offset over the mismatch samples | 3.687 | 3.629 | 3.796 | LSB | schematic, cdac, comparator, dac_switch, sample_tg, top_switch extracted | model |
+| High-range photocurrent that still reads as zero current, from a negative offset and the measured transimpedance | 0 to 0.03124 | 0 to 0.03047 | 0 to 0.02905 | uA | schematic, cdac, comparator, dac_switch, sample_tg, top_switch extracted | model |
 
-The largest offset error is 5.625 LSB at ff_hot. The largest gain error is -10.6 % at ff_hot. The largest converter offset is 10.23 LSB at ff_hot sample 8. The widest dead zone is 0.03108 uA at tt sample 6.
+The largest offset error is 5.625 LSB at ff_hot. The largest gain error is -10.6 % at ff_hot. The largest converter offset is 10.21 LSB at ff_hot sample 8. The widest dead zone is 0.03124 uA at tt sample 6.
 <!-- end offset -->
 
 ## Power by block
@@ -141,13 +141,13 @@ From `signoff run signoff/tacet.toml` in `build/signoff/tacet`, verdict PASS, at
 | Block (mW) | tt | ss_cold | ff_hot | Source |
 |---|---|---|---|---|
 | TIA (op-amp, bias and feedback) | 0.4698 | 0.2935 | 0.7333 | tia_noise, VDD times idd_ua at zero current |
-| Rest of the channel on VDD | 0.007545 | 0.005231 | 0.01688 | channel, VDD's power less the TIA's |
-| References (VREFP, VREFN, VMID) | 0.001331 | 0.001357 | 0.001232 | channel |
-| Clock, reset and range drivers | 2.793e-05 | 2.48e-05 | 3.247e-05 | channel |
-| Channel, every bench source | 0.4787 | 0.3001 | 0.7514 | channel, power_mw |
+| Rest of the channel on VDD | 0.007138 | 0.005086 | 0.01657 | channel, VDD's power less the TIA's |
+| References (VREFP, VREFN, VMID) | 0.00131 | 0.001334 | 0.001207 | channel |
+| Clock, reset and range drivers | 2.75e-05 | 2.193e-05 | 3.096e-05 | channel |
+| Channel, every bench source | 0.4783 | 0.2999 | 0.7511 | channel, power_mw |
 | Logic, routed | 0.2321 |  |  | flow.power_mw |
 
-The channel at tt (0.479 mW) and the logic at the flow's corner of higher power (0.232 mW) draw 0.711 mW together, within the specification's 0.9 mW.
+The channel at tt (0.478 mW) and the logic at the flow's corner of higher power (0.232 mW) draw 0.710 mW together, within the specification's 0.9 mW.
 <!-- end power -->
 
 ## Plots

@@ -75,7 +75,7 @@ The channel is started first and runs in the background while the model's decks 
 
 The trip point there is searched through the SAR's own dac_switch cells (`sar_trip_CODE.sp`), in the repeat-firing state of a code (the code's plates set and BT on VMID as sampling ends) and from the same sampling sequence. This deck holds exactly the circuit of the DAC deck, so the steps and the trip point come from one draw. The trip point moves with the plates' drive, so it depends on the code. At tt on the nominal draw it is 2.965, 3.033 and 3.298 mV at codes 0, 511 and 512, at ss_cold 2.135, 2.187 and 2.309 mV, and at ff_hot 4.093, 4.177 and 4.496 mV (`make trip-codes`), so the step from 511 to 512 alone is 0.14 to 0.37 LSB. The model therefore converts each photocurrent first with the trip point at code 511, then with the trip point at the code that the conversion reached, and searches again wherever a code moves, three passes at most. The searches of one pass run side by side, each about 14 trials of a few CPU-seconds. The bench prints each code's trip point (`trip_10_mv` and so on), the transistors' count of ones and the model's, and `split_counts`, the number of conversions whose 18 firings split on the transistors while the model's residue lies more than 0.05 LSB from the threshold. Without noise such a split can only come from the integration.
 
-The model bench itself keeps the 10 ohm deck for every sample, because a search through the switches costs about 500 CPU-seconds for three codes. Its printed offsets are therefore about 0.7 LSB low, which does not change its SNDR, and its conversion does not see the code dependence of the trip point.
+The model bench itself keeps the 10 ohm deck for every sample, because a search through the switches costs about 500 CPU-seconds for three codes. Its printed offsets are therefore about 0.6 LSB low (2.49 mV from the 10 ohm deck against 3.03 mV through the switches at code 511, tt, nominal draw), which does not change its SNDR, and its conversion does not see the code dependence of the trip point.
 
 ## Results
 
@@ -83,12 +83,12 @@ Eight mismatch samples at each corner, from the last CI run of `signoff run sign
 
 | Figure | tt | ss_cold | ff_hot | Unit |
 |---|---|---|---|---|
-| MSB step w9 | 505.09 to 505.30 | 506.51 to 506.71 | 503.20 to 503.42 | LSB |
-| Half step | 0.490 to 0.494 | 0.492 to 0.496 | 0.488 to 0.492 | LSB |
-| Largest carry DNL | 0.038 to 0.271 | 0.066 to 0.262 | 0.046 to 0.281 | LSB |
-| G | 0.9868 | 0.9894 | 0.9831 | |
-| Trip point, 10 ohm deck | -2.14 to 9.26 | -2.93 to 8.40 | -1.12 to 10.46 | mV |
-| Pedestal | -0.159 to -0.126 | -0.161 to -0.143 | -0.146 to -0.102 | mV |
+| MSB step w9 | 505.11 to 505.29 | 506.52 to 506.69 | 503.22 to 503.41 | LSB |
+| Half step | 0.487 to 0.496 | 0.489 to 0.497 | 0.485 to 0.494 | LSB |
+| Largest carry DNL | 0.036 to 0.235 | 0.060 to 0.186 | 0.030 to 0.243 | LSB |
+| G | 0.9868 | 0.9894 to 0.9895 | 0.9831 | |
+| Trip point, 10 ohm deck | -2.15 to 9.22 | -2.94 to 8.40 | -1.14 to 10.44 | mV |
+| Pedestal | -0.159 to -0.126 | -0.160 to -0.143 | -0.146 to -0.102 | mV |
 | Comparator noise (estimate from .noise), at TOP | 0.359 to 0.370 | 0.284 to 0.295 | 0.427 to 0.439 | LSB |
 | TIA offset | -1.99 to 2.22 | -1.53 to 2.67 | -2.34 to 1.98 | mV |
 | Transimpedance, high range | 100.5 to 100.8 | 110.5 to 110.7 | 89.2 to 89.5 | kOhm |
@@ -96,16 +96,20 @@ Eight mismatch samples at each corner, from the last CI run of `signoff run sign
 | kT/C of the array (estimate from .noise) | 34.0 | 22.9 to 23.6 | 42.3 | µV |
 | Sampled noise at the input, TIA and kT/C | 0.146 to 0.147 | 0.118 to 0.119 | 0.171 to 0.172 | LSB |
 | TIA sweep's highest current | 8.85 to 8.90 | 8.05 to 8.10 | 9.98 to 10.04 | µA |
-| Converter offset | -3.55 to 9.14 | -3.81 to 8.58 | -2.93 to 10.23 | LSB |
+| Converter offset | -3.57 to 9.10 | -3.83 to 8.58 | -2.95 to 10.21 | LSB |
 | Dead zone | 0 to 0.031 | 0 to 0.030 | 0 to 0.029 | µA |
-| SNDR, fs/24 band, -1 dBFS (model) | 73.01 to 73.61 | 74.41 to 75.96 | 71.28 to 72.41 | dB |
-| CPU time per sample | 38 to 41 | 38 to 43 | 29 to 34 | s |
-| Agreement, largest difference of Y (nominal draw) | 0.5625 | 0 | 1 | LSB |
-| Agreement codes, transistors (model) | 96/462/829 (96/462/829) | 104/507/910 (105/507/910) | 87/411/738 (87/412/737) | |
+| SNDR, fs/24 band, -1 dBFS (model) | 72.96 to 73.69 | 74.39 to 75.51 | 71.30 to 72.31 | dB |
+| CPU time per sample | 44 to 46 | 43 to 47 | 41 to 44 | s |
+| Agreement, largest difference of Y (nominal draw) | 0 | 0.625 | 0 | LSB |
+| Agreement codes, transistors (model) | 96/462/829 (96/462/829) | 104/507/910 (104/507/910) | 86/412/737 (86/412/737) | |
+| Ones of 18 at the three codes, transistors (model) | 0/18/18 (0/18/18) | 18/6/0 (18/18/0) | 18/0/18 (18/0/18) | |
+| Model's residue at the three codes | -0.216/0.233/0.058 | 0.444/0.005/-0.277 | 0.329/-0.397/0.129 | LSB |
+| Trip point through the switches at the three codes | 2.949/3.043/3.399 | 2.125/2.176/2.357 | 4.071/4.181/4.503 | mV |
+| Channel's own CPU time in the agreement bench | 1265 | 1186 | 1200 | s |
 
 The CPU time includes every simulation, on a machine that ran the other benches at the same time. The SNDR is lowest at ff_hot, where the comparator's noise (0.44 LSB at the input) and the TIA's (0.17 LSB) are highest, and it misses the 72 dB stretch goal in six of the eight draws there. The kT/C figures lie 13 to 23 % below kT/C of the MIM units' nominal capacitance, most at ss_cold. The drawn array's 292 fF between TOP and the bit lines adds about 11 % to the sampling capacitance, which accounts for about 5 % of the difference. We have not traced the rest, and the figures are small beside the TIA's share either way.
 
-In the agreement bench at ff_hot the 90 % conversion gives code 738 on the transistors and 737 in the model, both with no ones among the repeat firings, so Y differs by one LSB. The model puts that residue 0.17 LSB below its repeat threshold, while the transistors kept b0 at 738, so the two put that input at least 0.67 LSB apart. The model takes one trip point, measured at mid-scale, and the trip point's dependence on the code is an open item. At tt the 50 % and 90 % conversions split their 18 firings on the transistors, where device noise is silent, so those residues sat at the trip point itself, while the model puts them at +0.32 and -0.26 LSB.
+With the trip point at each code, the model and the transistors reach the same code at every conversion and corner, and the same count at every conversion but one. The 50 % conversion at ss_cold has its residue 0.005 LSB above the repeat threshold, where the model fires 18 ones and the transistors 6, so Y differs by 0.625 LSB. Every other residue lies more than 0.05 LSB from the threshold, and there the transistors fire 0 or 18 ones, so no count split on the integration (split_counts is 0 at every corner). On a copy with the table regenerated at c = ¾ and the DAC deck at trtol 1, the same bench gave 0, 0.625 and 0 LSB, with the ss_cold residue at -0.009 LSB (model 0 ones, transistors 6). With CI's counts above, a table at c = ¾ would give 0.875 LSB at ss_cold, which still leaves 0.625 LSB of margin.
 
 ## Comparator memory
 
