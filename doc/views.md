@@ -7,7 +7,7 @@ Every drawn cell is signed off on its extracted layout (capacitance only). Here 
 
 Schematic:
 
-    signoff sim signoff/comparator.toml comparator_noise --schematic -j 2 --out build/views/comparator
+    signoff sim signoff/comparator.toml comparator_noise --schematic -j 3 --out build/views/comparator
 
 signoff exited with status 0.
 Its closing line: Not a sign-off. Schematic of sky130_fd_sc_hd__clkbuf_2, comparator, sky130_fd_sc_hd__nor2_1; runs in build/views/comparator/spec
@@ -24,7 +24,7 @@ signoff's netlist column reads schematic on the schematic side and layout on the
 
 Schematic:
 
-    signoff sim signoff/cdac.toml cdac --schematic -j 2 --out build/views/cdac
+    signoff sim signoff/cdac.toml cdac --schematic -j 3 --out build/views/cdac
 
 signoff exited with status 0.
 Its closing line: Not a sign-off. Schematic of cdac; runs in build/views/cdac/spec
@@ -36,13 +36,13 @@ signoff's netlist column reads schematic on the schematic side and layout on the
 | Row | Limit | Unit | Schematic tt | Schematic ss_cold | Schematic ff_hot | Extracted tt | Extracted ss_cold | Extracted ff_hot | Schematic status | Extracted status |
 |---|---|---|---|---|---|---|---|---|---|---|
 | cdac_carry_dnl, largest of the draws | at most 1 | LSB | 0.2983 | 0.2729 | 0.332 | 0.1898 | 0.1747 | 0.2034 | met on the schematic | met |
-| cdac_gain, least of the draws (stretch) | at least 0.97 |  | 0.9947 | 0.996 | 0.993 | 0.99 | 0.9922 | 0.9872 | met on the schematic (stretch) | met (stretch) |
+| cdac_gain, least of the draws | at least 0.97 |  | 0.9947 | 0.996 | 0.993 | 0.99 | 0.9922 | 0.9872 | met on the schematic | met |
 
 ## signoff/dac_switch.toml
 
 Schematic:
 
-    signoff sim signoff/dac_switch.toml dac_switch_settling --schematic -j 2 --out build/views/dac_switch
+    signoff sim signoff/dac_switch.toml dac_switch_settling --schematic -j 3 --out build/views/dac_switch
 
 signoff exited with status 0.
 Its closing line: Not a sign-off. Schematic of sky130_fd_sc_hd__buf_1, sky130_fd_sc_hd__buf_4, dac_switch; runs in build/views/dac_switch/spec
@@ -53,13 +53,13 @@ signoff's netlist column reads schematic on the schematic side and layout on the
 
 | Row | Limit | Unit | Schematic tt | Schematic ss_cold | Schematic ff_hot | Extracted tt | Extracted ss_cold | Extracted ff_hot | Schematic status | Extracted status |
 |---|---|---|---|---|---|---|---|---|---|---|
-| dac_switch_settling | at most 0.1 | LSB | 0.0001066 | 0.0001816 | 5.746e-05 | 0.0001051 | 0.0001785 | 5.672e-05 | met on the schematic | met |
+| dac_switch_settling | at most 0.1 | LSB | 0.0001027 | 0.0001731 | 5.579e-05 | 9.892e-05 | 0.0001663 | 5.336e-05 | met on the schematic | met |
 
 ## signoff/top_switch.toml
 
 Schematic:
 
-    signoff sim signoff/top_switch.toml top_switch_pedestal --schematic -j 2 --out build/views/top_switch
+    signoff sim signoff/top_switch.toml top_switch_pedestal --schematic -j 3 --out build/views/top_switch
 
 signoff exited with status 0.
 Its closing line: Not a sign-off. Schematic of sky130_fd_sc_hd__buf_1, top_switch; runs in build/views/top_switch/spec
@@ -76,7 +76,7 @@ signoff's netlist column reads schematic on the schematic side and layout on the
 
 Schematic:
 
-    signoff sim signoff/sample_tg.toml sample_tg_settling --schematic -j 2 --out build/views/sample_tg
+    signoff sim signoff/sample_tg.toml sample_tg_settling --schematic -j 3 --out build/views/sample_tg
 
 signoff exited with status 0.
 Its closing line: Not a sign-off. Schematic of sky130_fd_sc_hd__buf_4, sky130_fd_sc_hd__inv_2, sample_tg; runs in build/views/sample_tg/spec
@@ -93,27 +93,25 @@ signoff's netlist column reads schematic on the schematic side and layout on the
 
 Schematic:
 
-    signoff sim signoff/tacet.toml channel agree model --schematic --samples 0 -j 2 --out build/views/tacet
+    signoff sim signoff/tacet.toml channel agree model --schematic --samples 0 -j 9 --out build/views/tacet
 
 signoff exited with status 0.
 Its closing line: Not a sign-off. Schematic of sky130_fd_sc_hd__clkbuf_4, sky130_fd_sc_hd__buf_2, sky130_fd_sc_hd__buf_4, sky130_fd_sc_hd__inv_2, sky130_fd_sc_hd__buf_1 and 10 more; runs in build/views/tacet/spec
 
-Extracted: no sign-off run.
+Extracted: from `signoff run signoff/tacet.toml`, verdict PASS, in `build/signoff/tacet`.
 
-No extracted figures, because `build/signoff/tacet` holds no sign-off run.
+signoff's netlist column reads schematic on the schematic side and configured, schematic on the extracted side.
 
 The schematic run takes no mismatch sample, so these rows are left out: sndr, sndr_stretch, dac_half_step, dac_carry_dnl, dac_gain, comparator_trip, comparator_trip_sigma, top_pedestal, comparator_noise_draw, tia_offset, converter_offset, converter_offset_sigma, dead_zone, model_cpu.
 
 | Row | Limit | Unit | Schematic tt | Schematic ss_cold | Schematic ff_hot | Extracted tt | Extracted ss_cold | Extracted ff_hot | Schematic status | Extracted status |
 |---|---|---|---|---|---|---|---|---|---|---|
-| agreement | at most 1.5 | LSB | 0 | 0 | 1 | missing | missing | missing | met on the schematic | missing |
-| linearity_tt | at most 3 | LSB | 0.5 |  |  | missing |  |  | met on the schematic | missing |
-| linearity | at most 3 | LSB | 0.5 | 0.5 | 0.5 | missing | missing | missing | met on the schematic | missing |
-| gain_error (stretch) | no limit | % | 0.6622 | 10.55 | -10.6 | missing | missing | missing | measured on the schematic (stretch) | missing |
-| offset_error (stretch) | no limit | LSB | 6.375 | 5.375 | 7.625 | missing | missing | missing | measured on the schematic (stretch) | missing |
-| power | at most 0.9 | mW | 0.474 |  |  | missing |  |  | met on the schematic | missing |
-| half_step | at least 0.45, at most 0.55 | LSB | 0.5 | 0.5 | 0.5 | missing | missing | missing | met on the schematic | missing |
-| msb_settling | at most 0.1 | LSB | 0.0001707 | 0.0005689 | 0.0005689 | missing | missing | missing | met on the schematic | missing |
-| sndr_typical | at least 66 | dB | 73.36 |  |  | missing |  |  | met on the schematic | missing |
-
-Missing: every extracted figure.
+| agreement | at most 1.5 | LSB | 0 | 1 | 0 | 0 | 0.625 | 0 | met on the schematic | met on the schematic |
+| linearity_tt | at most 3 | LSB | 0.5 |  |  | 5.684e-14 |  |  | met on the schematic | met on the schematic |
+| linearity | at most 3 | LSB | 0.5 | 0.5 | 0.5 | 5.684e-14 | 0.125 | 0.5 | met on the schematic | met on the schematic |
+| gain_error (stretch) | no limit | % | 0.6622 | 10.55 | -10.6 | 0.7996 | 10.55 | -10.6 | measured on the schematic (stretch) | measured on the schematic (stretch) |
+| offset_error (stretch) | no limit | LSB | 6.375 | 5.375 | 7.625 | 4.25 | 4.375 | 5.625 | measured on the schematic (stretch) | measured on the schematic (stretch) |
+| power | at most 0.9 | mW | 0.4741 |  |  | 0.4783 |  |  | met on the schematic | met on the schematic |
+| half_step | at least 0.45, at most 0.55 | LSB | 0.5 | 0.5 | 0.5 | 0.5 | 0.5 | 0.5 | met on the schematic | met on the schematic |
+| msb_settling | at most 0.1 | LSB | 0.0001138 | 0.0002276 | 0.001707 | 0.001138 | 0.001138 | 0.0005689 | met on the schematic | met on the schematic |
+| sndr_typical | at least 66 | dB | 73.37 |  |  | 73.69 |  |  | met on the schematic | met on the schematic |
