@@ -234,5 +234,7 @@ Gear is the cheapest setting that gives the reference's counts and Y, at 1.3 tim
 
 The search resolves 0.018 LSB, and memories of 0.015 LSB came at the 100 ps ceiling too. The chosen setting puts the trip point up to 0.037 LSB below the 100 ps reference, two steps of the search at most, against the 0.05 LSB within which a residue may split the firings. It costs half the reference's CPU time in the trip searches.
 
+**The decision setting made the model bench slower.** The DAC deck and the SAR trip deck were first given the same options, so that the two decks stayed line for line alike. In the first CI run with it, the model bench took 43 to 70 CPU-s a sample against 29 to 43 before, because trtol 1 made the DAC deck's long transient take more steps, although its comparator never decides. The DAC deck now keeps ngspice's trtol, a test checks that only the trip deck carries the decision line, and the next CI run gave 41 to 47 CPU-s.
+
 **CI's critical path.** Before this change CI took 30.5 minutes on 8 cores, and its critical path was the agreement bench at ff_hot, which ran about 250 s of parameter decks before it started its channel. The bench now starts the channel first and runs its decks beside it, the small configurations run beside tacet.toml, and the Python tests run beside the sign-off. The channel's own cost stays about where it was, because gear costs 1.3 times the defaults' iterations and the new dac_switch layout takes 19 % off each one. In the CI run that this document's figures come from (`bash .ci/run` in a clean clone with an empty HOME, on 8 cores), the whole run took 30 min 39 s (14:09:25 to 14:40:04), and the tacet configuration's spec folder was written from 14:10:31 to 14:38:56. The channel's own CPU time, which the agreement bench now prints, was 1,265, 1,186 and 1,200 s at tt, ss_cold and ff_hot. The 24 model bench samples take the cores for the first three minutes, and the three channels and the agreement bench's three channels then set the end. signoff raises no bench's time-out by itself, and a run of the agreement bench on a more loaded machine went past its 30 minutes, so the two longest benches carry `minutes = 60`.
 
