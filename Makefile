@@ -55,6 +55,12 @@ channel: all
 comparator-memory: all $(VENV)/done
 	signoff sim signoff/tacet.toml comparator_memory --corner tt --samples 8 -j 3
 
+# The estimate table's range c from the residue's distribution with noisy trials at typical, and
+# the SNDR of an ideal array at each candidate c
+.PHONY: table-range
+table-range: $(VENV)/done
+	$(VENV)/bin/python -m tacet.table_range
+
 # The trip point through the SAR's own switches at codes 0, 511 and 512, at every locked corner.
 # Each corner searches its three codes side by side.
 .PHONY: trip-codes

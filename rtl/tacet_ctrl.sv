@@ -3,8 +3,8 @@
 // Conversion control of the TACET SAR. One conversion is 64 cycles of CLK: 36 cycles
 // of sampling, ten bit trials MSB first, then 18 repeat firings of the comparator on
 // the frozen residue with the terminating unit moved up by half an LSB. At cycle 0 of
-// the next conversion the code, the count of ones and Y = 16*code + 8 + E(count) are
-// registered and VALID pulses for one cycle.
+// the next conversion the code, the count of ones and Y = max(0, 16*code + 8 + E(count))
+// are registered and VALID pulses for one cycle.
 module tacet_ctrl (
     input  logic        clk,
     input  logic        rst_n,
@@ -79,7 +79,8 @@ module tacet_ctrl (
     logic [9:0] trial;
     logic [4:0] ones;
     logic [4:0] ones_final;
-    logic signed [4:0] residue_estimate;
+    logic signed [ESTIMATE_BITS-1:0] residue_estimate;
+    logic signed [15:0] y_sum;
 
     always_comb begin
         trial = '0;
@@ -89,6 +90,9 @@ module tacet_ctrl (
 
     assign ones_final = ones + {4'd0, cmp};
     assign residue_estimate = estimate(ones_final);
+
+    // E(0) is below -8 when the table's range is above 1/2 LSB, so code 0 can sum below zero
+    assign y_sum = {2'b00, d, 4'b1000} + {{(16 - ESTIMATE_BITS){residue_estimate[ESTIMATE_BITS-1]}}, residue_estimate};
 
     always_ff @(posedge clk or negedge run_n) begin
         if (!run_n) begin
@@ -109,7 +113,7 @@ module tacet_ctrl (
                 if (cycle == LAST_TRIAL)
                     d_half <= 1'b1;
             end else if (cycle == LAST_CYCLE) begin
-                y      <= {1'b0, d, 4'b1000} + {{10{residue_estimate[4]}}, residue_estimate};
+                y      <= y_sum[15] ? '0 : y_sum[14:0];
                 code   <= d;
                 count  <= ones_final;
                 valid  <= 1'b1;

@@ -4,7 +4,7 @@ import pytest
 
 from tacet import control, table
 
-TABLE = table.EstimateTable(0.4, "test", table.estimate_table(0.4))
+TABLE = table.EstimateTable(0.4, 0.625, "test", table.estimate_table(0.4, 0.625))
 
 
 def states_by_half(decisions):
@@ -49,11 +49,14 @@ def test_b0_cleared_at_cycle_46():
 
 @pytest.mark.parametrize("code, ones, y", [
     (0, 0, 0),
-    (1023, 18, 16384),
+    (0, 1, 0),
+    (0, 9, 8),
+    (1023, 18, 16 * 1023 + 8 + 10),
     (512, 9, 8200),
     (341, 12, 16 * 341 + 8 + 3),
     (682, 3, 16 * 682 + 8 - 6),
-    (1, 17, 16 + 8 + 8),
+    (1, 17, 16 + 8 + 10),
+    (1, 0, 16 + 8 - 10),
 ])
 def test_result(code, ones, y):
     outcome = control.result(control.decisions_for(code, ones), TABLE)
@@ -67,19 +70,19 @@ def test_repeat_ones_are_spread():
 
 
 def test_polarity_with_input_above_msb_trial():
-    # VIN = 1.00 V against the 0.85 V MSB trial keeps the MSB; 682.67 LSB rounds to 683
+    # VIN = 1.00 V against the 0.85 V MSB trial keeps the MSB, and 682.67 LSB gives 682 + 1/2 + c
     decisions = control.ideal_decisions(1.00, 0.4, 1.3)
     outcome = control.result(decisions, TABLE)
     assert decisions[0] == 1
     assert (outcome.code, outcome.count) == (682, 18)
-    assert outcome.y == 16 * 683
+    assert outcome.y == 16 * 682 + 8 + 10
 
 
-def test_noise_free_result_rounds_to_nearest_lsb():
+def test_noise_free_result_within_c():
     lsb = 0.9 / 1024
     for position in (0.2, 0.49, 0.51, 100.3, 511.6, 1022.2):
         outcome = control.result(control.ideal_decisions(0.4 + position * lsb, 0.4, 1.3), TABLE)
-        assert abs(outcome.y / 16 - position) <= 0.5
+        assert abs(outcome.y / 16 - position) <= TABLE.clip_lsb
 
 
 def test_pack_and_pins_agree():

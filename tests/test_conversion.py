@@ -65,7 +65,7 @@ def test_noise_free_code_and_y(estimate):
     vin = ramp()
     result = Converter.ideal(estimate, gain=0.98).convert(vin)
     assert np.array_equal(result.code, np.floor(vin))
-    assert np.all(np.abs(result.y_lsb - vin) <= 0.5)
+    assert np.all(np.abs(result.y_lsb - vin) <= estimate.clip_lsb)
     assert set(np.unique(result.count)) == {0, 18}
 
 
@@ -73,7 +73,8 @@ def test_single_conversions_by_hand(estimate):
     result = Converter.ideal(estimate).convert([100.3, 100.7, 0.2, 1023.9])
     assert result.code.tolist() == [100, 100, 0, 1023]
     assert result.count.tolist() == [0, 18, 0, 18]
-    assert result.y.tolist() == [1600, 1616, 0, 16384]
+    low, high = estimate.estimate(0), estimate.estimate(18)
+    assert result.y.tolist() == [1608 + low, 1608 + high, 0, 16 * 1023 + 8 + high]
     assert result.residue == pytest.approx([-0.2, 0.2, -0.3, 0.4])
 
 
@@ -81,8 +82,12 @@ def test_larger_input_larger_code(estimate):
     vin = np.linspace(-5, 1030, 30001)
     result = Converter.ideal(estimate, gain=0.98).convert(vin)
     assert np.all(np.diff(result.code) >= 0)
-    assert np.all(np.diff(result.y) >= 0)
     assert result.code[0] == 0 and result.code[-1] == 1023
+
+    # Without noise Y steps back by 2c - 1 LSB where the code rises, and only there
+    back = np.diff(result.y) < 0
+    assert np.all(np.diff(result.y)[back] >= -16 * (2 * estimate.clip_lsb - 1))
+    assert np.all(np.diff(result.code)[back] == 1)
 
 
 @pytest.mark.parametrize("offset", [-3.0, 2.5])
@@ -146,14 +151,18 @@ def test_sampled_noise_adds_to_quantization(estimate):
     vin = ramp(40000)
     error = converter.convert(vin, np.random.default_rng(8)).y_lsb - vin
     assert abs(error.mean()) < 0.01
-    assert error.var() == pytest.approx(sigma ** 2 + 1 / 12, rel=0.05)
+
+    # a noise-free estimate of +-c leaves an error between c - 1/2 and c in size, 1/12 at c = 1/2
+    clip = estimate.clip_lsb
+    quantization = (clip ** 3 - (clip - 0.5) ** 3) / 1.5
+    assert error.var() == pytest.approx(sigma ** 2 + quantization, rel=0.05)
 
 
 def test_noise_needs_a_generator(estimate):
     noisy = Converter.ideal(estimate, comparator_noise=0.36, sampled_noise=0.15)
     with pytest.raises(ValueError, match="random generator"):
         noisy.convert([100.0])
-    assert noisy.quiet().convert([100.7]).y.tolist() == [1616]
+    assert noisy.quiet().convert([100.7]).y.tolist() == [1608 + estimate.estimate(18)]
 
 
 # Tone
@@ -203,7 +212,7 @@ def test_quiet_conversions_of_three_photocurrents(estimate):
     transfer = conversion.linear_transfer(100e3, 0.0, VREFN, 8e-6)
     result = conversion.quiet_conversions(noisy, transfer, [0.8e-6, 4.0e-6, 7.2e-6], VREFP, VREFN)
     assert result.code.tolist() == [91, 455, 819]
-    assert result.y_lsb.tolist() == [91, 455, 819]
+    assert result.y_lsb.tolist() == [code + 0.5 - estimate.clip_lsb for code in (91, 455, 819)]
     assert result.residue == pytest.approx([0.08 / LSB - 91.5, 0.4 / LSB - 455.5, 0.72 / LSB - 819.5])
 
 

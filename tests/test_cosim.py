@@ -140,7 +140,7 @@ def test_sequence_and_codes(corner, conversions, cosim_image, build_folder, esti
     outcomes = [control.result(decisions, estimate) for decisions in conversions]
     assert [(pulse["y"], pulse["code"], pulse["count"]) for pulse in pulses[::2]] == \
         [(outcome.y, outcome.code, outcome.count) for outcome in outcomes]
-    assert pulses[-1]["y"] == 16 * 683 and pulses[-1]["code"] == 682
+    assert pulses[-1]["y"] == 16 * 682 + 8 + estimate.estimate(18) and pulses[-1]["code"] == 682
 
     # output delays from the clock edge that causes them
     found = figures(log)

@@ -2,7 +2,7 @@
 
 from dataclasses import dataclass
 
-from .table import REPEATS, STEPS_PER_LSB
+from .table import REPEATS, result_y
 
 BITS = 10
 CYCLES = 64
@@ -80,7 +80,7 @@ def result(decisions, table):
     for decision in decisions[:BITS]:
         code = (code << 1) | decision
     count = sum(decisions[BITS:])
-    y = STEPS_PER_LSB * code + STEPS_PER_LSB // 2 + table.estimate(count)
+    y = result_y(code, table.estimate(count))
     return Result(y, code, count)
 
 

@@ -7,7 +7,7 @@ import numpy as np
 from scipy.interpolate import PchipInterpolator
 
 from . import control, sndr
-from .table import REPEATS, STEPS_PER_LSB, EstimateTable
+from .table import REPEATS, STEPS_PER_LSB, EstimateTable, result_y
 
 BITS = control.BITS
 LEVELS = 2 ** BITS
@@ -161,7 +161,7 @@ class Converter:
             count += residue + noise(self.comparator_noise) > 0
 
         entries = np.array(self.table.entries, dtype=np.int64)
-        y = STEPS_PER_LSB * code + STEPS_PER_LSB // 2 + entries[count]
+        y = result_y(code, entries[count])
         return Conversions(code, count, y, residue)
 
 

@@ -9,11 +9,12 @@ from pathlib import Path
 
 from . import control, table
 
-# code and count of ones for each conversion: both ends, mid-scale, alternating bits
-CASES = [(0, 0), (1023, 18), (512, 9), (511, 10), (341, 12), (682, 3), (1, 17), (1022, 1)]
+# code and count of ones for each conversion: both ends, mid-scale, alternating bits, and Y's
+# clamp at zero (code 0 with no ones and with one)
+CASES = [(0, 0), (1023, 18), (512, 9), (511, 10), (341, 12), (682, 3), (1, 17), (1022, 1), (0, 1), (1, 0)]
 
 # VIN = 1.00 V against the 0.85 V MSB trial (VIN, VREFN, VREFP): CMP = 1 keeps the MSB,
-# and the repeat firings round 682.67 LSB up to Y = 16 * 683
+# and the repeat firings all fire, so Y = 16 * 682 + 8 + E(18)
 ABOVE_MSB = (1.00, 0.4, 1.3)
 
 TESTBENCH = Path("tests/cases/tacet_ctrl_tb.sv")
