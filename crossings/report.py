@@ -160,7 +160,8 @@ def run_section(folder, corner_names):
             cells.append(text)
 
         verdict = status_text if not missed else f"{status_text}, worst at {where}"
-        name = f"{row['name']} (stretch)" if row.get("stretch") else row["name"]
+        limited = "min" in row or "max" in row
+        name = f"{row['name']} (stretch)" if row.get("stretch") and limited else row["name"]
         lines.append("| " + " | ".join([name, limit or "reported", row.get("unit", "")] + cells + [verdict]) + " |")
 
     lines.append("")

@@ -71,7 +71,7 @@ def test_known_min_typical_max(run):
     noise = table_line(lines, "noise")
     assert noise[2:7] == ["0.1 to 0.7", "0.2", "0.35 (median of 3 draws)", "0.65", "pA/rtHz"]
     assert noise[7] == "schematic, extracted"
-    assert table_line(lines, "converter_offset_sigma (stretch)")[4] == "3.5 (sigma of 2 draws)"
+    assert table_line(lines, "converter_offset_sigma")[4] == "3.5 (sigma of 2 draws)"
 
 
 def test_missing_row_is_not_run(run):
@@ -79,10 +79,14 @@ def test_missing_row_is_not_run(run):
     assert line[3:6] == ["not run", "not run", "not run"]
 
 
-def test_stretch_rows_are_marked(run):
+def test_stretch_and_reported_rows_are_marked(run):
     lines = datasheet.results_table(run)
     assert table_line(lines, "sndr_stretch (stretch)")[2] == "at least 72"
     assert table_line(lines, "sndr")[2] == "at least 66"
+
+    # a row with no limit is reported, although it carries stretch = true for signoff
+    assert table_line(lines, "converter_offset_sigma")[2] == "reported"
+    assert not any("converter_offset_sigma (stretch)" in line for line in lines)
 
 
 def test_table_names_its_run(run):

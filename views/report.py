@@ -124,7 +124,7 @@ def row_label(row):
             label += ", least of the draws"
         else:
             label += ", range of the draws"
-    if row.get("stretch"):
+    if row.get("stretch") and ("min" in row or "max" in row):
         label += " (stretch)"
     return label
 

@@ -343,13 +343,21 @@ def table(header, lines):
 
 
 # Results block
+def row_label(row):
+    """A stretch row with a limit is marked. A row with no limit carries stretch = true for
+    signoff but is only reported, which its limit column says."""
+    if row.stretch and (row.minimum is not None or row.maximum is not None):
+        return f"{row.name} (stretch)"
+    return row.name
+
+
 def results_table(run, described=True, limited_only=False):
     lines = []
     for row in run.config.rows.values():
         if limited_only and row.minimum is None and row.maximum is None:
             continue
         found = run.of(row.name)
-        name = f"{row.name} (stretch)" if row.stretch else row.name
+        name = row_label(row)
         if found:
             middle, how = typical(found)
             typical_text = number(middle) + (f" ({how})" if how else "") if middle is not None else "no tt figure"
