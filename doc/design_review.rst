@@ -136,7 +136,7 @@ The plan was reviewed before any design work by reviewers who had no part in it 
      - With c above ½, 16·0 + 8 + E(0) is negative, the commonest result at zero light, and a 15-bit unsigned Y wraps to 32766.
      - serious
      - Y = max(0, 16·CODE + 8 + E(k)) in the logic and the model.
-     - Not covered yet. It cannot arise while c = ½, where Y runs from exactly 0 to 16384, and it comes with E1.
+     - The logic bench's conversions with CODE = 0 and k = 0 and 1 (Y = 0) and CODE = 1023 with k = 18 (Y = 16386), against the cycle reference, and the table's and the control model's tests of the clamp.
    * - E5
      - The slower rate was to run on transistors at tt alone, while the specification's benches reach both ends of the temperature range.
      - minor

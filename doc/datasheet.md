@@ -13,7 +13,7 @@ TACET is a low-noise monitor-photodiode channel for optical-link transceiver chi
 | VREFN_TIA | in | analog | TIA non-inverting input, from the VREFN source through its own resistance |
 | VMID | in | analog | top-plate reset, comparator reference and the half-LSB level |
 | CLK, RST_N | in | digital | conversion clock, active-low reset |
-| Y[14:0] | out | digital | result in 1/16 LSB, Y = 16·CODE + 8 + E(COUNT) |
+| Y[14:0] | out | digital | result in 1/16 LSB, Y = max(0, 16·CODE + 8 + E(COUNT)) |
 | CODE[9:0] | out | digital | the plain 10-bit SAR code |
 | COUNT[4:0] | out | digital | ones among the 18 repeat firings |
 | VALID | out | digital | one-cycle strobe when Y, CODE and COUNT are new |

@@ -75,6 +75,29 @@ Design failures met while building the channel, each with its cause and fix.
 
 A larger feedback capacitor lowers the noise gain at high frequency, but even at 3.2 pF the draws would straddle 72 dB, and the slower signal path would cost settling in the channel bench's steps. More current in the input pair did not lower the integrated output noise, so the op-amp's input pair is not what sets it. The goal stays open.
 
+**The table's range was the ideal residue's.** The first builds clipped the estimate at c = ½ LSB, the range of a residue left by noise-free trials. The comparator's noise also acts on the ten trials, and a trial decided wrongly leaves a residue beyond ½ LSB that an estimate clipped at ½ cannot follow. `make table-range` converts a million inputs over the span on an ideal array with the comparator at σ_tt = 0.362 LSB and 0.146 LSB of sampled noise (the model bench's tt figures):
+
+| Figure | Value |
+|---|---|
+| Residues beyond ½ LSB | 28.4 % |
+| Residues beyond 0.625 LSB | 17.7 % |
+| Residues beyond ¾ LSB | 10.2 % |
+| Mean residue behind k = 0 or 18 | 0.753 LSB |
+
+The mean residue behind the two end counts is what E(0) and E(18) would hold with no clip, so the distribution asks for c = ¾. The agreement row bounds c from above, because a noise-free flip at the repeat threshold moves Y by 2c, and 2c must leave 0.25 LSB of the row's 1.5 LSB, so c = 0.625. The same target gives the SNDR of an ideal array (mean of six seeds, typical table):
+
+| Corner (σ, sampled noise) | c = ½ | c = 0.625 | c = ¾ |
+|---|---|---|---|
+| ss_cold (0.289, 0.119 LSB) | 75.31 dB | 75.63 dB | 75.24 dB |
+| tt (0.366, 0.146 LSB) | 73.43 dB | 74.22 dB | 74.56 dB |
+| ff_hot (0.446, 0.172 LSB) | 71.64 dB | 72.43 dB | 72.93 dB |
+
+The table is now generated with `--clip 0.625`, which its first line records with sigma, and its entries grew to six bits. With the circuits of the last CI run, `signoff sim signoff/tacet.toml model --corner ff_hot -j 2` gave 72.11 dB at the worst draw (sample 8), against 71.30 dB at c = ½.
+
+Two consequences come with c above ½. Without noise, Y now steps back by 2c − 1 = 0.25 LSB where the code rises (code n with k = 18 gives n + 1.125, code n + 1 with k = 0 gives n + 0.875); with the comparator's own noise the mean of Y still rises with the input. And E(0) = −10, so Y = 16·0 + 8 − 10 went below zero at zero light, where k ≤ 1 is the commonest count, and a 15-bit unsigned Y would wrap to 32766. The logic and the model now clamp Y at zero, and the logic bench converts CODE = 0 with k = 0 and 1 and CODE = 1023 with k = 18.
+
+**The MSB carry's trip step is not in the SNDR.** The trip point rises by 0.14 to 0.37 LSB when the MSB plate moves up (the table under "The trip point moves with the code"), while the model bench takes one trip point for every code. A search through the real switches costs about 170 CPU-seconds a code, which the model bench cannot pay at each of its 24 draws. On an ideal array at ff_hot (σ 0.446 LSB, sampled noise 0.172 LSB, G 0.98, eight seeds) a step of 0, 0.14, 0.37 and 0.6 LSB at the MSB gave 72.44, 72.46, 72.39 and 72.31 dB, so the step costs less than 0.1 dB at the measured sizes.
+
 **Attempts at the 10 kOhm range's 2.0 pA/rtHz stretch goal at ff_hot.** The range reads 2.33 pA/rtHz at ff_hot in the CI run, where the 8.9 kOhm resistor alone gives 1.5 pA/rtHz, so the op-amp's input noise must fall below about 11.8 nV/rtHz at 125 kHz, flicker included. Each attempt ran `signoff sim signoff/tacet.toml tia_noise tia_loop startup --corner ff_hot,tt,ss_cold` on a copy with the op-amp's netlist changed, and none was adopted.
 
 | Attempt | Low range at ff_hot | tt | ss_cold | Other effects |

@@ -53,7 +53,7 @@ The array's kT/C (`ktc_uv`) is taken in the trip deck at its operating point, wi
 
     L = ( Σ w_k·d_k + w_half·d_half ) / G
 
-with the measured steps w_k and w_half, and the comparator keeps the bit under trial when the held input plus a fresh draw of the comparator's noise lies above L. Ten trials run MSB first, as tacet_ctrl runs them. b0 is then applied with BT on VMID, and the 18 repeat firings on the frozen residue each take their own draw. The count of ones indexes the table read from `rtl/estimate_table.svh`, and Y = 16·CODE + 8 + E(COUNT), as the logic gives it.
+with the measured steps w_k and w_half, and the comparator keeps the bit under trial when the held input plus a fresh draw of the comparator's noise lies above L. Ten trials run MSB first, as tacet_ctrl runs them. b0 is then applied with BT on VMID, and the 18 repeat firings on the frozen residue each take their own draw. The count of ones indexes the table read from `rtl/estimate_table.svh`, and Y = max(0, 16·CODE + 8 + E(COUNT)), as the logic gives it.
 
 The comparator's noise from the noise deck is referred to TOP, so it enters divided by G. The SAR's offset is (trip - pedestal)/G, and the TIA's own offset stays in its transfer. The table is the one built from the comparator's noise at typical, applied at every corner to that corner's noise.
 
