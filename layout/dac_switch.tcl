@@ -135,11 +135,13 @@ set track_pitch 0.46
 set y_pstack [expr {$y_pbot + 1.10}]
 
 # Switches on the right: MBP over MBN and MUP over MUN, with MDN last. MDN's fingers are
-# the tallest, and a shorter ring on its right would meet its gate bar with its own
-# VSS metal. Name, model, finger width, length and fingers of each.
+# the tallest of the NMOS row, and a shorter ring on its right would meet its gate bar with
+# its own VSS metal. MUP is 28 um wide, so that it returns TOP after a comparator firing as
+# fast as MDN does. Its four 7 um fingers extract to fewer devices than seven of 4 um and
+# set the cell's height. Name, model, finger width, length and fingers of each.
 set switches {
     MBP pfet_01v8_lvt 4   0.35 4
-    MUP pfet_01v8_lvt 4   0.35 4
+    MUP pfet_01v8_lvt 7   0.35 4
     MBN nfet_01v8_lvt 2   0.15 4
     MDN nfet_01v8     2.5 0.15 2
     MUN nfet_01v8_lvt 2   0.15 2

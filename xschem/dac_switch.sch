@@ -808,7 +808,7 @@ C {lab_pin.sym} 680 700 0 0 {name=l172 lab=UP_ON}
 T {upper N (lvt): helps the P carry VMID (0.85 V) for the terminating unit, where the P has little gate drive left} 770 690 0 0 0.18 0.18 {}
 C {sky130_fd_pr/pfet_01v8_lvt.sym} 700 900 0 0 {name=MUP
 L=0.35
-W=16
+W=28
 nf=4
 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'"
@@ -824,7 +824,7 @@ C {lab_pin.sym} 720 870 0 1 {name=l173 lab=VUP}
 C {lab_pin.sym} 720 930 0 1 {name=l174 lab=OUT}
 C {lab_pin.sym} 720 900 0 1 {name=l175 lab=VDD}
 C {lab_pin.sym} 680 900 0 0 {name=l176 lab=UP_OFF}
-T {upper P (lvt): about 430 Ohm to VREFP at ss_cold, tau 0.8 ns on the 1.77 pF MSB} 770 890 0 0 0.18 0.18 {}
+T {upper P (lvt): 28 um to return TOP after a firing as fast as the lower N does, which keeps the trip point at code 512 level with the other codes (210 Ohm to VREFP at ss_cold)} 770 890 0 0 0.18 0.18 {}
 C {sky130_fd_pr/nfet_01v8.sym} 1400 700 0 0 {name=MDN
 L=0.15
 W=5
