@@ -99,6 +99,35 @@ The figures are in pA/rtHz. A wider input pair cuts its flicker noise, but the g
 
 With one trip point the model put the 90 % conversion's residue on the wrong side of the repeat threshold at tt, which the transistors, read truly, fire 18 times. We did not lower the dependence at its source. The agreement bench instead converts each photocurrent with the trip point at the code that it reaches (three extra searches a corner, side by side, beside the channel). On a copy with the table regenerated at c = ¾, `signoff sim signoff/tacet.toml agree --corner tt,ss_cold,ff_hot -j 3` gave the same codes and counts on the model and the transistors at every corner, except the 50 % conversion at ss_cold, whose residue lies 0.009 LSB from the threshold and fired 6 ones against the model's 0. The largest difference of Y was 0, 0.625 and 0 LSB at tt, ss_cold and ff_hot, so the row keeps 0.875 LSB of margin at c = ¾. The model bench's conversion for the SNDR still takes one trip point, so the step at the MSB carry is not in the sndr row (an open item).
 
+**The upper PMOS returned TOP more slowly than the lower NMOS.** At code 512 the MSB plate, half the array, brings TOP back after a firing through MUP to VREFP, and at codes 0 and 511 through MDN to VREFN. In a DC point at ss_cold with 10 mV across each switch, MUP measured 389 Ω at 16/0.35 against 273 Ω for MDN, so the trip point rose at code 512. MUP is now 28/0.35 in four fingers of 7 µm (211 Ω in the same point), and the table above was taken before the change. The trip point on the drawn core (nominal draw, `signoff sim signoff/tacet.toml trip_codes --corner tt --samples 0`, then ss_cold and ff_hot, one corner at a time) is now:
+
+| Corner | MUP 16 µm, codes 0 / 511 / 512 (mV) | MUP 28 µm, codes 0 / 511 / 512 (mV) | 511 to 512, 16 µm / 28 µm (LSB at the input) |
+|---|---|---|---|
+| tt | 2.965 / 3.033 / 3.298 | 2.948 / 2.954 / 2.952 | 0.31 / 0.00 |
+| ss_cold | 2.135 / 2.187 / 2.309 | 2.135 / 2.110 / 2.032 | 0.14 / -0.09 |
+| ff_hot | 4.093 / 4.177 / 4.496 | 4.094 / 4.079 / 4.117 | 0.37 / 0.04 |
+
+At tt the three codes lie within 6 µV, so we tried no other width. On the schematics (`signoff sim signoff/tacet.toml trip_codes --corner tt --samples 0 --schematic`) they read 4.109, 4.120 and 4.076 mV at tt. At ss_cold the PMOS is now the stronger branch and code 512 sits 0.08 mV below code 511, less than two thirds of the old step and of the other sign. The agreement bench, which still searches each code's own trip point, was not run again.
+
+The MSB plate's rise settles 0.6 to 1.4 ns sooner. The fall starts 0.10 ns later at tt (1.32 ns from the D edge to 50 mV below VREFP, against 1.22 ns), which we put down to MUP's larger gate, since it must turn off before MDN is let on. `signoff run signoff/dac_switch.toml -j 2` gives:
+
+| Corner | dac_switch_settling, 16 µm (LSB) | 28 µm (LSB) | Rise into 0.1 LSB, 16 / 28 µm (ns) | Fall into 0.1 LSB, 16 / 28 µm (ns) |
+|---|---|---|---|---|
+| tt | 0.000099 | 0.000056 | 4.02 / 2.99 | 3.00 / 3.10 |
+| ss_cold | 0.000166 | 0.000094 | 5.65 / 4.23 | 5.31 / 5.46 |
+| ff_hot | 0.000053 | 0.000033 | 2.85 / 2.26 | 2.02 / 2.11 |
+
+The extracted cell keeps its 56 devices, and its wiring went from 121.1 fF to 127.0 fF, 1.7 fF of it on OUT. The taller fingers raise the cell from 12.65 µm to 15.65 µm, so its bounding box grew from 500.1 µm² to 618.6 µm². Seven fingers of 4 µm would have kept the height at 524.3 µm² and 59 devices, but with an odd count the last strip is OUT, and the script's gate taps and metal3 columns no longer fit (LVS found UP_OFF shorted to BUS_OFF, and metal3 spacing failed). The model bench at tt (`signoff sim signoff/tacet.toml model --corner tt --samples 0`, both layouts run side by side) moved little:
+
+| Figure | MUP 16 µm | MUP 28 µm |
+|---|---|---|
+| half_step_lsb | 0.49209 | 0.49163 |
+| w9_lsb | 505.217 | 505.212 |
+| dnl_512_lsb | -0.02454 | 0.01471 |
+| carry_dnl_lsb | 0.03599 (at code 64) | 0.04146 (at code 128) |
+| sndr_db | 74.440 | 74.427 |
+| cpu_s | 42.3 | 41.9 |
+
 ## Comparator
 
 The drawn comparator has an 11/0.4 input pair in four fingers, 1/0.3 latch NMOS and the first build's PMOS, precharge and output devices. On the extracted layout comparator_noise gives 0.362, 0.287 and 0.431 LSB at tt, ss_cold and ff_hot, and the trip point's spread from mismatch is estimated at 3.0 mV (sigma) against 7.2 mV for the first build.
