@@ -67,6 +67,12 @@ cdac-couplings: all $(VENV)/done
 	signoff extract signoff/cdac.toml cdac
 	$(VENV)/bin/python -m tacet.cdac_bench --couplings build/extracted/cdac.spice
 
+# The extracted comparator's couplings to TAIL, side by side with their mirror images
+.PHONY: comparator-couplings
+comparator-couplings: all $(VENV)/done
+	signoff extract signoff/comparator.toml comparator
+	$(VENV)/bin/python -m tacet.comparator_couplings build/extracted/comparator.spice
+
 # Crossings of the specification's ranges, outside CI. Each configuration in crossings/ runs its
 # own benches at every crossing, and the report is written even when a row is missed.
 CROSSING_CORNERS := ss_cold_rc_low,ff_hot_1v62,ss_hot,ff_cold,sf_cold,sf_hot,fs_cold,fs_hot
