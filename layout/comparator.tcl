@@ -136,16 +136,19 @@ foreach name {MINP_L MINP_R} {
         via1 $x $y_inp h
     }
 }
-set x_inn [expr {[lindex [get MINN_R gates] end] + 0.16}]
-set x_inp [expr {[lindex [get MINP_R gates] end] + 0.16}]
-hwire metal2 [expr {-$x_inn}] $x_inn $y_inn 0.26
-hwire metal2 [expr {-$x_inp}] $x_inp $y_inp 0.26
 
-# Drains and tail on tracks over the pair. XP and XN tracks are the same length, and
-# their columns leave the row at x = -+4.85, where they meet the latch.
-set y_xp 0.9
-set y_xn 0.45
-set y_tail -0.6
+# INN runs as far as INP does, over MINP's unused pads, though its vias are on MINN alone.
+# A short INN track gave XN twice the coupling to its gate track neighbour that XP had.
+set x_in [expr {[lindex [get MINP_R gates] end] + 0.16}]
+hwire metal2 [expr {-$x_in}] $x_in $y_inn 0.26
+hwire metal2 [expr {-$x_in}] $x_in $y_inp 0.26
+
+# Drains and tail on tracks over the pair, stacked INN, XP, TAIL, XN, INP, so that each
+# side's drain and gate tracks mirror the other's about TAIL. XP and XN tracks are the
+# same length, and their columns leave the row at x = -+4.85, where they meet the latch.
+set y_tail 0.0
+set y_xp 0.8
+set y_xn -0.8
 set x_xcol 4.85
 foreach name {MINP_L MINP_R} {
     via1 [lindex [get $name strips] 1] $y_xp v
@@ -275,12 +278,13 @@ foreach sign {-1 1} {
 # TAIL: N1 track, MTAIL drain, MPRETAIL drain. A second column on the right, tied to the
 # track only, gives LN the same coupling to TAIL and the same shield from CLK as LP has.
 # Without it the falling tail kicked LP alone, and the trip point on TOP moved by 3 mV.
+# Both columns run on down over XN and INP, as they cross XP and INN on the way up.
 set x_tail -1.55
 stub MTAIL 0 $x_tail
 stub MPRETAIL 0 $x_tail
 foreach x [list $x_tail [expr {-$x_tail}]] {
     via2 $x $y_tail
-    column $x [expr {$y_tail - 0.165}] [expr {$y_p1 + 0.165}]
+    column $x [expr {$y_inp - 0.165}] [expr {$y_p1 + 0.165}]
 }
 stack [expr {-$x_tail}] $y_n2 h
 stack [expr {-$x_tail}] $y_p1 h
