@@ -125,13 +125,13 @@ The plan was reviewed before any design work by reviewers who had no part in it 
    * - E2
      - Each firing kicks the floating top plate, and the decision is taken while TOP moves through the bottom plates' switches, so the trip point depends on the code (3.40, 3.47 and 3.79 mV at codes 0, 511 and 512 at tt). The model takes one offset, and at ss_cold and ff_hot it put the 90 % code's residue 0.14 LSB below the repeat threshold while the transistors fired 18 ones.
      - serious
-     - Lower the dependence at its source, or have the model take the trip point at each code that it converts. The agreement bench now takes the trip point through the real switches at the code that each conversion reaches. The dependence itself stays (0.14 to 0.37 LSB between codes 511 and 512).
+     - Lower the dependence at its source, or have the model take the trip point at each code that it converts. The agreement bench now takes the trip point through the real switches at the code that each conversion reaches. The dependence itself stays (0.16 to 0.37 LSB between codes 511 and 512).
      - ``make trip-codes`` at every corner (the design notes' table), and the agreement row at every corner with the trip point at each code (0, 0.625 and 0 LSB at tt, ss_cold and ff_hot in CI, every code equal). On a copy with c = ¾ the agreement bench gave 0, 0.625 and 0 LSB at tt, ss_cold and ff_hot. The model bench's SNDR conversion still takes one trip point, so comparator_trip_code stays in the open items for the sndr row.
    * - E3
      - The comparator's horizontal tracks run INN, XP, XN, TAIL, INP, so XN sits beside TAIL and XP does not (2.28 fF against 1.79 fF to TAIL), and the nominal trip point moved from 3.47 mV on the schematic to 2.91 mV extracted.
      - minor
-     - Mirror the track stack as the devices are mirrored.
-     - Not covered yet. The comparator's layout is unchanged.
+     - The tracks now run INN, XP, TAIL, XN, INP, with INN as long as INP and the TAIL columns crossing all four, so XP and XN have 2.46 and 2.51 fF to TAIL. The trip point rose to 4.50 mV in the 10 ohm deck and 5.06 mV through the switches at code 511, away from the 3.16 mV of the comparator without its wiring, because the old stack's two asymmetries had cancelled others that remain, chiefly the stacked LP/LN tracks (design notes, Comparator).
+     - ``make comparator-couplings``, and signoff/comparator.toml's sign-off (DRC, LVS, comparator_noise and the planted fault on the new stack).
    * - E4
      - With c above ½, 16·0 + 8 + E(0) is negative, the commonest result at zero light, and a 15-bit unsigned Y wraps to 32766.
      - serious

@@ -90,7 +90,7 @@ The schematic columns come from `make views`, which runs the comparator's own co
 
 ![Comparator layout](doc/comparator_layout.png)
 
-The comparator is drawn by `layout/comparator.tcl`, which places the kit's own device generators in Magic and wires them with straight segments. The input pair is an ABBA row of four fingers a side with a dummy at each end, and the latch pairs, the precharge devices and the wiring of XP/XN and LP/LN are mirrored about the same axis. It measures 258 µm². DRC is clean in the kit's KLayout deck and in Magic's full rules, and the layout matches the schematic in LVS. A planted layout fault (`tests/faults/layout_xn_on_xp_track.patch`, the XN column moved onto the XP track) is caught by LVS in the same run.
+The comparator is drawn by `layout/comparator.tcl`, which places the kit's own device generators in Magic and wires them with straight segments. The input pair is an ABBA row of four fingers a side with a dummy at each end, and the latch pairs, the precharge devices and the wiring of XP/XN and LP/LN are mirrored about the same axis. The tracks over the pair run INN, XP, TAIL, XN, INP, so each side's drain and gate tracks mirror the other's about TAIL (`make comparator-couplings` prints their couplings to TAIL). It measures 258 µm². DRC is clean in the kit's KLayout deck and in Magic's full rules, and the layout matches the schematic in LVS. A planted layout fault (`tests/faults/layout_xn_on_xp_track.patch`, the XN column moved onto the XP track) is caught by LVS in the same run.
 
 ### SAR core, schematic and layout
 
@@ -170,7 +170,7 @@ Where the specification leaves the supply or the passives open we took the harde
 
 ### Open items
 
-`signoff/pending` lists what is not met, and CI prints it. Two stretch goals are missed, and a stretch row gates nothing. The SNDR's 72 dB stretch goal is missed at ff_hot (71.30 dB at the worst draw), where the comparator's noise is 0.44 LSB and the TIA's share 0.17 LSB against the 0.35 and 0.15 that the budget asks for. The 10 kOhm noise stretch goal is missed at ff_hot (2.33 pA/rtHz), where the 8.9 kOhm resistor alone gives 1.5 pA/rtHz and the op-amp's input noise adds the rest. The design notes record the attempts at both, none of which was adopted. The trip point depends on the code (0.31 LSB between codes 511 and 512 at tt, 0.14 to 0.37 LSB over the corners). The agreement bench takes the trip point at each code that it converts, but the model bench's SNDR conversion takes one, so that step is not in the sndr row, and the model bench's printed offsets are about 0.6 LSB low because its trip deck drives the plates from one source.
+`signoff/pending` lists what is not met, and CI prints it. Two stretch goals are missed, and a stretch row gates nothing. The SNDR's 72 dB stretch goal is missed at ff_hot (71.30 dB at the worst draw), where the comparator's noise is 0.44 LSB and the TIA's share 0.17 LSB against the 0.35 and 0.15 that the budget asks for. The 10 kOhm noise stretch goal is missed at ff_hot (2.33 pA/rtHz), where the 8.9 kOhm resistor alone gives 1.5 pA/rtHz and the op-amp's input noise adds the rest. The design notes record the attempts at both, none of which was adopted. The trip point depends on the code (0.31 LSB between codes 511 and 512 at tt, 0.16 to 0.37 LSB over the corners). The agreement bench takes the trip point at each code that it converts, but the model bench's SNDR conversion takes one, so that step is not in the sndr row, and the model bench's printed offsets are about 0.6 LSB low because its trip deck drives the plates from one source.
 
 The four planted faults are patches in `tests/faults/`: a reversed comparator sense in the logic (caught by the logic bench), a mislabelled high-range feedback capacitor (caught by pm_high), two CDAC bit lines swapped in the SAR (caught by sndr_typical, 49.4 dB against 73.3 dB at tt) and the layout fault above.
 
@@ -218,4 +218,4 @@ Install what is missing, build everything, run the Python tests and the whole si
 
     bash .ci/run
 
-The Python package (`model/tacet`) needs numpy and scipy, and pytest for its tests. The build installs them in `build/venv`. `make pytest` runs the Python tests alone, `make layout` draws every cell of `layout/` into `build/layout/CELL.gds`, `make layout-picture` redraws the layout pictures with KLayout's Python module, `make cdac-couplings` prints the extracted array's couplings to TOP bit by bit, `make trip-codes` searches the comparator's trip point through the real switches at codes 0, 511 and 512 at every corner, `make comparator-memory` runs the memory search at tt, `make flow` takes the logic through the stock OpenROAD flow into `build/flow`, `make crossings` runs the crossings, and `make views` runs the drawn cells' rows and the channel's benches on the schematics and writes the [views document](doc/views.md) beside the last sign-off of each configuration (`VIEWS_CONFIGS` chooses the configurations and `VIEWS_JOBS` the cores). After a sign-off, `make datasheet` rewrites the generated tables of the datasheet and this file from `build/signoff/*/spec/values.csv` and redraws the plots, with matplotlib, which it installs in the venv.
+The Python package (`model/tacet`) needs numpy and scipy, and pytest for its tests. The build installs them in `build/venv`. `make pytest` runs the Python tests alone, `make layout` draws every cell of `layout/` into `build/layout/CELL.gds`, `make layout-picture` redraws the layout pictures with KLayout's Python module, `make cdac-couplings` prints the extracted array's couplings to TOP bit by bit, `make comparator-couplings` prints the extracted comparator's couplings to TAIL, `make trip-codes` searches the comparator's trip point through the real switches at codes 0, 511 and 512 at every corner, `make comparator-memory` runs the memory search at tt, `make flow` takes the logic through the stock OpenROAD flow into `build/flow`, `make crossings` runs the crossings, and `make views` runs the drawn cells' rows and the channel's benches on the schematics and writes the [views document](doc/views.md) beside the last sign-off of each configuration (`VIEWS_CONFIGS` chooses the configurations and `VIEWS_JOBS` the cores). After a sign-off, `make datasheet` rewrites the generated tables of the datasheet and this file from `build/signoff/*/spec/values.csv` and redraws the plots, with matplotlib, which it installs in the venv.

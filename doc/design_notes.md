@@ -89,19 +89,21 @@ A larger feedback capacitor lowers the noise gain at high frequency, but even at
 
 The figures are in pA/rtHz. A wider input pair cuts its flicker noise, but the gain flattens near 2.05 pA/rtHz, where the pair's white noise, the mirror's degeneration and the resistor remain. More tail current lowers the figure at tt and ss_cold and raises it at ff_hot, which we have not traced. A larger input pair also lowers the pair's source voltage, which the crossings showed to be short of headroom at fs_hot, so none of these goes in without the crossings again. The goal stays open.
 
-**The trip point moves with the code.** Each firing kicks TOP by about 7 mV, and the decision is taken while TOP moves through the bottom plates' switches, so the trip point depends on which plates sit on VREFP. Read again under the new integration, through the real switches on the drawn core (nominal draw, `make trip-codes`):
+**The trip point moves with the code.** Each firing kicks TOP by about 7 mV, and the decision is taken while TOP moves through the bottom plates' switches, so the trip point depends on which plates sit on VREFP. Read again under the new integration and with the comparator's mirrored track stack, through the real switches on the drawn core (nominal draw, `signoff sim signoff/tacet.toml trip_codes --corner CORNER --samples 0`, the bench that `make trip-codes` runs):
 
 | Corner | Code 0 (mV) | Code 511 (mV) | Code 512 (mV) | 511 to 512 (LSB at the input) |
 |---|---|---|---|---|
-| tt | 2.965 | 3.033 | 3.298 | 0.31 |
-| ss_cold | 2.135 | 2.187 | 2.309 | 0.14 |
-| ff_hot | 4.093 | 4.177 | 4.496 | 0.37 |
+| tt | 4.976 | 5.061 | 5.327 | 0.31 |
+| ss_cold | 3.717 | 3.752 | 3.892 | 0.16 |
+| ff_hot | 6.735 | 6.836 | 7.156 | 0.37 |
+
+The old stack gave 2.965, 3.033 and 3.298 mV at tt, 2.135, 2.187 and 2.309 mV at ss_cold and 4.093, 4.177 and 4.496 mV at ff_hot, so the whole table moved up by 1.6 to 2.7 mV while the step from 511 to 512 stayed within 0.02 LSB.
 
 With one trip point the model put the 90 % conversion's residue on the wrong side of the repeat threshold at tt, which the transistors, read truly, fire 18 times. We did not lower the dependence at its source. The agreement bench instead converts each photocurrent with the trip point at the code that it reaches (three extra searches a corner, side by side, beside the channel). On a copy with the table regenerated at c = ¾, `signoff sim signoff/tacet.toml agree --corner tt,ss_cold,ff_hot -j 3` gave the same codes and counts on the model and the transistors at every corner, except the 50 % conversion at ss_cold, whose residue lies 0.009 LSB from the threshold and fired 6 ones against the model's 0. The largest difference of Y was 0, 0.625 and 0 LSB at tt, ss_cold and ff_hot, so the row keeps 0.875 LSB of margin at c = ¾. The model bench's conversion for the SNDR still takes one trip point, so the step at the MSB carry is not in the sndr row (an open item).
 
 ## Comparator
 
-The drawn comparator has an 11/0.4 input pair in four fingers, 1/0.3 latch NMOS and the first build's PMOS, precharge and output devices. On the extracted layout comparator_noise gives 0.362, 0.287 and 0.431 LSB at tt, ss_cold and ff_hot, and the trip point's spread from mismatch is estimated at 3.0 mV (sigma) against 7.2 mV for the first build.
+The drawn comparator has an 11/0.4 input pair in four fingers, 1/0.3 latch NMOS and the first build's PMOS, precharge and output devices. On the extracted layout comparator_noise gives 0.361, 0.286 and 0.431 LSB at tt, ss_cold and ff_hot, and the trip point's spread from mismatch is estimated at 3.0 mV (sigma) against 7.2 mV for the first build.
 
 **A larger input pair took ss_cold under the noise floor.** Pairs of 13/0.15 and 16/0.3 gave 0.30 LSB at tt but 0.24 to 0.25 LSB at ss_cold, because their drain capacitance lengthens the integration. The noise at ss_cold runs about 0.79 times the noise at tt once L is 0.3 or more, so tt must stay near 0.36 LSB to keep 0.28 at ss_cold. We took the area from a longer L instead (11/0.4), which lowers the offset about as much and costs less drain capacitance.
 
@@ -114,6 +116,34 @@ The drawn comparator has an 11/0.4 input pair in four fingers, 1/0.3 latch NMOS 
 **The comparator's own row could not be judged on its layout.** comparator_noise loads the comparator with its SR latch, and the project's latch was an undrawn schematic, so signoff judged the row on the schematic alone even with the comparator extracted. The latch is now two kit NOR gates (sky130_fd_sc_hd__nor2_1) in the SAR and in every bench, which signoff takes with the kit's own layout. The kit gates are a little larger than the old latch (PMOS 1.0 µm against 0.84 µm, NMOS 0.65 µm against 0.42 µm). At tt the channel gave the same codes as before (96/462/829, `signoff sim signoff/tacet.toml channel --corner tt`), with Y at the 10 % point a quarter of an LSB higher, and comparator_noise on the extracted layout stayed at 0.362 LSB.
 
 **The kickback offset grew with the input pair.** The trip point on TOP at tt moved from 1.7 mV to 3.4 mV on the resized schematic and 2.9 mV on the extracted layout, and the channel's offset at tt from 3.4 LSB to 6.4 LSB and 4.7 LSB. It shifts every code by the same amount and gates nothing. In a transient of the trip deck at tt (nominal draw, extracted comparator, TOP 2.6 mV below VMID) one firing pulls TOP down by 7.3 mV (about 8 LSB, against 2.8 LSB on the first build) while the latch regenerates, and TOP comes back to within 0.01 mV of its level before the firing once CLK falls. The residue therefore stays frozen over the 18 repeat firings. The decision reaches Q 2.5 ns after CLK rises, and the kit NOR latch holds it through precharge.
+
+**The track stack over the input pair is mirrored about TAIL.** The metal2 tracks over the pair ran INN, XP, XN, TAIL, INP from the top, so XN lay beside TAIL and XP beside INN, and the INN track stopped at MINN while the INP track ran across all four halves. They now run INN, XP, TAIL, XN, INP with XP and XN 0.8 µm either side of TAIL, the INN track is as long as the INP track, and the two TAIL columns run on down over XN and INP as they cross XP and INN on the way up. The devices, their sizes and the ABBA row are unchanged, and the cell is still 258 µm². The couplings come from `make comparator-couplings`, which reads `build/extracted/comparator.spice` from `signoff extract signoff/comparator.toml comparator`. The noise comes from `signoff run signoff/comparator.toml -j 2`, the trip point in the 10 ohm deck from `signoff sim signoff/tacet.toml model --corner tt --samples 0`, and the trip point through the switches from `signoff sim signoff/tacet.toml trip_codes --corner tt --samples 0`, all on the nominal draw:
+
+| Figure | Old stack | Mirrored stack | Unit |
+|---|---|---|---|
+| XP to TAIL | 1.785 | 2.459 | fF |
+| XN to TAIL | 2.282 | 2.507 | fF |
+| INP to TAIL | 0.877 | 0.567 | fF |
+| INN to TAIL | 0.588 | 0.675 | fF |
+| XP to XN | 1.265 | 0.295 | fF |
+| XP, all wiring | 6.578 | 6.519 | fF |
+| XN, all wiring | 6.686 | 6.580 | fF |
+| INP, all wiring | 3.382 | 3.649 | fF |
+| INN, all wiring | 2.962 | 3.783 | fF |
+| TAIL, all wiring | 10.665 | 11.310 | fF |
+| comparator_noise at tt, ss_cold, ff_hot | 0.3624, 0.2872, 0.4313 | 0.3614, 0.2861, 0.4305 | LSB |
+| Trip point in the 10 ohm deck at tt | 2.493 | 4.496 | mV |
+| Trip point through the switches at codes 0, 511 and 512 at tt | 2.965, 3.033, 3.298 | 4.976, 5.061, 5.327 | mV |
+
+XP and XN still differ by 0.05 fF to TAIL, and INP and INN by 0.11 fF, because MINP's halves sit outside MINN's in the ABBA row, and the TAIL columns pass over MINN's drain and gate vias but not over MINP's. XP and XN lost most of their coupling to each other and gained about as much to TAIL and to the gate tracks, so the noise moved by 0.001 LSB.
+
+The trip point moved away from the schematic's instead of towards it. In the 10 ohm deck the extracted comparator with every wiring capacitor removed gives 3.16 mV (the whole core on its schematics gives 3.49 mV with `--schematic`). Removing one coupling at a time from the extracted netlist in the same deck showed why. Each fF from XP or XN to a quiet net (VSS, INP or INN) moves the trip point by about 4 mV, down for XP and up for XN, while a fF to TAIL moves it by about 0.5 mV the other way. The old stack had 0.26 fF from XP to INN against 0.07 fF from XN to INP, which held the trip point 0.75 mV low, and XN's extra 0.5 fF to TAIL took another 0.2 mV off. Together they cancelled most of what the remaining asymmetries add, so the old figure lay near the wire-free one by chance. About 1.3 mV now remains above 3.16 mV:
+
+- The LP and LN tracks are stacked, LN above LP, so LN sits nearer the PMOS row and couples more to VDD and CLK (about 0.45 mV).
+- The TAIL columns pass over INN's vias on MINN but not over INP's on MINP, which gives INN 0.11 fF more to TAIL (about 0.35 mV). Only INN, the floating top plate, passes this on.
+- XP's and XN's equal couplings to TAIL and to the gate tracks act a little unequally, because only the INN side floats (about 0.5 mV together).
+
+The offset shifts every code and is not bound. At tt the transistor channel (`signoff sim signoff/tacet.toml channel --corner tt`) gave codes 98, 465 and 831 against 96, 462 and 829 before, with 18, 0 and 18 ones and the linearity row at 0.5 LSB. We keep the mirrored stack, whose couplings match by construction, rather than a cancellation between unlike couplings that the next change to the cell could undo. The LP/LN tracks are the next asymmetry to mirror if the offset is to come down.
 
 ## SAR core layout
 

@@ -73,9 +73,9 @@ The agreement bench (`model/tacet/agree_bench.py`, bench `agree`) converts 10, 5
 
 The channel is started first and runs in the background while the model's decks run beside it, so the bench takes about as long as the channel alone.
 
-The trip point there is searched through the SAR's own dac_switch cells (`sar_trip_CODE.sp`), in the repeat-firing state of a code (the code's plates set and BT on VMID as sampling ends) and from the same sampling sequence. This deck holds exactly the circuit of the DAC deck, so the steps and the trip point come from one draw. The trip point moves with the plates' drive, so it depends on the code. At tt on the nominal draw it is 2.965, 3.033 and 3.298 mV at codes 0, 511 and 512, at ss_cold 2.135, 2.187 and 2.309 mV, and at ff_hot 4.093, 4.177 and 4.496 mV (`make trip-codes`), so the step from 511 to 512 alone is 0.14 to 0.37 LSB. The model therefore converts each photocurrent first with the trip point at code 511, then with the trip point at the code that the conversion reached, and searches again wherever a code moves, three passes at most. The searches of one pass run side by side, each about 14 trials of a few CPU-seconds. The bench prints each code's trip point (`trip_10_mv` and so on), the transistors' count of ones and the model's, and `split_counts`, the number of conversions whose 18 firings split on the transistors while the model's residue lies more than 0.05 LSB from the threshold. Without noise such a split can only come from the integration.
+The trip point there is searched through the SAR's own dac_switch cells (`sar_trip_CODE.sp`), in the repeat-firing state of a code (the code's plates set and BT on VMID as sampling ends) and from the same sampling sequence. This deck holds exactly the circuit of the DAC deck, so the steps and the trip point come from one draw. The trip point moves with the plates' drive, so it depends on the code. At tt on the nominal draw it is 4.976, 5.061 and 5.327 mV at codes 0, 511 and 512, at ss_cold 3.717, 3.752 and 3.892 mV, and at ff_hot 6.735, 6.836 and 7.156 mV (`make trip-codes`), so the step from 511 to 512 alone is 0.16 to 0.37 LSB. The model therefore converts each photocurrent first with the trip point at code 511, then with the trip point at the code that the conversion reached, and searches again wherever a code moves, three passes at most. The searches of one pass run side by side, each about 14 trials of a few CPU-seconds. The bench prints each code's trip point (`trip_10_mv` and so on), the transistors' count of ones and the model's, and `split_counts`, the number of conversions whose 18 firings split on the transistors while the model's residue lies more than 0.05 LSB from the threshold. Without noise such a split can only come from the integration.
 
-The model bench itself keeps the 10 ohm deck for every sample, because a search through the switches costs about 500 CPU-seconds for three codes. Its printed offsets are therefore about 0.6 LSB low (2.49 mV from the 10 ohm deck against 3.03 mV through the switches at code 511, tt, nominal draw), which does not change its SNDR, and its conversion does not see the code dependence of the trip point.
+The model bench itself keeps the 10 ohm deck for every sample, because a search through the switches costs about 500 CPU-seconds for three codes. Its printed offsets are therefore about 0.6 LSB low (4.50 mV from the 10 ohm deck against 5.06 mV through the switches at code 511, tt, nominal draw), which does not change its SNDR, and its conversion does not see the code dependence of the trip point.
 
 ## Results
 
