@@ -86,7 +86,7 @@ Typical is the tt figure on the nominal draw, or the median of tt's draws where 
 |---|---|---|---|---|---|---|---|---|---|
 | Comparator input-referred noise (estimate from .noise) | 0.25 | 1.0 | 0.390 | 0.310 | 0.462 | 0.362 | 0.287 | 0.431 | LSB |
 
-The schematic columns come from `make views`, which runs the comparator's own configuration on its schematic (`signoff sim signoff/comparator.toml comparator_noise --schematic`), and the extracted ones from that configuration's sign-off run in the summary above. The [views document](doc/views.md) sets the two side by side. The figure is an estimate from .noise at the integration phase's operating point, because ngspice's devices are silent in transient. The residue estimate's table (`rtl/estimate_table.svh`) is built from the extracted figure at tt, 0.362 LSB, and clips its estimate at c = 0.625 LSB. The comparator's noise on the ten trials leaves residues beyond ½ LSB, whose mean behind the end counts is 0.75 LSB at tt (`make table-range`), and the agreement row holds c at 0.625, because a noise-free flip at the repeat threshold moves Y by 2c. With c above ½, 16·CODE + 8 + E(COUNT) goes below zero at code 0, so Y is clamped at zero.
+The schematic columns come from `make views`, which runs the comparator's own configuration on its schematic (`signoff sim signoff/comparator.toml comparator_noise --schematic`), and the extracted ones from that configuration's sign-off run in the summary above. The [views document](doc/views.md) sets the two side by side. The figure is an estimate from .noise at the integration phase's operating point, because ngspice's devices are silent in transient. The residue estimate's table (`rtl/estimate_table.svh`) is built from the extracted figure at tt, 0.361 LSB, and clips its estimate at c = 0.625 LSB. The comparator's noise on the ten trials leaves residues beyond ½ LSB, whose mean behind the end counts is 0.75 LSB at tt (`make table-range`), and the agreement row holds c at 0.625, because a noise-free flip at the repeat threshold moves Y by 2c. With c above ½, 16·CODE + 8 + E(COUNT) goes below zero at code 0, so Y is clamped at zero.
 
 ![Comparator layout](doc/comparator_layout.png)
 

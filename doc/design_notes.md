@@ -75,14 +75,14 @@ Design failures met while building the channel, each with its cause and fix.
 
 A larger feedback capacitor lowers the noise gain at high frequency, but even at 3.2 pF the draws would straddle 72 dB, and the slower signal path would cost settling in the channel bench's steps. More current in the input pair did not lower the integrated output noise, so the op-amp's input pair is not what sets it. The goal stays open.
 
-**The table's range was the ideal residue's.** The first builds clipped the estimate at c = ½ LSB, the range of a residue left by noise-free trials. The comparator's noise also acts on the ten trials, and a trial decided wrongly leaves a residue beyond ½ LSB that an estimate clipped at ½ cannot follow. `make table-range` converts a million inputs over the span on an ideal array with the comparator at σ_tt = 0.362 LSB and 0.146 LSB of sampled noise (the model bench's tt figures):
+**The table's range was the ideal residue's.** The first builds clipped the estimate at c = ½ LSB, the range of a residue left by noise-free trials. The comparator's noise also acts on the ten trials, and a trial decided wrongly leaves a residue beyond ½ LSB that an estimate clipped at ½ cannot follow. `make table-range` converts a million inputs over the span on an ideal array with the comparator at σ_tt = 0.361 LSB and 0.146 LSB of sampled noise (the model bench's tt figures):
 
 | Figure | Value |
 |---|---|
 | Residues beyond ½ LSB | 28.4 % |
-| Residues beyond 0.625 LSB | 17.7 % |
-| Residues beyond ¾ LSB | 10.2 % |
-| Mean residue behind k = 0 or 18 | 0.753 LSB |
+| Residues beyond 0.625 LSB | 17.6 % |
+| Residues beyond ¾ LSB | 10.1 % |
+| Mean residue behind k = 0 or 18 | 0.752 LSB |
 
 The mean residue behind the two end counts is what E(0) and E(18) would hold with no clip, so the distribution asks for c = ¾. The agreement row bounds c from above, because a noise-free flip at the repeat threshold moves Y by 2c, and 2c must leave 0.25 LSB of the row's 1.5 LSB, so c = 0.625. The same target gives the SNDR of an ideal array (mean of six seeds, typical table):
 
