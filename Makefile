@@ -61,6 +61,15 @@ comparator-memory: all $(VENV)/done
 trip-codes: all $(VENV)/done
 	signoff sim signoff/tacet.toml trip_codes --corner tt,ss_cold,ff_hot -j 3 --out build/trip_codes
 
+# The TIA's noise device by device in both ranges, at 125 kHz and over the sampled band, outside CI.
+# The table goes to build/tia_noise_trace/table.md.
+TRACE_CORNERS ?= tt,ff_hot
+
+.PHONY: tia-noise-trace
+tia-noise-trace: all $(VENV)/done
+	signoff sim trace/tacet.toml tia_noise_trace --corner $(TRACE_CORNERS) -j 2 --out build/tia_noise_trace
+	$(VENV)/bin/python -m tacet.noise_trace build/tia_noise_trace --corners $(TRACE_CORNERS) --output build/tia_noise_trace/table.md
+
 # The extracted array's couplings to TOP outside its MIM units, bit by bit
 .PHONY: cdac-couplings
 cdac-couplings: all $(VENV)/done
