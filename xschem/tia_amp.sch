@@ -13,8 +13,8 @@ C {opin.sym} -1200 -600 0 0 {name=p5 lab=OUT}
 C {ipin.sym} -1200 -580 0 0 {name=p6 lab=VBP}
 C {sky130_fd_pr/pfet_01v8.sym} 0 -400 0 0 {name=MTAIL
 L=1
-W=24
-nf=6
+W=48
+nf=12
 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'"
 pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
@@ -29,11 +29,11 @@ C {lab_pin.sym} 20 -370 0 1 {name=l1 lab=TAIL}
 C {lab_pin.sym} -20 -400 0 0 {name=l2 lab=VBP}
 C {lab_pin.sym} 20 -430 0 1 {name=l3 lab=VDD}
 C {lab_pin.sym} 20 -400 0 1 {name=l4 lab=VDD}
-T {6 bias units: 28 uA at tt} 60 -360 0 0 0.2 0.2 {}
+T {12 bias units: 57 uA at tt} 60 -360 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_01v8_lvt.sym} -300 -150 0 0 {name=MINN
 L=1
-W=60
-nf=6
+W=240
+nf=24
 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'"
 pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
@@ -48,13 +48,13 @@ C {lab_pin.sym} -280 -120 0 1 {name=l5 lab=D1}
 C {lab_pin.sym} -320 -150 0 0 {name=l6 lab=INN}
 C {lab_pin.sym} -280 -180 0 1 {name=l7 lab=TAIL}
 C {lab_pin.sym} -280 -150 0 1 {name=l8 lab=VDD}
-T {lvt 60/1: gm1 0.22 mS, white en 13.5 nV/rtHz
-well on VDD lifts TAIL, which the
-drains need at ff_hot} -240 -110 0 0 0.2 0.2 {}
+T {lvt 240/1: gm1 0.48 mS at tt, and a
+quarter of 60/1's flicker power. Well on
+VDD lifts TAIL, which the drains need at fs_hot} -240 -110 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_01v8_lvt.sym} 300 -150 0 0 {name=MINP
 L=1
-W=60
-nf=6
+W=240
+nf=24
 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'"
 pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
@@ -72,8 +72,8 @@ C {lab_pin.sym} 320 -150 0 1 {name=l12 lab=VDD}
 T {matches MINN} 360 -110 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8_lvt.sym} -300 100 0 0 {name=MLOAD1
 L=1
-W=48
-nf=8
+W=96
+nf=16
 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'"
 pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
@@ -88,12 +88,12 @@ C {lab_pin.sym} -280 70 0 1 {name=l13 lab=D1}
 C {lab_pin.sym} -320 100 0 0 {name=l14 lab=D1}
 C {lab_pin.sym} -280 130 0 1 {name=l15 lab=S1}
 C {lab_pin.sym} -280 100 0 1 {name=l16 lab=VSS}
-T {lvt 48/1: low Vgs keeps MINN saturated at fs_hot
-(lvt PMOS fast, NMOS slow); gate area as 24/2 for flicker} -240 140 0 0 0.2 0.2 {}
+T {lvt 96/1: the Vgs of 48/1 at twice the current,
+so D1 stays low for MINN at fs_hot} -240 140 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8_lvt.sym} 300 100 0 0 {name=MLOAD2
 L=1
-W=48
-nf=8
+W=96
+nf=16
 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'"
 pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
@@ -111,18 +111,18 @@ C {lab_pin.sym} 320 100 0 1 {name=l20 lab=VSS}
 T {matches MLOAD1} 360 140 0 0 0.2 0.2 {}
 C {sky130_fd_pr/res_high_po.sym} -280 350 0 0 {name=RDEG1
 W=1.41
-L=40
+L=14
 model=res_high_po
 spiceprefix=X
 mult=1}
 C {lab_pin.sym} -280 320 0 0 {name=l21 lab=S1}
 C {lab_pin.sym} -280 380 0 1 {name=l22 lab=VSS}
 C {lab_pin.sym} -300 350 0 0 {name=l23 lab=VSS}
-T {9.5 kOhm: the mirror adds
-little more than 4kT/R} -220 390 0 0 0.2 0.2 {}
+T {3.5 kOhm: drops 0.1 V at tt, so D1
+stays low for MINN at fs_hot} -220 390 0 0 0.2 0.2 {}
 C {sky130_fd_pr/res_high_po.sym} 320 350 0 0 {name=RDEG2
 W=1.41
-L=40
+L=14
 model=res_high_po
 spiceprefix=X
 mult=1}
@@ -132,8 +132,8 @@ C {lab_pin.sym} 300 350 0 0 {name=l26 lab=VSS}
 T {matches RDEG1} 380 390 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8.sym} 1200 100 0 0 {name=MOUTN
 L=0.5
-W=120
-nf=12
+W=240
+nf=24
 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'"
 pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
@@ -148,8 +148,8 @@ C {lab_pin.sym} 1220 70 0 1 {name=l27 lab=OUT}
 C {lab_pin.sym} 1180 100 0 0 {name=l28 lab=X}
 C {lab_pin.sym} 1220 130 0 1 {name=l29 lab=VSS}
 C {lab_pin.sym} 1220 100 0 1 {name=l30 lab=VSS}
-T {120/0.5: gm2 3.8 mS at tt, Vgs close to
-the mirror's D1, which MINP needs at fs_hot} 1260 140 0 0 0.2 0.2 {}
+T {240/0.5: gm2 4.3 mS at tt, and X
+low enough for MINP at fs_hot} 1260 140 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_01v8.sym} 1200 -400 0 0 {name=MOUTP
 L=1
 W=184
@@ -172,20 +172,21 @@ T {46 bias units: 155 uA at ss_cold,
 twice the 75 uA full scale} 1260 -360 0 0 0.2 0.2 {}
 C {sky130_fd_pr/res_high_po.sym} 800 -150 0 0 {name=RZ
 W=1.41
-L=6
+L=3
 model=res_high_po
 spiceprefix=X
 mult=1}
 C {lab_pin.sym} 800 -180 0 0 {name=l35 lab=X}
 C {lab_pin.sym} 800 -120 0 1 {name=l36 lab=Z}
 C {lab_pin.sym} 780 -150 0 0 {name=l37 lab=VSS}
-T {1.6 kOhm, above 1/gm2 at full
-scale: zero stays in the LHP} 860 -110 0 0 0.2 0.2 {}
-C {sky130_fd_pr/cap_mim_m3_1.sym} 800 100 0 0 {name=CC model=cap_mim_m3_1 W=38 L=38 MF=1 spiceprefix=X}
+T {0.97 kOhm, above 1/gm2 at full scale: zero
+stays in the LHP. Its noise reaches OUT above
+the loop's crossover, so it is kept small} 860 -110 0 0 0.2 0.2 {}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 800 100 0 0 {name=CC model=cap_mim_m3_1 W=56 L=56 MF=1 spiceprefix=X}
 C {lab_pin.sym} 800 70 0 0 {name=l38 lab=Z}
 C {lab_pin.sym} 800 130 0 1 {name=l39 lab=OUT}
-T {2.9 pF: high-range crossover
-near 4 MHz} 860 140 0 0 0.2 0.2 {}
+T {6.3 pF: gm1/Cc and both crossovers as with
+the 60/1 pair, so the sampled noise falls} 860 140 0 0 0.2 0.2 {}
 C {capa.sym} -700 100 0 0 {name=CW1
 m=1
 value=10f
