@@ -166,11 +166,11 @@ The specification's ranges also cross in eight corners that the locked set leave
 | sf_cold, sf_hot | sf | 1.62 | -40, 85 | high |
 | fs_cold, fs_hot | fs | 1.62 | -40, 85 | high |
 
-Where the specification leaves the supply or the passives open we took the harder value, and `crossings/corners.toml` gives the reason beside each corner. The target runs tia_loop, tia_noise, startup, comparator_noise, the model bench on its nominal draw and the channel at every crossing through `signoff sim`, and the rows of the four drawn SAR cells on their own configurations, and `crossings/report.py` writes the [Crossings document](doc/crossings.md) from signoff's own tables. In the last run, with the comparator and the SAR core drawn, every binding row held at every crossing. The lowest comparator noise was 0.281 LSB at fs_cold, the highest 90 % code 976 at fs_hot, the SNDR on the nominal draw lay between 71.94 dB (ff_hot_1v62) and 75.46 dB (fs_cold), and the largest pedestal of top_switch was 0.34 LSB (ss_cold_rc_low). The 10 kOhm noise stretch goal was missed at ff_hot_1v62 (2.38 pA/rtHz) and fs_hot (2.16 pA/rtHz). The first crossings run found the TIA's input pair at the edge of saturation at fs_hot, and the mirror and output NMOS were resized (see the design notes).
+Where the specification leaves the supply or the passives open we took the harder value, and `crossings/corners.toml` gives the reason beside each corner. The target runs tia_loop, tia_noise, startup, comparator_noise, the model bench on its nominal draw and the channel at every crossing through `signoff sim`, and the rows of the four drawn SAR cells on their own configurations, and `crossings/report.py` writes the [Crossings document](doc/crossings.md) from signoff's own tables. In the last run, with the comparator and the SAR core drawn, every binding row held at every crossing. The lowest comparator noise was 0.281 LSB at fs_cold, the highest 90 % code 976 at fs_hot, the SNDR on the nominal draw lay between 71.94 dB (ff_hot_1v62) and 75.46 dB (fs_cold), and the largest pedestal of top_switch was 0.34 LSB (ss_cold_rc_low). The 10 kOhm noise stretch goal was missed at ff_hot_1v62 (2.38 pA/rtHz) and fs_hot (2.16 pA/rtHz). After the TIA's low-range noise redesign, tia_noise, tia_loop and startup were run again at every crossing (not the other benches), and the 10 kOhm range read at most 1.90 pA/rtHz (ff_hot_1v62) with every binding TIA row held. The first crossings run found the TIA's input pair at the edge of saturation at fs_hot, and the mirror and output NMOS were resized (see the design notes).
 
 ### Open items
 
-`signoff/pending` lists what is not met, and CI prints it. Two stretch goals are missed, and a stretch row gates nothing. The SNDR's 72 dB stretch goal is missed at ff_hot (71.30 dB at the worst draw), where the comparator's noise is 0.44 LSB and the TIA's share 0.17 LSB against the 0.35 and 0.15 that the budget asks for. The 10 kOhm noise stretch goal is missed at ff_hot (2.33 pA/rtHz), where the 8.9 kOhm resistor alone gives 1.5 pA/rtHz and the op-amp's input noise adds the rest. The design notes record the attempts at both, none of which was adopted. The trip point depends on the code (0.31 LSB between codes 511 and 512 at tt, 0.14 to 0.37 LSB over the corners). The agreement bench takes the trip point at each code that it converts, but the model bench's SNDR conversion takes one, so that step is not in the sndr row, and the model bench's printed offsets are about 0.6 LSB low because its trip deck drives the plates from one source.
+`signoff/pending` lists what is not met, and CI prints it. One stretch goal is missed, and a stretch row gates nothing. The SNDR's 72 dB stretch goal is missed at ff_hot (71.30 dB at the worst draw), where the comparator's noise is 0.44 LSB and the TIA's share 0.17 LSB against the 0.35 and 0.15 that the budget asks for. Since the TIA's low-range redesign its sampled noise at ff_hot is 115.6 µV instead of 144.7 µV, and the model bench at ff_hot gave 71.83 dB at the worst of its 8 draws, with two of them below 72 dB. The design notes record the attempts at it, none of which was adopted. The 10 kOhm noise stretch goal is met since the TIA's low-range redesign, 1.88 pA/rtHz at ff_hot on the schematic (2.33 pA/rtHz before), where the 8.99 kOhm resistor alone gives 1.47 pA/rtHz. The tables above still hold the CI run before that redesign. The trip point depends on the code (0.31 LSB between codes 511 and 512 at tt, 0.14 to 0.37 LSB over the corners). The agreement bench takes the trip point at each code that it converts, but the model bench's SNDR conversion takes one, so that step is not in the sndr row, and the model bench's printed offsets are about 0.6 LSB low because its trip deck drives the plates from one source.
 
 The four planted faults are patches in `tests/faults/`: a reversed comparator sense in the logic (caught by the logic bench), a mislabelled high-range feedback capacitor (caught by pm_high), two CDAC bit lines swapped in the SAR (caught by sndr_typical, 49.4 dB against 73.3 dB at tt) and the layout fault above.
 
@@ -218,4 +218,4 @@ Install what is missing, build everything, run the Python tests and the whole si
 
     bash .ci/run
 
-The Python package (`model/tacet`) needs numpy and scipy, and pytest for its tests. The build installs them in `build/venv`. `make pytest` runs the Python tests alone, `make layout` draws every cell of `layout/` into `build/layout/CELL.gds`, `make layout-picture` redraws the layout pictures with KLayout's Python module, `make cdac-couplings` prints the extracted array's couplings to TOP bit by bit, `make trip-codes` searches the comparator's trip point through the real switches at codes 0, 511 and 512 at every corner, `make comparator-memory` runs the memory search at tt, `make flow` takes the logic through the stock OpenROAD flow into `build/flow`, `make crossings` runs the crossings, and `make views` runs the drawn cells' rows and the channel's benches on the schematics and writes the [views document](doc/views.md) beside the last sign-off of each configuration (`VIEWS_CONFIGS` chooses the configurations and `VIEWS_JOBS` the cores). After a sign-off, `make datasheet` rewrites the generated tables of the datasheet and this file from `build/signoff/*/spec/values.csv` and redraws the plots, with matplotlib, which it installs in the venv.
+The Python package (`model/tacet`) needs numpy and scipy, and pytest for its tests. The build installs them in `build/venv`. `make pytest` runs the Python tests alone, `make layout` draws every cell of `layout/` into `build/layout/CELL.gds`, `make layout-picture` redraws the layout pictures with KLayout's Python module, `make cdac-couplings` prints the extracted array's couplings to TOP bit by bit, `make trip-codes` searches the comparator's trip point through the real switches at codes 0, 511 and 512 at every corner, `make comparator-memory` runs the memory search at tt, `make tia-noise-trace` writes the TIA's noise device by device in both ranges at tt and ff_hot into `build/tia_noise_trace/table.md` (`TRACE_CORNERS` chooses the corners), `make flow` takes the logic through the stock OpenROAD flow into `build/flow`, `make crossings` runs the crossings, and `make views` runs the drawn cells' rows and the channel's benches on the schematics and writes the [views document](doc/views.md) beside the last sign-off of each configuration (`VIEWS_CONFIGS` chooses the configurations and `VIEWS_JOBS` the cores). After a sign-off, `make datasheet` rewrites the generated tables of the datasheet and this file from `build/signoff/*/spec/values.csv` and redraws the plots, with matplotlib, which it installs in the venv.

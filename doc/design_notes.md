@@ -14,9 +14,80 @@ Design failures met while building the channel, each with its cause and fix.
 
 **Bias noise reached OUT through the 46 to 1 output mirror.** A 50 kOhm and 3.9 pF filter on VBP took the output noise at ff_hot from 167 µV to 143 µV.
 
-**The output stage is over its power budget.** At least 150 µA must flow at ss_cold, and the constant-gm bias falls with temperature, so the output stage carries 222 µA at tt against 160 µA planned. With 32 bias units instead of 46, ss_cold got 105 µA and the worst low-range phase margin fell to 60.8°. The whole TIA draws 261 µA (0.47 mW) at tt, which still leaves the power row with margin.
+**The output stage is over its power budget.** At least 150 µA must flow at ss_cold, and the constant-gm bias falls with temperature, so the output stage carries 222 µA at tt against 160 µA planned. With 32 bias units instead of 46, ss_cold got 105 µA and the worst low-range phase margin fell to 60.8°. The whole TIA drew 261 µA (0.47 mW) at tt, which still left the power row with margin, and draws 289.5 µA since the low-range noise redesign below.
 
 **The input pair sat at the edge of saturation at fs_hot.** In the kit's fs corner the lvt PMOS is 155 mV fast and the lvt NMOS 27 mV slow, so the two move the pair's operating point the same way, which the locked corners never do. At fs, 1.62 V, 85 °C, res and cap high (the crossing fs_hot), TAIL fell to 0.86 V while the mirror held D1 at 0.71 V and the output NMOS held X at 0.73 V, so MINP had 0.13 V across it against a saturation voltage of 0.13 V. The DC loop gain dropped to 47.7 dB (66 to 71 dB at the other crossings), the start-up error rose to 0.31 %, and the 10 kOhm range's input noise to 2.83 pA/rtHz. The mirror is now 48/1 in place of 24/2 and the output NMOS 120/0.5 in place of 60/0.5. The mirror keeps its gate area, so its flicker noise stays about the same, and the two changes lower D1 and X by about 50 mV together, which keeps the two drains close and the offset small. Widening the mirror alone brought the noise down further but tripled the offset at fs_hot. At fs_hot the loop gain is now 55.8 dB, the low-range noise 2.16 pA/rtHz and the start-up error 0.22 %, and every binding row holds at every crossing (`make crossings`). At the locked corners pm_high is 77.5° at worst and pm_low 76.3° (`signoff sim signoff/tacet.toml tia_noise tia_loop startup -j 3`), and the channel's codes are 95/461/828 at tt with the same linearity as before (`signoff sim signoff/tacet.toml channel -j 3`). The operating points above come from ngspice runs of the tia_noise deck that signoff wrote for fs_hot, with an `op` print added.
+
+**More tail current let the bias noise in at ff_hot.** With the tail at 10 bias units instead of 6 (67 µA at ff_hot), the mirror's 9.5 kOhm resistors dropped 0.32 V and D1 rose from 0.642 V to 0.803 V, while TAIL rose only from 0.975 V to 1.011 V. MINN, the input on the mirror's side, was left 40 mV above its saturation voltage of 0.17 V, and its output conductance rose from 7 µS to 39 µS against 10 µS in MINP, which stayed saturated (187 mV). The pair then no longer splits the tail's noise current equally, and the difference reaches X. The tail copies VBP, so the bias cell's noise came with it: the bias devices gave 4.4 pA/rtHz at the input together instead of 0.59 pA/rtHz, and the 10 kOhm range read 4.92 pA/rtHz (the 100 kOhm range 0.68 pA/rtHz, near its limit). The same path is open in the CI design, only narrower, because D1 moves with the tail's noise through the mirror's R + 1/gm and the pair's output conductance turns that into a difference current. Feeding the tail's gate from VBP through a 1 GOhm and 1 µF filter, in a copy of the deck, took MNA's share at ff_hot from 0.39 to 0.18 pA/rtHz.
+
+**Where the noise comes from.** `make tia-noise-trace` runs benches/tia_noise_trace.sp, whose `.noise` runs report every device (a points-per-summary of 1), and writes build/tia_noise_trace/table.md with each device in each range at tt and ff_hot. Matched devices are summed in power below, for the CI design and the present one (before → after).
+
+Input noise at 125 kHz (pA/rtHz):
+
+| Contributor | 10 kOhm, tt | 10 kOhm, ff_hot | 100 kOhm, tt | 100 kOhm, ff_hot |
+|---|---|---|---|---|
+| feedback resistor (RHIGH or RLOW) | 1.27 → 1.27 | 1.47 → 1.47 | 0.40 → 0.40 | 0.47 → 0.47 |
+| input pair MINN, MINP, flicker | 0.71 → 0.38 | 0.80 → 0.42 | 0.07 → 0.04 | 0.08 → 0.04 |
+| input pair MINN, MINP, white | 1.04 → 0.65 | 1.20 → 0.76 | 0.11 → 0.07 | 0.12 → 0.08 |
+| input pair MINN, MINP | 1.26 → 0.76 | 1.44 → 0.87 | 0.13 → 0.08 | 0.15 → 0.09 |
+| degeneration RDEG1, RDEG2 | 0.67 → 0.46 | 0.74 → 0.50 | 0.07 → 0.05 | 0.08 → 0.05 |
+| mirror MLOAD1, MLOAD2 | 0.40 → 0.32 | 0.45 → 0.35 | 0.04 → 0.03 | 0.05 → 0.04 |
+| tail MTAIL | 0.05 → 0.03 | 0.08 → 0.04 | 0.01 → 0.00 | 0.01 → 0.00 |
+| bias cell, every device | 0.39 → 0.33 | 0.59 → 0.44 | 0.04 → 0.04 | 0.06 → 0.05 |
+| range switch and inverter | 0.13 → 0.13 | 0.16 → 0.16 | 0.03 → 0.03 | 0.03 → 0.03 |
+| second stage MOUTN, MOUTP | 0.04 → 0.03 | 0.06 → 0.04 | 0.00 → 0.00 | 0.01 → 0.00 |
+| nulling resistor RZ | 0.01 → 0.00 | 0.00 → 0.00 | 0.00 → 0.00 | 0.00 → 0.00 |
+| load and bench | 0.04 → 0.04 | 0.05 → 0.05 | 0.00 → 0.00 | 0.01 → 0.01 |
+| total | 1.99 → 1.63 | 2.33 → 1.88 | 0.44 → 0.42 | 0.51 → 0.49 |
+
+Output noise from 1 Hz to 100 MHz (µV rms), the figure that the model samples in the 100 kOhm range:
+
+| Contributor | 10 kOhm, tt | 10 kOhm, ff_hot | 100 kOhm, tt | 100 kOhm, ff_hot |
+|---|---|---|---|---|
+| feedback resistor (RHIGH or RLOW) | 28 → 28 | 33 → 33 | 56 → 56 | 65 → 65 |
+| input pair MINN, MINP | 53 → 35 | 64 → 43 | 73 → 49 | 89 → 61 |
+| degeneration RDEG1, RDEG2 | 34 → 25 | 39 → 28 | 46 → 34 | 55 → 40 |
+| mirror MLOAD1, MLOAD2 | 24 → 19 | 27 → 22 | 30 → 25 | 36 → 30 |
+| tail MTAIL | 13 → 9 | 15 → 10 | 14 → 10 | 16 → 11 |
+| bias cell, every device | 6 → 5 | 8 → 6 | 9 → 8 | 11 → 10 |
+| range switch and inverter | 4 → 4 | 5 → 6 | 8 → 8 | 9 → 9 |
+| second stage MOUTN, MOUTP | 35 → 31 | 38 → 32 | 37 → 32 | 40 → 34 |
+| nulling resistor RZ | 45 → 35 | 47 → 36 | 47 → 36 | 49 → 38 |
+| load and bench | 3 → 3 | 3 → 2 | 4 → 3 | 3 → 3 |
+| total | 94 → 73 | 107 → 82 | 124 → 99 | 145 → 116 |
+
+At 125 kHz in the 10 kOhm range the feedback resistor sets the floor, 1.47 pA/rtHz at ff_hot where it is 8.99 kOhm. Its head is part of that value and gives 0.22 pA/rtHz of it. The range switch adds 0.16 pA/rtHz, nearly all from its NMOS, because the PMOS hardly conducts at 0.4 V. In the CI design the input pair came next with 1.44 pA/rtHz, mostly white (1.20) beside 0.80 of flicker, then the degeneration resistors, the bias cell and the mirror. The output noise that the converter samples ranks them differently. The pair still leads, but the nulling resistor (47 to 49 µV) and the second stage (37 to 40 µV), which hardly count at 125 kHz, come next to the degeneration resistors, because they reach OUT above the loop's crossover, where the loop no longer holds them down.
+
+**The 10 kOhm range meets 2.0 pA/rtHz.** The tail is 12 bias units (57 µA at tt), which raises gm1 from 0.22 to 0.48 mS, and the pair is 240/1, which cuts its flicker power to a quarter. To keep MINN saturated at twice the current, the mirror is 96/1 and its resistors 3.5 kOhm, so D1 stays near 0.6 V, and MOUTN is 240/0.5 so that X follows it down. At fs_hot MINP now has 74 mV beyond its saturation voltage instead of 47 mV, and the low range's DC loop gain is 59.2 dB instead of 55.8 dB. Cc goes from 2.9 pF to 6.3 pF, which keeps gm1/Cc and both crossovers where they were. With the same bandwidth and about half the pair's white noise power, the sampled noise falls by about a fifth. RZ goes from 1.6 to 0.97 kOhm, still above 1/gm2 at full scale, which takes another 10 µV off the output noise for about 10° of phase margin. The offset at the output moved from 1.00 to 1.17 mV at tt and from 0.60 to 0.74 mV at ff_hot (model bench, nominal draw).
+
+Each attempt changed the op-amp's netlist from the CI design. The first three ran the tia_noise, tia_loop and startup decks that signoff had written for the CI run, in ngspice with the netlist changed, at every locked corner and crossing. The last two ran from the schematic with `signoff sim signoff/tacet.toml tia_noise tia_loop startup --corner tt,ss_cold,ff_hot -j 2` and `signoff sim crossings/tacet.toml tia_noise tia_loop startup --corner ss_cold_rc_low,ff_hot_1v62,ss_hot,ff_cold,sf_cold,sf_hot,fs_cold,fs_hot --samples 0 -j 2` (-j 1 for the last). The noise figures are in pA/rtHz.
+
+| Attempt | Low range at ff_hot | ff_hot_1v62 | fs_hot | tt | ss_cold | High range's output noise at ff_hot | Other effects |
+|---|---|---|---|---|---|---|---|
+| None (CI run) | 2.33 | 2.38 | 2.16 | 1.99 | 1.68 | 144.7 µV | MINP 47 mV beyond saturation at fs_hot |
+| Tail 12 units, pair 240/1, mirror 96/1, degeneration 4.9 kOhm | 1.92 | 1.98 | 2.05 | 1.62 | 1.37 | 146.2 µV | MINP 33 mV beyond saturation at fs_hot, where the bias cell gives 1.3 pA/rtHz; pm_low 73.0° |
+| The same with the pair 240/2 | 1.88 | 1.91 | 1.72 | 1.62 | 1.36 | 166.4 µV | the pair's gate capacitance raises the noise gain |
+| The first with MOUTN 240/0.5 and degeneration 3.5 kOhm | 1.88 | 1.90 | 1.68 | 1.63 | 1.38 | 152.4 µV | MINP 74 mV beyond saturation at fs_hot; pm_low 73.4° |
+| The third with Cc 6.3 pF | 1.88 | 1.90 | 1.68 | 1.63 | 1.38 | 125.3 µV | pm_low 83.3° |
+| The fourth with RZ 0.97 kOhm (adopted) | 1.88 | 1.90 | 1.68 | 1.63 | 1.38 | 115.6 µV | pm_low 73.3° |
+
+The adopted design against the CI run at every locked corner and crossing, from the same two commands on the schematic:
+
+| Corner | 10 kOhm noise (pA/rtHz) | 100 kOhm noise (pA/rtHz) | pm_high (°) | pm_low (°) | Start-up error (%) | Output noise, 100 kOhm (µV) | Output noise, 10 kOhm (µV) | TIA current (µA) | DC loop gain, 10 kOhm (dB) |
+|---|---|---|---|---|---|---|---|---|---|
+| tt | 1.994 → 1.625 | 0.436 → 0.419 | 78.3 → 77.9 | 78.0 → 77.7 | 0.097 → 0.115 | 124.1 → 99.5 | 94.0 → 72.8 | 261.0 → 289.5 | 69.6 → 69.7 |
+| ss_cold | 1.682 → 1.378 | 0.367 → 0.353 | 78.7 → 77.9 | 75.7 → 74.3 | 0.150 → 0.171 | 101.8 → 82.1 | 78.4 → 61.2 | 181.2 → 200.8 | 71.3 → 70.5 |
+| ff_hot | 2.325 → 1.876 | 0.505 → 0.486 | 77.3 → 77.3 | 78.0 → 78.5 | 0.047 → 0.066 | 144.7 → 115.6 | 106.7 → 82.1 | 370.3 → 410.9 | 65.4 → 67.2 |
+| ss_cold_rc_low | 1.974 → 1.595 | 0.424 → 0.407 | 75.8 → 75.3 | 75.7 → 75.5 | 0.126 → 0.143 | 115.3 → 91.5 | 84.3 → 64.4 | 266.7 → 295.6 | 71.4 → 71.0 |
+| ff_hot_1v62 | 2.377 → 1.899 | 0.508 → 0.486 | 75.9 → 75.8 | 76.8 → 76.9 | 0.100 → 0.104 | 145.5 → 116.5 | 107.2 → 82.8 | 352.5 → 391.1 | 62.6 → 65.2 |
+| ss_hot | 1.978 → 1.619 | 0.439 → 0.423 | 79.3 → 79.0 | 78.8 → 78.3 | 0.051 → 0.065 | 129.2 → 104.7 | 99.6 → 78.1 | 252.7 → 280.3 | 68.4 → 68.9 |
+| ff_cold | 1.653 → 1.363 | 0.364 → 0.351 | 79.8 → 79.2 | 76.2 → 75.1 | 0.170 → 0.195 | 101.7 → 82.0 | 78.9 → 61.5 | 181.0 → 200.7 | 70.8 → 70.0 |
+| sf_cold | 1.699 → 1.389 | 0.367 → 0.353 | 78.4 → 77.5 | 74.9 → 73.3 | 0.176 → 0.197 | 101.5 → 82.0 | 78.5 → 61.4 | 173.7 → 192.5 | 71.1 → 70.3 |
+| sf_hot | 1.985 → 1.621 | 0.438 → 0.422 | 79.3 → 78.9 | 78.6 → 77.9 | 0.074 → 0.087 | 129.3 → 104.6 | 100.0 → 78.4 | 244.4 → 271.1 | 69.2 → 69.3 |
+| fs_cold | 1.680 → 1.378 | 0.366 → 0.352 | 78.4 → 77.8 | 75.1 → 73.5 | 0.189 → 0.206 | 102.4 → 82.5 | 79.0 → 61.6 | 175.9 → 195.0 | 69.1 → 68.9 |
+| fs_hot | 2.161 → 1.681 | 0.447 → 0.425 | 78.3 → 78.2 | 78.5 → 77.8 | 0.219 → 0.194 | 127.4 → 103.8 | 98.4 → 77.6 | 246.7 → 273.7 | 55.8 → 59.2 |
+
+The TIA draws 289.5 µA at tt instead of 261.0 µA. The 28.5 µA more are the six added tail units, 4.75 µA each. The channel bench (`signoff sim signoff/tacet.toml channel --corner tt,ff_hot -j 2`, then ss_cold with -j 1) gave 0.530 mW at tt instead of 0.478 mW, which with the logic's 0.232 mW from the flow makes 0.762 mW against the specification's 0.9 mW. Its codes are 96/462/829 at tt (95/461/828 before), 105/507/910 at ss_cold and 87/412/737 at ff_hot, with the 50 % code 0, 0.5 and 0.5 LSB from the line, and the gain and offset errors as in the CI run. On the nominal draw the model bench (`signoff sim signoff/tacet.toml model --corner ff_hot,tt --samples 0 -j 1`) gave 72.79 dB at ff_hot and 74.33 dB at tt, against 72.36 dB and 73.69 dB for the CI design in the same command. Over the 8 draws at ff_hot (`signoff sim signoff/tacet.toml model --corner ff_hot --samples 8 -j 1`) it gave 71.83 to 72.77 dB, with two draws below the 72 dB stretch goal, where the CI run had 71.30 dB at worst and six draws below.
 
 ## Control logic
 
@@ -73,7 +144,7 @@ Design failures met while building the channel, each with its cause and fix.
 | High-range feedback capacitor to 3.2 pF | 115.3 µV | 72.00 dB | the signal pole falls to 450 kHz at ss_cold, and a photocurrent step settles in 5.7 time constants of the 2 µs that the channel bench gives |
 | Input pair's tail from 6 to 10 bias units | 148.8 µV | 71.36 dB | no change at tt (123.8 µV); the 10 kOhm range's spot noise rose to 4.9 pA/rtHz at ff_hot |
 
-A larger feedback capacitor lowers the noise gain at high frequency, but even at 3.2 pF the draws would straddle 72 dB, and the slower signal path would cost settling in the channel bench's steps. More current in the input pair did not lower the integrated output noise, so the op-amp's input pair is not what sets it. The goal stays open.
+A larger feedback capacitor lowers the noise gain at high frequency, but even at 3.2 pF the draws would straddle 72 dB, and the slower signal path would cost settling in the channel bench's steps. More current in the input pair did not lower the integrated output noise, because the loop's bandwidth rose with gm1 as the pair's noise density fell. The later low-range redesign raised Cc with gm1, which did lower it (see "The 10 kOhm range meets 2.0 pA/rtHz" under TIA). The goal stays open.
 
 **Attempts at the 10 kOhm range's 2.0 pA/rtHz stretch goal at ff_hot.** The range reads 2.33 pA/rtHz at ff_hot in the CI run, where the 8.9 kOhm resistor alone gives 1.5 pA/rtHz, so the op-amp's input noise must fall below about 11.8 nV/rtHz at 125 kHz, flicker included. Each attempt ran `signoff sim signoff/tacet.toml tia_noise tia_loop startup --corner ff_hot,tt,ss_cold` on a copy with the op-amp's netlist changed, and none was adopted.
 
@@ -87,7 +158,7 @@ A larger feedback capacitor lowers the noise gain at high frequency, but even at
 | Input pair 480/1 | 2.06 | 1.73 | 1.49 | pm_low 71.7 deg |
 | Input pair 240/2 | 2.04 | 1.77 | 1.50 | pm_low 71.8 deg, high range's output noise up 7 % |
 
-The figures are in pA/rtHz. A wider input pair cuts its flicker noise, but the gain flattens near 2.05 pA/rtHz, where the pair's white noise, the mirror's degeneration and the resistor remain. More tail current lowers the figure at tt and ss_cold and raises it at ff_hot, which we have not traced. A larger input pair also lowers the pair's source voltage, which the crossings showed to be short of headroom at fs_hot, so none of these goes in without the crossings again. The goal stays open.
+The figures are in pA/rtHz. A wider input pair cuts its flicker noise, but the gain flattens near 2.05 pA/rtHz, where the pair's white noise, the mirror's degeneration and the resistor remain. More tail current lowers the figure at tt and ss_cold and raises it at ff_hot, which is traced under TIA ("More tail current let the bias noise in at ff_hot"). A larger input pair also lowers the pair's source voltage, which the crossings showed to be short of headroom at fs_hot, so none of these went in. The goal was met later with the tail, the mirror and Cc changed together ("The 10 kOhm range meets 2.0 pA/rtHz" under TIA).
 
 **The trip point moves with the code.** Each firing kicks TOP by about 7 mV, and the decision is taken while TOP moves through the bottom plates' switches, so the trip point depends on which plates sit on VREFP. Read again under the new integration, through the real switches on the drawn core (nominal draw, `make trip-codes`):
 
