@@ -38,9 +38,10 @@ op
 let vdd_level = v(vdd)
 set vdd_value = "$&vdd_level"
 
-* Each noise run writes one raw file with every device's part. A last argument of 1 (points
-* per summary) adds the devices' vectors, and a raw file is written with a plain name because
-* ngspice does not expand a variable there.
+* A last argument of 1 (points per summary) adds every device's vectors to the noise plots.
+* Raw file names are written out, because ngspice does not expand a variable there.
+
+* high range (RANGE = 1)
 alter vrange dc = $vdd_value
 noise v(out) ipd lin 1 125k 125k 1
 print inoise_spectrum
@@ -49,6 +50,7 @@ noise v(out) ipd dec 20 1 100meg 1
 print onoise_total
 write total_high.raw all
 
+* low range
 alter vrange dc = 0
 noise v(out) ipd lin 1 125k 125k 1
 print inoise_spectrum
