@@ -1,7 +1,7 @@
 Design review
 =============
 
-The plan was reviewed before any design work by reviewers who had no part in it and were given only the requirements and the plan. Every finding below was shown with a failing case. A second reading of the plan and the specification, with nothing simulated, added cases C1 and C2. A reading of the first build added B1 to B9 (B7 to B9 are its minor findings), and the mismatch benches of the drawn comparator found D1 and D2. A reading of the second build and one more reviewer of the plan's next part (the table's range, the programmable pilot-tone frequency, the SAR core's layout) added E1 to E9. E7 to E9 concern the drawn SAR core and are covered. E2 is covered by the agreement bench, which takes the trip point at each code. E1 and E3 to E6 belong to the stretch rows, the comparator's layout and the programmable rate, which are not built yet. A reading of the drawn SAR core, and one more reviewer of the TIA's layout plan, added F1 to F8. F1, F2 and F8 are covered, and F3 to F7 belong to the datasheet's mismatch rows and the TIA's layout, which are not built yet. The table keeps the failing case, its severity, the fix, and the test or run that covers it. Where nothing covers a fix yet, the table says so and why.
+The plan was reviewed before any design work by reviewers who had no part in it and were given only the requirements and the plan. Every finding below was shown with a failing case. A second reading of the plan and the specification, with nothing simulated, added cases C1 and C2. A reading of the first build added B1 to B9 (B7 to B9 are its minor findings), and the mismatch benches of the drawn comparator found D1 and D2. A reading of the second build and one more reviewer of the plan's next part (the table's range, the programmable pilot-tone frequency, the SAR core's layout) added E1 to E9. E7 to E9 concern the drawn SAR core and are covered. E1 to E4 are covered by the table's range, the wider upper PMOS of dac_switch, the comparator's mirrored tracks and Y's clamp. E5 and E6 belong to the programmable rate, which is not built yet. A reading of the drawn SAR core, and one more reviewer of the TIA's layout plan, added F1 to F8. F1, F2 and F8 are covered, and F3 to F7 belong to the datasheet's mismatch rows and the TIA's layout, which are not built yet. The table keeps the failing case, its severity, the fix, and the test or run that covers it. Where nothing covers a fix yet, the table says so and why.
 
 .. list-table::
    :header-rows: 1
@@ -121,11 +121,11 @@ The plan was reviewed before any design work by reviewers who had no part in it 
      - The table clips the ML estimate at ±½ LSB, the range of an ideal residue, while the comparator's noise on the ten trials leaves residues beyond it, so the SNDR stretch goal is missed at ff_hot by the table's range rather than by the circuit (71.30 dB at c = ½, 71.98 dB at c = 0.625, 72.42 dB at c = ¾ on a copy with the table regenerated).
      - serious
      - The range c taken from the residue's distribution with noisy trials at tt, between ½ and ¾, bounded by the agreement row (a noise-free flip at the repeat threshold moves Y by 2c).
-     - Not covered yet. The table still clips at ½ LSB, and sndr_stretch stays in the open items.
+     - ``make table-range`` (mean residue behind the end counts 0.75 LSB at tt, agreement bound 0.625 LSB, so c = 0.625), the table's tests (noise-free Y within c of the input, both ends clipped, a c outside ½ to 1 refused), and sndr_stretch at every corner and draw in CI.
    * - E2
      - Each firing kicks the floating top plate, and the decision is taken while TOP moves through the bottom plates' switches, so the trip point depends on the code (3.40, 3.47 and 3.79 mV at codes 0, 511 and 512 at tt). The model takes one offset, and at ss_cold and ff_hot it put the 90 % code's residue 0.14 LSB below the repeat threshold while the transistors fired 18 ones.
      - serious
-     - Lower the dependence at its source, or have the model take the trip point at each code that it converts. The agreement bench now takes the trip point through the real switches at the code that each conversion reaches. The dependence itself stays (0.16 to 0.37 LSB between codes 511 and 512).
+     - Lowered at its source. The MSB plate returned TOP through a PMOS of 389 Ω and an NMOS of 273 Ω (ss_cold), so dac_switch's upper PMOS is now 28/0.35 in place of 16/0.35, and the step from code 511 to 512 fell from 0.14 to 0.37 LSB to 0.11 LSB at most. The agreement bench also takes the trip point through the real switches at the code that each conversion reaches.
      - ``make trip-codes`` at every corner (the design notes' table), and the agreement row at every corner with the trip point at each code (0, 0.625 and 0 LSB at tt, ss_cold and ff_hot in CI, every code equal). On a copy with c = ¾ the agreement bench gave 0, 0.625 and 0 LSB at tt, ss_cold and ff_hot. The model bench's SNDR conversion still takes one trip point, so comparator_trip_code stays in the open items for the sndr row.
    * - E3
      - The comparator's horizontal tracks run INN, XP, XN, TAIL, INP, so XN sits beside TAIL and XP does not (2.28 fF against 1.79 fF to TAIL), and the nominal trip point moved from 3.47 mV on the schematic to 2.91 mV extracted.

@@ -167,7 +167,7 @@ The table is now generated with `--clip 0.625`, which its first line records wit
 
 Two consequences come with c above ½. Without noise, Y now steps back by 2c − 1 = 0.25 LSB where the code rises (code n with k = 18 gives n + 1.125, code n + 1 with k = 0 gives n + 0.875); with the comparator's own noise the mean of Y still rises with the input. And E(0) = −10, so Y = 16·0 + 8 − 10 went below zero at zero light, where k ≤ 1 is the commonest count, and a 15-bit unsigned Y would wrap to 32766. The logic and the model now clamp Y at zero, and the logic bench converts CODE = 0 with k = 0 and 1 and CODE = 1023 with k = 18.
 
-**The MSB carry's trip step is not in the SNDR.** The trip point rises by 0.14 to 0.37 LSB when the MSB plate moves up (the table under "The trip point moves with the code"), while the model bench takes one trip point for every code. A search through the real switches costs about 170 CPU-seconds a code, which the model bench cannot pay at each of its 24 draws. On an ideal array at ff_hot (σ 0.446 LSB, sampled noise 0.172 LSB, G 0.98, eight seeds) a step of 0, 0.14, 0.37 and 0.6 LSB at the MSB gave 72.44, 72.46, 72.39 and 72.31 dB, so the step costs less than 0.1 dB at the measured sizes.
+**The MSB carry's trip step and the SNDR.** The model bench takes one trip point for every code, and a search through the real switches costs about 170 CPU-seconds a code, which it cannot pay at each of its 24 draws. On an ideal array at ff_hot (σ 0.446 LSB, sampled noise 0.172 LSB, G 0.98, eight seeds) a step of 0, 0.14, 0.37 and 0.6 LSB at the MSB gave 72.44, 72.46, 72.39 and 72.31 dB, so the 0.14 to 0.37 LSB that the first switch left cost less than 0.1 dB. With the wider upper PMOS (see "The upper PMOS returned TOP more slowly than the lower NMOS") the step is 0.11 LSB at most, below what eight seeds resolve, so the model keeps one trip point.
 
 **Attempts at the 10 kOhm range's 2.0 pA/rtHz stretch goal at ff_hot.** The range reads 2.33 pA/rtHz at ff_hot in the CI run, where the 8.9 kOhm resistor alone gives 1.5 pA/rtHz, so the op-amp's input noise must fall below about 11.8 nV/rtHz at 125 kHz, flicker included. Each attempt ran `signoff sim signoff/tacet.toml tia_noise tia_loop startup --corner ff_hot,tt,ss_cold` on a copy with the op-amp's netlist changed, and none was adopted.
 
@@ -203,7 +203,7 @@ With one trip point the model put the 90 % conversion's residue on the wrong sid
 | ss_cold | 2.135 / 2.187 / 2.309 | 2.135 / 2.110 / 2.032 | 0.14 / -0.09 |
 | ff_hot | 4.093 / 4.177 / 4.496 | 4.094 / 4.079 / 4.117 | 0.37 / 0.04 |
 
-At tt the three codes lie within 6 µV, so we tried no other width. On the schematics (`signoff sim signoff/tacet.toml trip_codes --corner tt --samples 0 --schematic`) they read 4.109, 4.120 and 4.076 mV at tt. At ss_cold the PMOS is now the stronger branch and code 512 sits 0.08 mV below code 511, less than two thirds of the old step and of the other sign. The agreement bench, which still searches each code's own trip point, was not run again.
+At tt the three codes lie within 6 µV, so we tried no other width. On the schematics (`signoff sim signoff/tacet.toml trip_codes --corner tt --samples 0 --schematic`) they read 4.109, 4.120 and 4.076 mV at tt. At ss_cold the PMOS is now the stronger branch and code 512 sits 0.08 mV below code 511, less than two thirds of the old step and of the other sign. With the comparator's mirrored tracks as well (see Comparator), `make trip-codes` gave 4.976/4.965/4.963 mV at tt, 3.718/3.692/3.597 mV at ss_cold and 6.736/6.738/6.776 mV at ff_hot, so the step from 511 to 512 is 0.00, −0.11 and +0.04 LSB at the input.
 
 The MSB plate's rise settles 0.6 to 1.4 ns sooner. The fall starts 0.10 ns later at tt (1.32 ns from the D edge to 50 mV below VREFP, against 1.22 ns), which we put down to MUP's larger gate, since it must turn off before MDN is let on. `signoff run signoff/dac_switch.toml -j 2` gives:
 
