@@ -16,7 +16,7 @@ The blocks' short benches and the transistor channel, run at the crossings of th
 
 ## crossings/tacet.toml
 
-    signoff sim crossings/tacet.toml tia_loop tia_noise startup comparator_noise model channel --corner ss_cold_rc_low,ff_hot_1v62,ss_hot,ff_cold,sf_cold,sf_hot,fs_cold,fs_hot --samples 0 -j 8 --out build/crossings/tacet
+    signoff sim crossings/tacet.toml tia_loop tia_noise startup comparator_noise model channel --corner ss_cold_rc_low,ff_hot_1v62,ss_hot,ff_cold,sf_cold,sf_hot,fs_cold,fs_hot --samples 0 -j 6 --out build/crossings/tacet
 
 signoff exited with status 0.
 
@@ -24,29 +24,29 @@ Benches: tia_loop, tia_noise, startup, comparator_noise, model, channel. No mism
 
 | Row | Limit | Unit | ss_cold_rc_low | ff_hot_1v62 | ss_hot | ff_cold | sf_cold | sf_hot | fs_cold | fs_hot | signoff |
 |---|---|---|---|---|---|---|---|---|---|---|---|
-| linearity_tt | at most 3 | LSB | 0 | 5.684e-14 | 0 | 0.4688 | 0.4688 | 0.3125 | 0.0625 | 0.5 | met on the schematic |
-| linearity | at most 3 | LSB | 0 | 5.684e-14 | 0 | 0.4688 | 0.4688 | 0.3125 | 0.0625 | 0.5 | met on the schematic |
-| gain_error (stretch) | no limit | % | -17.05 | -10.46 | 17.83 | 11.93 | 11.37 | 18.57 | 11.37 | 18.52 | measured on the schematic (stretch) |
-| offset_error (stretch) | no limit | LSB | 6.5 | 5.5 | 3.75 | 5.055 | 4.633 | 3.078 | 4.625 | 5.125 | measured on the schematic (stretch) |
-| power | at most 0.9 | mW | 0.4386 | 0.5796 | 0.4152 | 0.3708 | 0.2877 | 0.4016 | 0.2919 | 0.4077 | met on the schematic |
-| tia_noise_high | at most 0.7 | pA/rtHz | 0.4243 | 0.5078 | 0.4391 | 0.3639 | 0.3671 | 0.4384 | 0.3659 | 0.4475 | met on the schematic |
-| tia_noise_low (stretch) | at most 2 | pA/rtHz | 1.974 | **2.377** missed | 1.978 | 1.653 | 1.699 | 1.985 | 1.68 | 2.161 | missed on the schematic (stretch), worst at ff_hot_1v62 |
-| pm_high | at least 55 | deg | 75.84 | 75.88 | 79.25 | 79.79 | 78.44 | 79.32 | 78.4 | 78.28 | met on the schematic |
-| pm_low | at least 55 | deg | 75.72 | 76.8 | 78.85 | 76.24 | 74.93 | 78.56 | 75.05 | 78.5 | met on the schematic |
-| startup | at most 20 | % | 0.1257 | 0.1004 | 0.05132 | 0.1697 | 0.1757 | 0.07396 | 0.1892 | 0.2186 | met on the schematic |
-| comparator_noise | at least 0.25, at most 1 | LSB | 0.2871 | 0.4208 | 0.3961 | 0.3157 | 0.3131 | 0.4291 | 0.2814 | 0.3887 | met on the schematic |
+| linearity_tt | at most 3 | LSB | 0 | 5.684e-14 | 0.625 | 0.75 | 0 | 0.5312 | 0.75 | 0.625 | met on the schematic |
+| linearity | at most 3 | LSB | 0 | 5.684e-14 | 0.625 | 0.75 | 0 | 0.5312 | 0.75 | 0.625 | met on the schematic |
+| gain_error | no limit | % | -17.05 | -10.46 | 17.66 | 11.92 | 11.24 | 18.45 | 11.37 | 18.55 | measured on the schematic (stretch) |
+| offset_error | no limit | LSB | 8.625 | 8.625 | 6.031 | 7.25 | 6.625 | 6.305 | 6.75 | 6.969 | measured on the schematic (stretch) |
+| power | at most 0.9 | mW | 0.486 | 0.6421 | 0.4599 | 0.4332 | 0.3188 | 0.445 | 0.3235 | 0.4515 | met on the schematic |
+| tia_noise_high | at most 0.7 | pA/rtHz | 0.4072 | 0.4862 | 0.4228 | 0.3507 | 0.3527 | 0.4218 | 0.352 | 0.4246 | met on the schematic |
+| tia_noise_low (stretch) | at most 2 | pA/rtHz | 1.595 | 1.899 | 1.619 | 1.363 | 1.389 | 1.621 | 1.378 | 1.681 | met on the schematic (stretch) |
+| pm_high | at least 55 | deg | 75.25 | 75.76 | 78.97 | 79.25 | 77.5 | 78.93 | 77.82 | 78.23 | met on the schematic |
+| pm_low | at least 55 | deg | 75.45 | 76.87 | 78.33 | 75.06 | 73.28 | 77.87 | 73.52 | 77.78 | met on the schematic |
+| startup | at most 20 | % | 0.143 | 0.1041 | 0.06519 | 0.1952 | 0.1965 | 0.08741 | 0.206 | 0.1938 | met on the schematic |
+| comparator_noise | at least 0.25, at most 1 | LSB | 0.286 | 0.4194 | 0.3947 | 0.315 | 0.3119 | 0.4274 | 0.2801 | 0.3873 | met on the schematic |
 | half_step | at least 0.45, at most 0.55 | LSB | 0.5 | 0.5001 | 0.5001 | 0.4999 | 0.5 | 0.5001 | 0.5 | 0.5001 | met on the schematic |
-| msb_settling | at most 0.1 | LSB | 0.0005689 | 0.001138 | 0.004608 | 0.001138 | 0.001138 | 0.001707 | 0.0006827 | 0.003641 | met on the schematic |
-| sndr_typical | at least 66 | dB | 75.11 | 71.94 | 72.98 | 75.12 | 75.01 | 72.34 | 75.46 | 73.08 | met on the schematic |
-| nominal_dac_half_step | at least 0.45, at most 0.55 | LSB | 0.4903 | 0.4899 | 0.4928 | 0.4936 | 0.4931 | 0.4928 | 0.4936 | 0.493 | met on the schematic |
-| nominal_dac_carry_dnl | at most 1 | LSB | 0.05071 | 0.0441 | 0.195 | 0.03907 | 0.08917 | 0.1495 | 0.04703 | 0.07131 | met on the schematic |
-| nominal_comparator_trip (stretch) | no limit | mV | 3.408 | 3.21 | 1.399 | 2.048 | 1.604 | 1.301 | 1.768 | 1.471 | measured on the schematic (stretch) |
-| nominal_converter_offset (stretch) | no limit | LSB | 5.629 | 4.872 | 2.374 | 4.485 | 4.023 | 2.556 | 4.116 | 4.534 | measured on the schematic (stretch) |
-| nominal_model_cpu (stretch) | no limit | s | 35.17 | 31.16 | 28.48 | 31.86 | 30.79 | 32.13 | 31.83 | 26.53 | measured on the schematic (stretch) |
+| msb_settling | at most 0.1 | LSB | 0.0005689 | 0.0005689 | 0.0005689 | 0.0005689 | 0.0005689 | 0.0007964 | 0.0007396 | 0.001479 | met on the schematic |
+| sndr_typical | at least 66 | dB | 75.51 | 73.72 | 74.45 | 76.11 | 76.33 | 73.76 | 76.24 | 74.1 | met on the schematic |
+| nominal_dac_half_step | at least 0.45, at most 0.55 | LSB | 0.4898 | 0.4891 | 0.493 | 0.493 | 0.4935 | 0.4931 | 0.493 | 0.4925 | met on the schematic |
+| nominal_dac_carry_dnl | at most 1 | LSB | 0.05029 | 0.05597 | 0.04085 | 0.03606 | 0.02576 | 0.03609 | 0.04175 | 0.04391 | met on the schematic |
+| nominal_comparator_trip | no limit | mV | 5.022 | 5.426 | 3.344 | 3.929 | 3.39 | 3.485 | 3.25 | 3.368 | measured on the schematic (stretch) |
+| nominal_converter_offset | no limit | LSB | 7.681 | 7.412 | 4.747 | 6.924 | 6.304 | 5.208 | 5.997 | 6.222 | measured on the schematic (stretch) |
+| nominal_model_cpu | no limit | s | 42.14 | 38.19 | 41.22 | 45.02 | 43.46 | 38.25 | 38.08 | 39.54 | measured on the schematic (stretch) |
 
 ## crossings/cdac.toml
 
-    signoff sim crossings/cdac.toml cdac --corner ss_cold_rc_low,ff_hot_1v62,ss_hot,ff_cold,sf_cold,sf_hot,fs_cold,fs_hot --samples 0 -j 8 --out build/crossings/cdac
+    signoff sim crossings/cdac.toml cdac --corner ss_cold_rc_low,ff_hot_1v62,ss_hot,ff_cold,sf_cold,sf_hot,fs_cold,fs_hot --samples 0 -j 6 --out build/crossings/cdac
 
 signoff exited with status 0.
 
@@ -59,7 +59,7 @@ Benches: cdac. No mismatch sample. signoff's closing line: Not a sign-off. Extra
 
 ## crossings/dac_switch.toml
 
-    signoff sim crossings/dac_switch.toml dac_switch_settling --corner ss_cold_rc_low,ff_hot_1v62,ss_hot,ff_cold,sf_cold,sf_hot,fs_cold,fs_hot --samples 0 -j 8 --out build/crossings/dac_switch
+    signoff sim crossings/dac_switch.toml dac_switch_settling --corner ss_cold_rc_low,ff_hot_1v62,ss_hot,ff_cold,sf_cold,sf_hot,fs_cold,fs_hot --samples 0 -j 6 --out build/crossings/dac_switch
 
 signoff exited with status 0.
 
@@ -67,11 +67,11 @@ Benches: dac_switch_settling. No mismatch sample. signoff's closing line: Not a 
 
 | Row | Limit | Unit | ss_cold_rc_low | ff_hot_1v62 | ss_hot | ff_cold | sf_cold | sf_hot | fs_cold | fs_hot | signoff |
 |---|---|---|---|---|---|---|---|---|---|---|---|
-| dac_switch_settling | at most 0.1 | LSB | 6.665e-05 | 0.0003796 | 0.0002142 | 0.000129 | 0.0001853 | 0.0002125 | 0.0001317 | 0.001772 | met |
+| dac_switch_settling | at most 0.1 | LSB | 3.495e-05 | 0.000111 | 0.0001134 | 7.119e-05 | 9.848e-05 | 0.0001144 | 6.999e-05 | 0.0005147 | met |
 
 ## crossings/top_switch.toml
 
-    signoff sim crossings/top_switch.toml top_switch_pedestal --corner ss_cold_rc_low,ff_hot_1v62,ss_hot,ff_cold,sf_cold,sf_hot,fs_cold,fs_hot --samples 0 -j 8 --out build/crossings/top_switch
+    signoff sim crossings/top_switch.toml top_switch_pedestal --corner ss_cold_rc_low,ff_hot_1v62,ss_hot,ff_cold,sf_cold,sf_hot,fs_cold,fs_hot --samples 0 -j 6 --out build/crossings/top_switch
 
 signoff exited with status 0.
 
@@ -83,7 +83,7 @@ Benches: top_switch_pedestal. No mismatch sample. signoff's closing line: Not a 
 
 ## crossings/sample_tg.toml
 
-    signoff sim crossings/sample_tg.toml sample_tg_settling --corner ss_cold_rc_low,ff_hot_1v62,ss_hot,ff_cold,sf_cold,sf_hot,fs_cold,fs_hot --samples 0 -j 8 --out build/crossings/sample_tg
+    signoff sim crossings/sample_tg.toml sample_tg_settling --corner ss_cold_rc_low,ff_hot_1v62,ss_hot,ff_cold,sf_cold,sf_hot,fs_cold,fs_hot --samples 0 -j 6 --out build/crossings/sample_tg
 
 signoff exited with status 0.
 
