@@ -126,7 +126,7 @@ The plan was reviewed before any design work by reviewers who had no part in it 
      - Each firing kicks the floating top plate, and the decision is taken while TOP moves through the bottom plates' switches, so the trip point depends on the code (3.40, 3.47 and 3.79 mV at codes 0, 511 and 512 at tt). The model takes one offset, and at ss_cold and ff_hot it put the 90 % code's residue 0.14 LSB below the repeat threshold while the transistors fired 18 ones.
      - serious
      - Lowered at its source. The MSB plate returned TOP through a PMOS of 389 Ω and an NMOS of 273 Ω (ss_cold), so dac_switch's upper PMOS is now 28/0.35 in place of 16/0.35, and the step from code 511 to 512 fell from 0.14 to 0.37 LSB to 0.11 LSB at most. The agreement bench also takes the trip point through the real switches at the code that each conversion reaches.
-     - ``make trip-codes`` at every corner (the design notes' table), and the agreement row at every corner with the trip point at each code (0, 0.625 and 0 LSB at tt, ss_cold and ff_hot in CI, every code equal). On a copy with c = ¾ the agreement bench gave 0, 0.625 and 0 LSB at tt, ss_cold and ff_hot. The model bench's SNDR conversion still takes one trip point, so comparator_trip_code stays in the open items for the sndr row.
+     - ``make trip-codes`` at every corner (the design notes' table: 0.00, −0.11 and +0.04 LSB from code 511 to 512 at tt, ss_cold and ff_hot), and the agreement row at every corner with the trip point at each code and c = 0.625 (0.625, 0 and 0.875 LSB at tt, ss_cold and ff_hot in CI, each from a conversion whose residue lies within 0.04 LSB of the threshold, so at least 0.625 LSB of margin).
    * - E3
      - The comparator's horizontal tracks run INN, XP, XN, TAIL, INP, so XN sits beside TAIL and XP does not (2.28 fF against 1.79 fF to TAIL), and the nominal trip point moved from 3.47 mV on the schematic to 2.91 mV extracted.
      - minor

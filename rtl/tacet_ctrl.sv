@@ -79,8 +79,7 @@ module tacet_ctrl (
     logic [9:0] trial;
     logic [4:0] ones;
     logic [4:0] ones_final;
-    logic signed [ESTIMATE_BITS-1:0] residue_estimate;
-    logic signed [15:0] y_sum;
+    logic [14:0] y_if_zero, y_if_one;
 
     always_comb begin
         trial = '0;
@@ -88,11 +87,21 @@ module tacet_ctrl (
             trial = 10'b10_0000_0000 >> (cycle - FIRST_TRIAL);
     end
 
-    assign ones_final = ones + {4'd0, cmp};
-    assign residue_estimate = estimate(ones_final);
+    // Y = max(0, 16*code + 8 + E); E(0) is below -8 when the table's range is above
+    // 1/2 LSB, so code 0 can sum below zero
+    function automatic logic [14:0] result(input logic [9:0] code_in, input logic [4:0] count_in);
+        logic signed [ESTIMATE_BITS-1:0] entry;
+        logic signed [15:0] sum;
+        entry = estimate(count_in);
+        sum = {2'b00, code_in, 4'b1000} + {{(16 - ESTIMATE_BITS){entry[ESTIMATE_BITS-1]}}, entry};
+        return sum[15] ? '0 : sum[14:0];
+    endfunction
 
-    // E(0) is below -8 when the table's range is above 1/2 LSB, so code 0 can sum below zero
-    assign y_sum = {2'b00, d, 4'b1000} + {{(16 - ESTIMATE_BITS){residue_estimate[ESTIMATE_BITS-1]}}, residue_estimate};
+    // The last decision arrives late in the cycle, so both results are ready before it
+    // and the decision only picks one
+    assign ones_final = ones + {4'd0, cmp};
+    assign y_if_zero = result(d, ones);
+    assign y_if_one = result(d, ones + 5'd1);
 
     always_ff @(posedge clk or negedge run_n) begin
         if (!run_n) begin
@@ -113,7 +122,7 @@ module tacet_ctrl (
                 if (cycle == LAST_TRIAL)
                     d_half <= 1'b1;
             end else if (cycle == LAST_CYCLE) begin
-                y      <= y_sum[15] ? '0 : y_sum[14:0];
+                y      <= cmp ? y_if_one : y_if_zero;
                 code   <= d;
                 count  <= ones_final;
                 valid  <= 1'b1;

@@ -109,7 +109,7 @@ The schematic columns come from `make views`, which runs each cell's own configu
 | Cell | Area (µm²) | Wiring (fF) |
 |---|---|---|
 | cdac | 8798 (83.8 by 105.0 µm) | 1092 |
-| dac_switch | 500 (39.5 by 12.7 µm) | 121 |
+| dac_switch | 619 (39.5 by 15.7 µm) | 127 |
 | top_switch | 32 | 7.4 |
 | sample_tg | 57 | 18.0 |
 
@@ -166,11 +166,11 @@ The specification's ranges also cross in eight corners that the locked set leave
 | sf_cold, sf_hot | sf | 1.62 | -40, 85 | high |
 | fs_cold, fs_hot | fs | 1.62 | -40, 85 | high |
 
-Where the specification leaves the supply or the passives open we took the harder value, and `crossings/corners.toml` gives the reason beside each corner. The target runs tia_loop, tia_noise, startup, comparator_noise, the model bench on its nominal draw and the channel at every crossing through `signoff sim`, and the rows of the four drawn SAR cells on their own configurations, and `crossings/report.py` writes the [Crossings document](doc/crossings.md) from signoff's own tables. In the last run, with the comparator and the SAR core drawn, every binding row held at every crossing. The lowest comparator noise was 0.281 LSB at fs_cold, the highest 90 % code 976 at fs_hot, the SNDR on the nominal draw lay between 71.94 dB (ff_hot_1v62) and 75.46 dB (fs_cold), and the largest pedestal of top_switch was 0.34 LSB (ss_cold_rc_low). The 10 kOhm noise stretch goal was missed at ff_hot_1v62 (2.38 pA/rtHz) and fs_hot (2.16 pA/rtHz). After the TIA's low-range noise redesign, tia_noise, tia_loop and startup were run again at every crossing (not the other benches), and the 10 kOhm range read at most 1.90 pA/rtHz (ff_hot_1v62) with every binding TIA row held. The first crossings run found the TIA's input pair at the edge of saturation at fs_hot, and the mirror and output NMOS were resized (see the design notes).
+Where the specification leaves the supply or the passives open we took the harder value, and `crossings/corners.toml` gives the reason beside each corner. The target runs tia_loop, tia_noise, startup, comparator_noise, the model bench on its nominal draw and the channel at every crossing through `signoff sim`, and the rows of the four drawn SAR cells on their own configurations, and `crossings/report.py` writes the [Crossings document](doc/crossings.md) from signoff's own tables. In the last run, with the redesigned op-amp, the comparator's mirrored tracks and the wider upper PMOS of dac_switch, every binding row held at every crossing, and so did both stretch goals on the nominal draw. The lowest comparator noise was 0.280 LSB at fs_cold, the highest 90 % code 977 at fs_hot, the SNDR on the nominal draw lay between 73.72 dB (ff_hot_1v62) and 76.33 dB (sf_cold), the 10 kOhm range's noise reached 1.90 pA/rtHz at ff_hot_1v62, the worst low-range phase margin was 73.3° (sf_cold), and the largest pedestal of top_switch was 0.34 LSB (ss_cold_rc_low). After the TIA's low-range noise redesign, tia_noise, tia_loop and startup were run again at every crossing (not the other benches), and the 10 kOhm range read at most 1.90 pA/rtHz (ff_hot_1v62) with every binding TIA row held. The first crossings run found the TIA's input pair at the edge of saturation at fs_hot, and the mirror and output NMOS were resized (see the design notes).
 
 ### Open items
 
-`signoff/pending` lists what is not met, and CI prints it. One stretch goal is missed, and a stretch row gates nothing. The SNDR's 72 dB stretch goal is missed at ff_hot (71.30 dB at the worst draw), where the comparator's noise is 0.44 LSB and the TIA's share 0.17 LSB against the 0.35 and 0.15 that the budget asks for. Since the TIA's low-range redesign its sampled noise at ff_hot is 115.6 µV instead of 144.7 µV, and the model bench at ff_hot gave 71.83 dB at the worst of its 8 draws, with two of them below 72 dB. The design notes record the attempts at it, none of which was adopted. The 10 kOhm noise stretch goal is met since the TIA's low-range redesign, 1.88 pA/rtHz at ff_hot on the schematic (2.33 pA/rtHz before), where the 8.99 kOhm resistor alone gives 1.47 pA/rtHz. The tables above still hold the CI run before that redesign. The trip point depends on the code (0.31 LSB between codes 511 and 512 at tt, 0.14 to 0.37 LSB over the corners). The agreement bench takes the trip point at each code that it converts, but the model bench's SNDR conversion takes one, so that step is not in the sndr row, and the model bench's printed offsets are about 0.6 LSB low because its trip deck drives the plates from one source.
+`signoff/pending` lists what is not met, and CI prints it. Nothing is open now. The SNDR's 72 dB stretch goal is met at every corner and draw (72.95 dB at the worst, ff_hot sample 7), since the table's range went from ½ to 0.625 LSB and the TIA's sampled noise fell by a fifth. The 10 kOhm range's 2.0 pA/rtHz stretch goal is met at every corner and crossing (1.88 pA/rtHz at ff_hot, 1.90 at ff_hot_1v62), since the op-amp's input pair and tail were redesigned. The trip point's dependence on the code fell to 0.11 LSB at most between codes 511 and 512 once dac_switch's upper PMOS matched its lower NMOS, so the model bench's single trip point costs the sndr row less than the seeds resolve. The design notes record each attempt with its figures.
 
 The four planted faults are patches in `tests/faults/`: a reversed comparator sense in the logic (caught by the logic bench), a mislabelled high-range feedback capacitor (caught by pm_high), two CDAC bit lines swapped in the SAR (caught by sndr_typical, 49.4 dB against 73.3 dB at tt) and the layout fault above.
 

@@ -97,6 +97,8 @@ The TIA draws 289.5 µA at tt instead of 261.0 µA. The 28.5 µA more are the si
 
 **Kit buffers on all 45 outputs made the ctrl test slow.** They took over 7 minutes per corner. Only the 14 outputs that drive the SAR go through kit buffers; Y, CODE, COUNT and VALID carry wire-estimate capacitors.
 
+**Y's clamp broke setup timing from CMP.** The last repeat firing is read at the rising edge that registers Y, and CMP is constrained to arrive 8 ns after the falling edge. With the six-bit table, the 16-bit sum and the clamp after the count's increment, the flow bench gave -0.13 ns of setup slack at ss_n40C_1v60 (CI run of `signoff run signoff/tacet.toml`). The logic now forms Y for both values of the last decision from the count of the first 17 firings, and CMP only selects one of them.
+
 ## SAR
 
 **The sampling switch could not settle near mid-span at ss_cold.** The first cut of sample_tg used standard-threshold devices (N 4/0.15, P 8/0.15). At ss_cold with 1.62 V and a 0.85 V input, the NMOS has 0.77 V of gate drive and the PMOS 0.85 V, both near threshold, and the gate measured 148 kOhm in a DC sweep. On the 3.54 pF array that is a time constant near 0.5 µs against a 1.125 µs sampling phase, and the whole-channel run at ss_cold put the 50 % code 9.5 LSB below the line through the other two. The switch now uses lvt devices (N 12/0.15, P 24/0.35), which measure 1.0 kOhm at worst in the same sweep.
