@@ -121,7 +121,7 @@ The plan was reviewed before any design work by reviewers who had no part in it 
      - The table clips the ML estimate at ±½ LSB, the range of an ideal residue, while the comparator's noise on the ten trials leaves residues beyond it, so the SNDR stretch goal is missed at ff_hot by the table's range rather than by the circuit (71.30 dB at c = ½, 71.98 dB at c = 0.625, 72.42 dB at c = ¾ on a copy with the table regenerated).
      - serious
      - The range c taken from the residue's distribution with noisy trials at tt, between ½ and ¾, bounded by the agreement row (a noise-free flip at the repeat threshold moves Y by 2c).
-     - ``make table-range`` (mean residue behind the end counts 0.75 LSB at tt, agreement bound 0.625 LSB, so c = 0.625), the table's tests (noise-free Y within c of the input, both ends clipped, a c outside ½ to 1 refused), and sndr_stretch at every corner and draw in CI.
+     - ``make table-range`` (mean residue behind the end counts 0.75 LSB at tt, agreement bound 0.625 LSB, so c = 0.625), the table's tests (noise-free Y within c of the input, both ends clipped, a c outside ½ to 1 refused), and sndr_stretch at every corner and draw in CI (72.95 dB at the worst, ff_hot sample 7, against 71.30 dB at c = ½).
    * - E2
      - Each firing kicks the floating top plate, and the decision is taken while TOP moves through the bottom plates' switches, so the trip point depends on the code (3.40, 3.47 and 3.79 mV at codes 0, 511 and 512 at tt). The model takes one offset, and at ss_cold and ff_hot it put the 90 % code's residue 0.14 LSB below the repeat threshold while the transistors fired 18 ones.
      - serious

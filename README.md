@@ -24,33 +24,33 @@ From `signoff run signoff/tacet.toml` in `build/signoff/tacet`, verdict PASS, at
 | Row | Limit | Min | Typical | Max | Unit | Netlist | Bench |
 |---|---|---|---|---|---|---|---|
 | half_step | 0.45 to 0.55 | 0.5 | 0.5 | 0.5 | LSB | schematic, cdac, comparator, dac_switch, sample_tg, top_switch extracted | channel |
-| msb_settling | at most 0.1 | 0.0005689 | 0.001138 | 0.001138 | LSB | schematic, cdac, comparator, dac_switch, sample_tg, top_switch extracted | channel |
-| dac_half_step | 0.45 to 0.55 | 0.485 | 0.4923 (median of 8 draws) | 0.4974 | LSB | schematic, cdac, comparator, dac_switch, sample_tg, top_switch extracted | model |
-| dac_carry_dnl | at most 1 | 0.03048 | 0.1147 (median of 8 draws) | 0.2425 | LSB | schematic, cdac, comparator, dac_switch, sample_tg, top_switch extracted | model |
-| sndr_typical | at least 66 | 73.69 | 73.69 | 73.69 | dB | model, from blocks on the schematic, cdac, comparator, dac_switch, sample_tg, top_switch extracted | model |
-| model_cpu (stretch) | at most 60 | 41.38 | 45.27 (median of 8 draws) | 46.87 | s | schematic, cdac, comparator, dac_switch, sample_tg, top_switch extracted | model |
-| sndr | at least 66 | 71.3 | 73.41 (median of 8 draws) | 75.51 | dB | model, from blocks on the schematic, cdac, comparator, dac_switch, sample_tg, top_switch extracted | model |
-| sndr_stretch (stretch) | at least 72 | 71.3 | 73.41 (median of 8 draws) | 75.51 | dB | model, from blocks on the schematic, cdac, comparator, dac_switch, sample_tg, top_switch extracted | model |
-| agreement | at most 1.5 | 0 | 0 | 0.625 | LSB | model against the schematic, cdac, comparator, dac_switch, sample_tg, top_switch extracted | agree |
-| linearity_tt | at most 3 | 5.684e-14 | 5.684e-14 | 5.684e-14 | LSB | schematic, cdac, comparator, dac_switch, sample_tg, top_switch extracted | channel |
-| linearity | at most 3 | 5.684e-14 | 5.684e-14 | 0.5 | LSB | schematic, cdac, comparator, dac_switch, sample_tg, top_switch extracted | channel |
-| power | at most 0.9 | 0.4783 | 0.4783 | 0.4783 | mW | schematic, cdac, comparator, dac_switch, sample_tg, top_switch extracted | channel |
-| tia_noise_high | at most 0.7 | 0.3671 | 0.4357 | 0.5054 | pA/rtHz | schematic, cdac, sample_tg extracted | tia_noise |
-| tia_noise_low (stretch) | at most 2 | 1.682 | 1.994 | 2.325 | pA/rtHz | schematic, cdac, sample_tg extracted | tia_noise |
-| pm_high | at least 55 | 77.28 | 78.3 | 78.67 | deg | schematic, cdac, sample_tg extracted | tia_loop |
-| pm_low | at least 55 | 75.67 | 77.95 | 77.97 | deg | schematic, cdac, sample_tg extracted | tia_loop |
-| startup | at most 20 | 0.04713 | 0.09714 | 0.1503 | % | schematic, cdac, sample_tg extracted | startup |
-| comparator_noise | 0.25 to 1 | 0.2871 | 0.3622 | 0.431 | LSB | schematic, comparator extracted | comparator_noise |
+| msb_settling | at most 0.1 | 0.0002844 | 0.0003413 | 0.0008533 | LSB | schematic, cdac, comparator, dac_switch, sample_tg, top_switch extracted | channel |
+| dac_half_step | 0.45 to 0.55 | 0.4841 | 0.4918 (median of 8 draws) | 0.4972 | LSB | schematic, cdac, comparator, dac_switch, sample_tg, top_switch extracted | model |
+| dac_carry_dnl | at most 1 | 0.02856 | 0.1105 (median of 8 draws) | 0.1968 | LSB | schematic, cdac, comparator, dac_switch, sample_tg, top_switch extracted | model |
+| sndr_typical | at least 66 | 74.96 | 74.96 | 74.96 | dB | model, from blocks on the schematic, cdac, comparator, dac_switch, sample_tg, top_switch extracted | model |
+| model_cpu (stretch) | at most 60 | 39.09 | 44.43 (median of 8 draws) | 46.89 | s | schematic, cdac, comparator, dac_switch, sample_tg, top_switch extracted | model |
+| sndr | at least 66 | 72.95 | 74.85 (median of 8 draws) | 76.57 | dB | model, from blocks on the schematic, cdac, comparator, dac_switch, sample_tg, top_switch extracted | model |
+| sndr_stretch (stretch) | at least 72 | 72.95 | 74.85 (median of 8 draws) | 76.57 | dB | model, from blocks on the schematic, cdac, comparator, dac_switch, sample_tg, top_switch extracted | model |
+| agreement | at most 1.5 | 0 | 0.625 | 0.875 | LSB | model against the schematic, cdac, comparator, dac_switch, sample_tg, top_switch extracted | agree |
+| linearity_tt | at most 3 | 0.4375 | 0.4375 | 0.4375 | LSB | schematic, cdac, comparator, dac_switch, sample_tg, top_switch extracted | channel |
+| linearity | at most 3 | 0.4375 | 0.4375 | 0.75 | LSB | schematic, cdac, comparator, dac_switch, sample_tg, top_switch extracted | channel |
+| power | at most 0.9 | 0.5301 | 0.5301 | 0.5301 | mW | schematic, cdac, comparator, dac_switch, sample_tg, top_switch extracted | channel |
+| tia_noise_high | at most 0.7 | 0.3532 | 0.4192 | 0.4856 | pA/rtHz | schematic, cdac, sample_tg extracted | tia_noise |
+| tia_noise_low (stretch) | at most 2 | 1.378 | 1.625 | 1.876 | pA/rtHz | schematic, cdac, sample_tg extracted | tia_noise |
+| pm_high | at least 55 | 77.34 | 77.94 | 77.94 | deg | schematic, cdac, sample_tg extracted | tia_loop |
+| pm_low | at least 55 | 74.29 | 77.73 | 78.49 | deg | schematic, cdac, sample_tg extracted | tia_loop |
+| startup | at most 20 | 0.06593 | 0.1151 | 0.1709 | % | schematic, cdac, sample_tg extracted | startup |
+| comparator_noise | 0.25 to 1 | 0.286 | 0.3612 | 0.4302 | LSB | schematic, comparator extracted | comparator_noise |
 | logic_bench | at most 0 | 0 | 0 | 0 |  | RTL in Icarus | logic |
-| flow_setup | at least 0 | 2.297 | 2.297 | 2.297 | ns | routed by the stock flow | flow |
-| flow_hold | at least 0 | 0.143 | 0.143 | 0.143 | ns | routed by the stock flow | flow |
+| flow_setup | at least 0 | 5.129 | 5.129 | 5.129 | ns | routed by the stock flow | flow |
+| flow_hold | at least 0 | 0.1176 | 0.1176 | 0.1176 | ns | routed by the stock flow | flow |
 | flow_drc | at most 0 | 0 | 0 | 0 |  | routed by the stock flow | flow |
 
 From `signoff run signoff/comparator.toml` in `build/signoff/comparator`, verdict PASS, at tt, ss_cold, ff_hot, on the nominal draw.
 
 | Row | Limit | Min | Typical | Max | Unit | Netlist | Bench |
 |---|---|---|---|---|---|---|---|
-| comparator_noise | 0.25 to 1 | 0.2872 | 0.3624 | 0.4313 | LSB | extracted | comparator_noise |
+| comparator_noise | 0.25 to 1 | 0.2861 | 0.3614 | 0.4305 | LSB | extracted | comparator_noise |
 
 From `signoff run signoff/cdac.toml` in `build/signoff/cdac`, verdict PASS, at tt, ss_cold, ff_hot, with 8 mismatch draws a corner where a row takes them.
 
@@ -63,7 +63,7 @@ From `signoff run signoff/dac_switch.toml` in `build/signoff/dac_switch`, verdic
 
 | Row | Limit | Min | Typical | Max | Unit | Netlist | Bench |
 |---|---|---|---|---|---|---|---|
-| dac_switch_settling | at most 0.1 | 5.336e-05 | 9.892e-05 | 0.0001663 | LSB | extracted | dac_switch_settling |
+| dac_switch_settling | at most 0.1 | 3.297e-05 | 5.617e-05 | 9.358e-05 | LSB | extracted | dac_switch_settling |
 
 From `signoff run signoff/top_switch.toml` in `build/signoff/top_switch`, verdict PASS, at tt, ss_cold, ff_hot, on the nominal draw.
 
@@ -84,7 +84,7 @@ Typical is the tt figure on the nominal draw, or the median of tt's draws where 
 
 | Figure | Min | Max | Schematic tt | ss_cold | ff_hot | Extracted tt | ss_cold | ff_hot | Unit |
 |---|---|---|---|---|---|---|---|---|---|
-| Comparator input-referred noise (estimate from .noise) | 0.25 | 1.0 | 0.390 | 0.310 | 0.462 | 0.362 | 0.287 | 0.431 | LSB |
+| Comparator input-referred noise (estimate from .noise) | 0.25 | 1.0 | 0.390 | 0.310 | 0.462 | 0.361 | 0.286 | 0.430 | LSB |
 
 The schematic columns come from `make views`, which runs the comparator's own configuration on its schematic (`signoff sim signoff/comparator.toml comparator_noise --schematic`), and the extracted ones from that configuration's sign-off run in the summary above. The [views document](doc/views.md) sets the two side by side. The figure is an estimate from .noise at the integration phase's operating point, because ngspice's devices are silent in transient. The residue estimate's table (`rtl/estimate_table.svh`) is built from the extracted figure at tt, 0.361 LSB, and clips its estimate at c = 0.625 LSB. The comparator's noise on the ten trials leaves residues beyond ½ LSB, whose mean behind the end counts is 0.75 LSB at tt (`make table-range`), and the agreement row holds c at 0.625, because a noise-free flip at the repeat threshold moves Y by 2c. With c above ½, 16·CODE + 8 + E(COUNT) goes below zero at code 0, so Y is clamped at zero.
 
@@ -100,7 +100,7 @@ The array, the bottom-plate switch (one cell, used eleven times), the top-plate 
 |---|---|---|---|---|---|---|---|---|
 | cdac_carry_dnl, the array's largest carry DNL over 8 draws | at most 1 | 0.298 | 0.273 | 0.332 | 0.190 | 0.175 | 0.203 | LSB |
 | cdac_gain, G of the array with top_switch's devices and the comparator's input on TOP, least of 8 draws | at least 0.97 | 0.9947 | 0.9960 | 0.9930 | 0.9900 | 0.9922 | 0.9872 | |
-| dac_switch_settling, the MSB plate's distance from its reference at the firing edge | at most 0.1 | 0.00010 | 0.00017 | 0.00006 | 0.00010 | 0.00017 | 0.00005 | LSB |
+| dac_switch_settling, the MSB plate's distance from its reference at the firing edge | at most 0.1 | 0.00006 | 0.00010 | 0.00003 | 0.00006 | 0.00009 | 0.00003 | LSB |
 | top_switch_pedestal, TOP - VMID on the array after top_switch opens, input at VREFN or VREFP | at most 0.5 | 0.218 | 0.214 | 0.201 | 0.189 | 0.195 | 0.157 | LSB |
 | sample_tg_settling, the bus against the input at the end of sampling, from the opposite reference | at most 0.1 | 5e-7 | 6e-7 | 1.4e-6 | 1.5e-6 | 1.4e-6 | 1.1e-6 | LSB |
 
@@ -140,13 +140,13 @@ From `signoff run signoff/tacet.toml` in `build/signoff/tacet`, verdict PASS, at
 
 | Figure | tt | ss_cold | ff_hot | Unit | Netlist | Bench |
 |---|---|---|---|---|---|---|
-| Offset error of the high range, reported and not bound | 4.25 | 4.375 | 5.625 | LSB | schematic, cdac, comparator, dac_switch, sample_tg, top_switch extracted | channel |
-| Gain error of the high range, reported and not bound | 0.7996 | 10.55 | -10.6 | % | schematic, cdac, comparator, dac_switch, sample_tg, top_switch extracted | channel |
-| Offset at the converter's input from the trip point, the pedestal and the TIA; positive raises every code | -3.573 to 9.105 | -3.829 to 8.58 | -2.949 to 10.21 | LSB | schematic, cdac, comparator, dac_switch, sample_tg, top_switch extracted | model |
-| Spread of the converter's offset over the mismatch samples | 3.687 | 3.629 | 3.796 | LSB | schematic, cdac, comparator, dac_switch, sample_tg, top_switch extracted | model |
-| High-range photocurrent that still reads as zero current, from a negative offset and the measured transimpedance | 0 to 0.03124 | 0 to 0.03047 | 0 to 0.02905 | uA | schematic, cdac, comparator, dac_switch, sample_tg, top_switch extracted | model |
+| Offset error of the high range, reported and not bound | 7.578 | 6.5 | 8.797 | LSB | schematic, cdac, comparator, dac_switch, sample_tg, top_switch extracted | channel |
+| Gain error of the high range, reported and not bound | 0.5764 | 10.55 | -10.65 | % | schematic, cdac, comparator, dac_switch, sample_tg, top_switch extracted | channel |
+| Offset at the converter's input from the trip point, the pedestal and the TIA; positive raises every code | -0.5791 to 13.09 | -1.255 to 12.09 | 0.6786 to 14.88 | LSB | schematic, cdac, comparator, dac_switch, sample_tg, top_switch extracted | model |
+| Spread of the converter's offset over the mismatch samples | 3.847 | 3.767 | 3.987 | LSB | schematic, cdac, comparator, dac_switch, sample_tg, top_switch extracted | model |
+| High-range photocurrent that still reads as zero current, from a negative offset and the measured transimpedance | 0 to 0.005062 | 0 to 0.009984 | 0 | uA | schematic, cdac, comparator, dac_switch, sample_tg, top_switch extracted | model |
 
-The largest offset error is 5.625 LSB at ff_hot. The largest gain error is -10.6 % at ff_hot. The largest converter offset is 10.21 LSB at ff_hot sample 8. The widest dead zone is 0.03124 uA at tt sample 6.
+The largest offset error is 8.797 LSB at ff_hot. The largest gain error is -10.65 % at ff_hot. The largest converter offset is 14.88 LSB at ff_hot sample 8. The widest dead zone is 0.009984 uA at ss_cold sample 6.
 <!-- end offset -->
 
 ### Logic through OpenROAD

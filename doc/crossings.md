@@ -46,7 +46,7 @@ Benches: tia_loop, tia_noise, startup, comparator_noise, model, channel. No mism
 
 ## crossings/cdac.toml
 
-    signoff sim crossings/cdac.toml cdac --corner ss_cold_rc_low,ff_hot_1v62,ss_hot,ff_cold,sf_cold,sf_hot,fs_cold,fs_hot --samples 0 -j 6 --out build/crossings/cdac
+    signoff sim crossings/cdac.toml cdac --corner ss_cold_rc_low,ff_hot_1v62,ss_hot,ff_cold,sf_cold,sf_hot,fs_cold,fs_hot --samples 0 -j 2 --out build/crossings/cdac
 
 signoff exited with status 0.
 
@@ -55,7 +55,7 @@ Benches: cdac. No mismatch sample. signoff's closing line: Not a sign-off. Extra
 | Row | Limit | Unit | ss_cold_rc_low | ff_hot_1v62 | ss_hot | ff_cold | sf_cold | sf_hot | fs_cold | fs_hot | signoff |
 |---|---|---|---|---|---|---|---|---|---|---|---|
 | nominal_cdac_carry_dnl | at most 1 | LSB | 0.03838 | 0.03675 | 0.01886 | 0.01937 | 0.01807 | 0.01826 | 0.0193 | 0.01903 | met |
-| nominal_cdac_gain (stretch) | at least 0.97 |  | 0.9871 | 0.9872 | 0.9922 | 0.9922 | 0.9922 | 0.9922 | 0.9921 | 0.9922 | met (stretch) |
+| nominal_cdac_gain | at least 0.97 |  | 0.9871 | 0.9872 | 0.9922 | 0.9922 | 0.9922 | 0.9922 | 0.9921 | 0.9922 | met |
 
 ## crossings/dac_switch.toml
 

@@ -18,6 +18,8 @@ TACET is a low-noise monitor-photodiode channel for optical-link transceiver chi
 | COUNT[4:0] | out | digital | ones among the 18 repeat firings |
 | VALID | out | digital | one-cycle strobe when Y, CODE and COUNT are new |
 
+The table E(k) holds the maximum-likelihood estimate of the residue for k ones, clipped at ±c with c = 0.625 LSB, in 1/16 LSB (from −10 at k = 0 to +10 at k = 18). c lies above ½ LSB because the comparator's noise on the ten trials leaves residues beyond ½ LSB. Y therefore runs from 0 (clamped) to 16·1023 + 18 = 16386. With a noise-free input, Y steps back by 2c − 1 = 0.25 LSB where the code rises. The comparator's own noise spreads the count, so the mean of Y rises with the input.
+
 ## Operating conditions
 
 | Parameter | Min | Typical | Max | Unit |
@@ -45,45 +47,45 @@ From `signoff run signoff/tacet.toml` in `build/signoff/tacet`, verdict PASS, at
 | Row | Description | Limit | Min | Typical | Max | Unit | Netlist | Bench |
 |---|---|---|---|---|---|---|---|---|
 | half_step | terminating unit's step where the first repeat firing happens, as a DAC level in LSB (0.5 intended); a switch too weak to reach VMID loses the residue estimate | 0.45 to 0.55 | 0.5 | 0.5 | 0.5 | LSB | schematic, cdac, comparator, dac_switch, sample_tg, top_switch extracted | channel |
-| msb_settling | MSB bottom plate's distance from its reference where the comparator fires, as a DAC level in LSB: on the MSB trial, and at the next trial on VREFN where the MSB is cleared (10 % conversion) and on VREFP where it is kept (90 % conversion) | at most 0.1 | 0.0005689 | 0.001138 | 0.001138 | LSB | schematic, cdac, comparator, dac_switch, sample_tg, top_switch extracted | channel |
-| dac_half_step | BT's step from VREFN to VMID on TOP at the firing edge, through its own switch, G included; the residue estimate needs half an LSB | 0.45 to 0.55 | 0.485 | 0.4923 (median of 8 draws) | 0.4974 | LSB | schematic, cdac, comparator, dac_switch, sample_tg, top_switch extracted | model |
-| dac_carry_dnl | largest DNL at the major carries (511 to 512 down to 1 to 2), from the DAC weights on TOP at the firing edge; at 1 LSB a code goes missing | at most 1 | 0.03048 | 0.1147 (median of 8 draws) | 0.2425 | LSB | schematic, cdac, comparator, dac_switch, sample_tg, top_switch extracted | model |
-| sndr_typical | SNDR in the fs/24 band at fs/4, -1 dBFS tone, behavioural model at typical on the nominal draw | at least 66 | 73.69 | 73.69 | 73.69 | dB | model, from blocks on the schematic, cdac, comparator, dac_switch, sample_tg, top_switch extracted | model |
-| dac_gain (stretch) | G, TOP's move for a move of the sampled input, from the sum of the plates' steps | reported | 0.9831 | 0.9868 (median of 8 draws) | 0.9895 |  | schematic, cdac, comparator, dac_switch, sample_tg, top_switch extracted | model |
-| comparator_trip (stretch) | TOP - VMID at the firing edge where CMP changes, first firing after sampling on the floating top plate with the SR latch at 0; CMP = 1 below it | reported | -2.942 | 2.707 (median of 8 draws) | 10.44 | mV | schematic, cdac, comparator, dac_switch, sample_tg, top_switch extracted | model |
-| comparator_trip_sigma (stretch) | spread of the comparator's trip point over the mismatch samples | reported | 3.314 | 3.342 (sigma of 8 draws) | 3.429 | mV | schematic, cdac, comparator, dac_switch, sample_tg, top_switch extracted | model |
-| top_pedestal (stretch) | TOP - VMID once top_switch has opened, before the plates move: its charge injection | reported | -0.1604 | -0.1436 (median of 8 draws) | -0.1017 | mV | schematic, cdac, comparator, dac_switch, sample_tg, top_switch extracted | model |
-| comparator_noise_draw (stretch) | comparator noise from the comparator_noise deck at each mismatch sample, estimated from .noise | reported | 0.2839 | 0.3629 (median of 8 draws) | 0.4388 | LSB | schematic, cdac, comparator, dac_switch, sample_tg, top_switch extracted | model |
-| tia_offset (stretch) | TIA output at zero photocurrent against VREFN, high range, DC point | reported | -2.341 | -0.2321 (median of 8 draws) | 2.671 | mV | schematic, cdac, comparator, dac_switch, sample_tg, top_switch extracted | model |
-| converter_offset (stretch) | offset at the converter's input from the trip point, the pedestal and the TIA; positive raises every code | reported | -3.829 | 4.31 (median of 8 draws) | 10.21 | LSB | schematic, cdac, comparator, dac_switch, sample_tg, top_switch extracted | model |
-| converter_offset_sigma (stretch) | spread of the converter's offset over the mismatch samples | reported | 3.629 | 3.687 (sigma of 8 draws) | 3.796 | LSB | schematic, cdac, comparator, dac_switch, sample_tg, top_switch extracted | model |
-| dead_zone (stretch) | high-range photocurrent that still reads as zero current, from a negative offset and the measured transimpedance | reported | 0 | 0 (median of 8 draws) | 0.03124 | uA | schematic, cdac, comparator, dac_switch, sample_tg, top_switch extracted | model |
-| model_cpu (stretch) | CPU time of one model bench sample, simulations included | at most 60 | 41.38 | 45.27 (median of 8 draws) | 46.87 | s | schematic, cdac, comparator, dac_switch, sample_tg, top_switch extracted | model |
-| logic_power (stretch) | tacet_ctrl's total power from the routed flow at its default activity, the larger of its two corners | reported | 0.2321 | 0.2321 | 0.2321 | mW | routed by the stock flow | flow |
-| sndr | SNDR in an fs/24 band at fs/4, -1 dBFS tone, behavioural model, worst corner and mismatch draw | at least 66 | 71.3 | 73.41 (median of 8 draws) | 75.51 | dB | model, from blocks on the schematic, cdac, comparator, dac_switch, sample_tg, top_switch extracted | model |
-| sndr_stretch (stretch) | SNDR stretch goal, same conditions | at least 72 | 71.3 | 73.41 (median of 8 draws) | 75.51 | dB | model, from blocks on the schematic, cdac, comparator, dac_switch, sample_tg, top_switch extracted | model |
-| agreement | model against transistor channel on the 10/50/90 % codes, estimate added, comparator noise zero in the model | at most 1.5 | 0 | 0 | 0.625 | LSB | model against the schematic, cdac, comparator, dac_switch, sample_tg, top_switch extracted | agree |
-| linearity_tt | 50 % code against the line through the 10 % and 90 % codes, high range, transistor channel, typical | at most 3 | 5.684e-14 | 5.684e-14 | 5.684e-14 | LSB | schematic, cdac, comparator, dac_switch, sample_tg, top_switch extracted | channel |
-| linearity | 50 % code against the line through the 10 % and 90 % codes, high range, transistor channel, every corner | at most 3 | 5.684e-14 | 5.684e-14 | 0.5 | LSB | schematic, cdac, comparator, dac_switch, sample_tg, top_switch extracted | channel |
-| gain_error (stretch) | gain error of the high range, reported and not bound | reported | -10.6 | 0.7996 | 10.55 | % | schematic, cdac, comparator, dac_switch, sample_tg, top_switch extracted | channel |
-| offset_error (stretch) | offset error of the high range, reported and not bound | reported | 4.25 | 4.25 | 5.625 | LSB | schematic, cdac, comparator, dac_switch, sample_tg, top_switch extracted | channel |
-| power | power from every bench source with the clock running, transistor channel | at most 0.9 | 0.4783 | 0.4783 | 0.4783 | mW | schematic, cdac, comparator, dac_switch, sample_tg, top_switch extracted | channel |
-| tia_noise_high | TIA input current noise at 125 kHz, 100 kOhm range, schematic .noise | at most 0.7 | 0.3671 | 0.4357 | 0.5054 | pA/rtHz | schematic, cdac, sample_tg extracted | tia_noise |
-| tia_noise_low (stretch) | TIA input current noise at 125 kHz, 10 kOhm range, stretch goal | at most 2 | 1.682 | 1.994 | 2.325 | pA/rtHz | schematic, cdac, sample_tg extracted | tia_noise |
-| pm_high | TIA loop phase margin, 100 kOhm range, photodiode at the input and the CDAC as load | at least 55 | 77.28 | 78.3 | 78.67 | deg | schematic, cdac, sample_tg extracted | tia_loop |
-| pm_low | TIA loop phase margin, 10 kOhm range, photodiode at the input and the CDAC as load | at least 55 | 75.67 | 77.95 | 77.97 | deg | schematic, cdac, sample_tg extracted | tia_loop |
-| startup | TIA output error, as a share of span, 20 us after a 20 us supply ramp with half-scale current; shows that the self-biased bias starts | at most 20 | 0.04713 | 0.09714 | 0.1503 | % | schematic, cdac, sample_tg extracted | startup |
-| comparator_noise | comparator input-referred noise, estimated from .noise on the extracted layout | 0.25 to 1 | 0.2871 | 0.3622 | 0.431 | LSB | schematic, comparator extracted | comparator_noise |
+| msb_settling | MSB bottom plate's distance from its reference where the comparator fires, as a DAC level in LSB: on the MSB trial, and at the next trial on VREFN where the MSB is cleared (10 % conversion) and on VREFP where it is kept (90 % conversion) | at most 0.1 | 0.0002844 | 0.0003413 | 0.0008533 | LSB | schematic, cdac, comparator, dac_switch, sample_tg, top_switch extracted | channel |
+| dac_half_step | BT's step from VREFN to VMID on TOP at the firing edge, through its own switch, G included; the residue estimate needs half an LSB | 0.45 to 0.55 | 0.4841 | 0.4918 (median of 8 draws) | 0.4972 | LSB | schematic, cdac, comparator, dac_switch, sample_tg, top_switch extracted | model |
+| dac_carry_dnl | largest DNL at the major carries (511 to 512 down to 1 to 2), from the DAC weights on TOP at the firing edge; at 1 LSB a code goes missing | at most 1 | 0.02856 | 0.1105 (median of 8 draws) | 0.1968 | LSB | schematic, cdac, comparator, dac_switch, sample_tg, top_switch extracted | model |
+| sndr_typical | SNDR in the fs/24 band at fs/4, -1 dBFS tone, behavioural model at typical on the nominal draw | at least 66 | 74.96 | 74.96 | 74.96 | dB | model, from blocks on the schematic, cdac, comparator, dac_switch, sample_tg, top_switch extracted | model |
+| dac_gain | G, TOP's move for a move of the sampled input, from the sum of the plates' steps | reported | 0.9827 | 0.9865 (median of 8 draws) | 0.9893 |  | schematic, cdac, comparator, dac_switch, sample_tg, top_switch extracted | model |
+| comparator_trip | TOP - VMID at the firing edge where CMP changes, first firing after sampling on the floating top plate with the SR latch at 0; CMP = 1 below it | reported | -1.443 | 4.662 (median of 8 draws) | 13.19 | mV | schematic, cdac, comparator, dac_switch, sample_tg, top_switch extracted | model |
+| comparator_trip_sigma | spread of the comparator's trip point over the mismatch samples | reported | 3.342 | 3.376 (sigma of 8 draws) | 3.472 | mV | schematic, cdac, comparator, dac_switch, sample_tg, top_switch extracted | model |
+| top_pedestal | TOP - VMID once top_switch has opened, before the plates move: its charge injection | reported | -0.1604 | -0.1435 (median of 8 draws) | -0.1016 | mV | schematic, cdac, comparator, dac_switch, sample_tg, top_switch extracted | model |
+| comparator_noise_draw | comparator noise from the comparator_noise deck at each mismatch sample, estimated from .noise | reported | 0.2823 | 0.3619 (median of 8 draws) | 0.4388 | LSB | schematic, cdac, comparator, dac_switch, sample_tg, top_switch extracted | model |
+| tia_offset | TIA output at zero photocurrent against VREFN, high range, DC point | reported | -0.9428 | 0.7083 (median of 8 draws) | 2.496 | mV | schematic, cdac, comparator, dac_switch, sample_tg, top_switch extracted | model |
+| converter_offset | offset at the converter's input from the trip point, the pedestal and the TIA; positive raises every code | reported | -1.255 | 7.271 (median of 8 draws) | 14.88 | LSB | schematic, cdac, comparator, dac_switch, sample_tg, top_switch extracted | model |
+| converter_offset_sigma | spread of the converter's offset over the mismatch samples | reported | 3.767 | 3.847 (sigma of 8 draws) | 3.987 | LSB | schematic, cdac, comparator, dac_switch, sample_tg, top_switch extracted | model |
+| dead_zone | high-range photocurrent that still reads as zero current, from a negative offset and the measured transimpedance | reported | 0 | 0 (median of 8 draws) | 0.009984 | uA | schematic, cdac, comparator, dac_switch, sample_tg, top_switch extracted | model |
+| model_cpu (stretch) | CPU time of one model bench sample, simulations included | at most 60 | 39.09 | 44.43 (median of 8 draws) | 46.89 | s | schematic, cdac, comparator, dac_switch, sample_tg, top_switch extracted | model |
+| logic_power | tacet_ctrl's total power from the routed flow at its default activity, the larger of its two corners | reported | 0.2263 | 0.2263 | 0.2263 | mW | routed by the stock flow | flow |
+| sndr | SNDR in an fs/24 band at fs/4, -1 dBFS tone, behavioural model, worst corner and mismatch draw | at least 66 | 72.95 | 74.85 (median of 8 draws) | 76.57 | dB | model, from blocks on the schematic, cdac, comparator, dac_switch, sample_tg, top_switch extracted | model |
+| sndr_stretch (stretch) | SNDR stretch goal, same conditions | at least 72 | 72.95 | 74.85 (median of 8 draws) | 76.57 | dB | model, from blocks on the schematic, cdac, comparator, dac_switch, sample_tg, top_switch extracted | model |
+| agreement | model against transistor channel on the 10/50/90 % codes, estimate added, comparator noise zero in the model | at most 1.5 | 0 | 0.625 | 0.875 | LSB | model against the schematic, cdac, comparator, dac_switch, sample_tg, top_switch extracted | agree |
+| linearity_tt | 50 % code against the line through the 10 % and 90 % codes, high range, transistor channel, typical | at most 3 | 0.4375 | 0.4375 | 0.4375 | LSB | schematic, cdac, comparator, dac_switch, sample_tg, top_switch extracted | channel |
+| linearity | 50 % code against the line through the 10 % and 90 % codes, high range, transistor channel, every corner | at most 3 | 0.4375 | 0.4375 | 0.75 | LSB | schematic, cdac, comparator, dac_switch, sample_tg, top_switch extracted | channel |
+| gain_error | gain error of the high range, reported and not bound | reported | -10.65 | 0.5764 | 10.55 | % | schematic, cdac, comparator, dac_switch, sample_tg, top_switch extracted | channel |
+| offset_error | offset error of the high range, reported and not bound | reported | 6.5 | 7.578 | 8.797 | LSB | schematic, cdac, comparator, dac_switch, sample_tg, top_switch extracted | channel |
+| power | power from every bench source with the clock running, transistor channel | at most 0.9 | 0.5301 | 0.5301 | 0.5301 | mW | schematic, cdac, comparator, dac_switch, sample_tg, top_switch extracted | channel |
+| tia_noise_high | TIA input current noise at 125 kHz, 100 kOhm range, schematic .noise | at most 0.7 | 0.3532 | 0.4192 | 0.4856 | pA/rtHz | schematic, cdac, sample_tg extracted | tia_noise |
+| tia_noise_low (stretch) | TIA input current noise at 125 kHz, 10 kOhm range, stretch goal | at most 2 | 1.378 | 1.625 | 1.876 | pA/rtHz | schematic, cdac, sample_tg extracted | tia_noise |
+| pm_high | TIA loop phase margin, 100 kOhm range, photodiode at the input and the CDAC as load | at least 55 | 77.34 | 77.94 | 77.94 | deg | schematic, cdac, sample_tg extracted | tia_loop |
+| pm_low | TIA loop phase margin, 10 kOhm range, photodiode at the input and the CDAC as load | at least 55 | 74.29 | 77.73 | 78.49 | deg | schematic, cdac, sample_tg extracted | tia_loop |
+| startup | TIA output error, as a share of span, 20 us after a 20 us supply ramp with half-scale current; shows that the self-biased bias starts | at most 20 | 0.06593 | 0.1151 | 0.1709 | % | schematic, cdac, sample_tg extracted | startup |
+| comparator_noise | comparator input-referred noise, estimated from .noise on the extracted layout | 0.25 to 1 | 0.286 | 0.3612 | 0.4302 | LSB | schematic, comparator extracted | comparator_noise |
 | logic_bench | self-checking RTL bench against the model, and reset test with no unknown output, in Icarus | at most 0 | 0 | 0 | 0 |  | RTL in Icarus | logic |
-| flow_setup | worst setup slack of the routed logic at the slow and fast corners with a 5 % derate | at least 0 | 2.297 | 2.297 | 2.297 | ns | routed by the stock flow | flow |
-| flow_hold | worst hold slack of the routed logic at the slow and fast corners with a 5 % derate | at least 0 | 0.143 | 0.143 | 0.143 | ns | routed by the stock flow | flow |
+| flow_setup | worst setup slack of the routed logic at the slow and fast corners with a 5 % derate | at least 0 | 5.129 | 5.129 | 5.129 | ns | routed by the stock flow | flow |
+| flow_hold | worst hold slack of the routed logic at the slow and fast corners with a 5 % derate | at least 0 | 0.1176 | 0.1176 | 0.1176 | ns | routed by the stock flow | flow |
 | flow_drc | routing violations of the logic after the stock OpenROAD flow | at most 0 | 0 | 0 | 0 |  | routed by the stock flow | flow |
 
 From `signoff run signoff/comparator.toml` in `build/signoff/comparator`, verdict PASS, at tt, ss_cold, ff_hot, on the nominal draw.
 
 | Row | Description | Limit | Min | Typical | Max | Unit | Netlist | Bench |
 |---|---|---|---|---|---|---|---|---|
-| comparator_noise | comparator input-referred noise, estimated from .noise on the extracted layout | 0.25 to 1 | 0.2872 | 0.3624 | 0.4313 | LSB | extracted | comparator_noise |
+| comparator_noise | comparator input-referred noise, estimated from .noise on the extracted layout | 0.25 to 1 | 0.2861 | 0.3614 | 0.4305 | LSB | extracted | comparator_noise |
 
 From `signoff run signoff/cdac.toml` in `build/signoff/cdac`, verdict PASS, at tt, ss_cold, ff_hot, with 8 mismatch draws a corner where a row takes them.
 
@@ -96,7 +98,7 @@ From `signoff run signoff/dac_switch.toml` in `build/signoff/dac_switch`, verdic
 
 | Row | Description | Limit | Min | Typical | Max | Unit | Netlist | Bench |
 |---|---|---|---|---|---|---|---|---|
-| dac_switch_settling | MSB plate's distance from its reference where the comparator fires, 15.4 ns after the D edge, as a DAC level (worst of the rise to VREFP and the fall to VREFN) | at most 0.1 | 5.336e-05 | 9.892e-05 | 0.0001663 | LSB | extracted | dac_switch_settling |
+| dac_switch_settling | MSB plate's distance from its reference where the comparator fires, 15.4 ns after the D edge, as a DAC level (worst of the rise to VREFP and the fall to VREFN) | at most 0.1 | 3.297e-05 | 5.617e-05 | 9.358e-05 | LSB | extracted | dac_switch_settling |
 
 From `signoff run signoff/top_switch.toml` in `build/signoff/top_switch`, verdict PASS, at tt, ss_cold, ff_hot, on the nominal draw.
 
@@ -122,13 +124,13 @@ From `signoff run signoff/tacet.toml` in `build/signoff/tacet`, verdict PASS, at
 
 | Figure | tt | ss_cold | ff_hot | Unit | Netlist | Bench |
 |---|---|---|---|---|---|---|
-| Offset error of the high range, reported and not bound | 4.25 | 4.375 | 5.625 | LSB | schematic, cdac, comparator, dac_switch, sample_tg, top_switch extracted | channel |
-| Gain error of the high range, reported and not bound | 0.7996 | 10.55 | -10.6 | % | schematic, cdac, comparator, dac_switch, sample_tg, top_switch extracted | channel |
-| Offset at the converter's input from the trip point, the pedestal and the TIA; positive raises every code | -3.573 to 9.105 | -3.829 to 8.58 | -2.949 to 10.21 | LSB | schematic, cdac, comparator, dac_switch, sample_tg, top_switch extracted | model |
-| Spread of the converter's offset over the mismatch samples | 3.687 | 3.629 | 3.796 | LSB | schematic, cdac, comparator, dac_switch, sample_tg, top_switch extracted | model |
-| High-range photocurrent that still reads as zero current, from a negative offset and the measured transimpedance | 0 to 0.03124 | 0 to 0.03047 | 0 to 0.02905 | uA | schematic, cdac, comparator, dac_switch, sample_tg, top_switch extracted | model |
+| Offset error of the high range, reported and not bound | 7.578 | 6.5 | 8.797 | LSB | schematic, cdac, comparator, dac_switch, sample_tg, top_switch extracted | channel |
+| Gain error of the high range, reported and not bound | 0.5764 | 10.55 | -10.65 | % | schematic, cdac, comparator, dac_switch, sample_tg, top_switch extracted | channel |
+| Offset at the converter's input from the trip point, the pedestal and the TIA; positive raises every code | -0.5791 to 13.09 | -1.255 to 12.09 | 0.6786 to 14.88 | LSB | schematic, cdac, comparator, dac_switch, sample_tg, top_switch extracted | model |
+| Spread of the converter's offset over the mismatch samples | 3.847 | 3.767 | 3.987 | LSB | schematic, cdac, comparator, dac_switch, sample_tg, top_switch extracted | model |
+| High-range photocurrent that still reads as zero current, from a negative offset and the measured transimpedance | 0 to 0.005062 | 0 to 0.009984 | 0 | uA | schematic, cdac, comparator, dac_switch, sample_tg, top_switch extracted | model |
 
-The largest offset error is 5.625 LSB at ff_hot. The largest gain error is -10.6 % at ff_hot. The largest converter offset is 10.21 LSB at ff_hot sample 8. The widest dead zone is 0.03124 uA at tt sample 6.
+The largest offset error is 8.797 LSB at ff_hot. The largest gain error is -10.65 % at ff_hot. The largest converter offset is 14.88 LSB at ff_hot sample 8. The widest dead zone is 0.009984 uA at ss_cold sample 6.
 <!-- end offset -->
 
 ## Power by block
@@ -140,14 +142,14 @@ From `signoff run signoff/tacet.toml` in `build/signoff/tacet`, verdict PASS, at
 
 | Block (mW) | tt | ss_cold | ff_hot | Source |
 |---|---|---|---|---|
-| TIA (op-amp, bias and feedback) | 0.4698 | 0.2935 | 0.7333 | tia_noise, VDD times idd_ua at zero current |
-| Rest of the channel on VDD | 0.007138 | 0.005086 | 0.01657 | channel, VDD's power less the TIA's |
-| References (VREFP, VREFN, VMID) | 0.00131 | 0.001334 | 0.001207 | channel |
-| Clock, reset and range drivers | 2.75e-05 | 2.193e-05 | 3.096e-05 | channel |
-| Channel, every bench source | 0.4783 | 0.2999 | 0.7511 | channel, power_mw |
-| Logic, routed | 0.2321 |  |  | flow.power_mw |
+| TIA (op-amp, bias and feedback) | 0.5211 | 0.3253 | 0.8136 | tia_noise, VDD times idd_ua at zero current |
+| Rest of the channel on VDD | 0.007581 | 0.005186 | 0.01657 | channel, VDD's power less the TIA's |
+| References (VREFP, VREFN, VMID) | 0.001346 | 0.001389 | 0.00133 | channel |
+| Clock, reset and range drivers | 2.75e-05 | 2.193e-05 | 3.11e-05 | channel |
+| Channel, every bench source | 0.5301 | 0.3319 | 0.8316 | channel, power_mw |
+| Logic, routed | 0.2263 |  |  | flow.power_mw |
 
-The channel at tt (0.478 mW) and the logic at the flow's corner of higher power (0.232 mW) draw 0.710 mW together, within the specification's 0.9 mW.
+The channel at tt (0.530 mW) and the logic at the flow's corner of higher power (0.226 mW) draw 0.756 mW together, within the specification's 0.9 mW.
 <!-- end power -->
 
 ## Plots
