@@ -83,33 +83,33 @@ Eight mismatch samples at each corner, from the last CI run of `signoff run sign
 
 | Figure | tt | ss_cold | ff_hot | Unit |
 |---|---|---|---|---|
-| MSB step w9 | 505.11 to 505.29 | 506.52 to 506.69 | 503.22 to 503.41 | LSB |
-| Half step | 0.487 to 0.496 | 0.489 to 0.497 | 0.485 to 0.494 | LSB |
-| Largest carry DNL | 0.036 to 0.235 | 0.060 to 0.186 | 0.030 to 0.243 | LSB |
-| G | 0.9868 | 0.9894 to 0.9895 | 0.9831 | |
-| Trip point, 10 ohm deck | -2.15 to 9.22 | -2.94 to 8.40 | -1.14 to 10.44 | mV |
+| MSB step w9 | 504.97 to 505.15 | 506.40 to 506.57 | 503.04 to 503.23 | LSB |
+| Half step | 0.487 to 0.496 | 0.489 to 0.497 | 0.484 to 0.493 | LSB |
+| Largest carry DNL | 0.035 to 0.197 | 0.029 to 0.192 | 0.050 to 0.197 | LSB |
+| G | 0.9865 | 0.9893 | 0.9827 | |
+| Trip point, 10 ohm deck | -0.21 to 11.32 | -1.44 to 10.03 | 1.41 to 13.19 | mV |
 | Pedestal | -0.159 to -0.126 | -0.160 to -0.143 | -0.146 to -0.102 | mV |
-| Comparator noise (estimate from .noise), at TOP | 0.359 to 0.370 | 0.284 to 0.295 | 0.427 to 0.439 | LSB |
-| TIA offset | -1.99 to 2.22 | -1.53 to 2.67 | -2.34 to 1.98 | mV |
+| Comparator noise (estimate from .noise), at TOP | 0.357 to 0.370 | 0.282 to 0.295 | 0.426 to 0.439 | LSB |
+| TIA offset | -0.42 to 2.04 | 0.19 to 2.50 | -0.94 to 1.73 | mV |
 | Transimpedance, high range | 100.5 to 100.8 | 110.5 to 110.7 | 89.2 to 89.5 | kOhm |
-| TIA output noise, 1 Hz to 100 MHz (estimate from .noise) | 123.7 to 124.4 | 101.2 to 101.7 | 144.2 to 145.6 | µV |
+| TIA output noise, 1 Hz to 100 MHz (estimate from .noise) | 99.0 to 99.7 | 81.6 to 82.1 | 115.1 to 116.1 | µV |
 | kT/C of the array (estimate from .noise) | 34.0 | 22.9 to 23.6 | 42.3 | µV |
-| Sampled noise at the input, TIA and kT/C | 0.146 to 0.147 | 0.118 to 0.119 | 0.171 to 0.172 | LSB |
-| TIA sweep's highest current | 8.85 to 8.90 | 8.05 to 8.10 | 9.98 to 10.04 | µA |
-| Converter offset | -3.57 to 9.10 | -3.83 to 8.58 | -2.95 to 10.21 | LSB |
-| Dead zone | 0 to 0.031 | 0 to 0.030 | 0 to 0.029 | µA |
-| SNDR, fs/24 band, -1 dBFS (model) | 72.96 to 73.69 | 74.39 to 75.51 | 71.30 to 72.31 | dB |
-| CPU time per sample | 44 to 46 | 43 to 47 | 41 to 44 | s |
-| Agreement, largest difference of Y (nominal draw) | 0 | 0.625 | 0 | LSB |
-| Agreement codes, transistors (model) | 96/462/829 (96/462/829) | 104/507/910 (104/507/910) | 86/412/737 (86/412/737) | |
-| Ones of 18 at the three codes, transistors (model) | 0/18/18 (0/18/18) | 18/6/0 (18/18/0) | 18/0/18 (18/0/18) | |
-| Model's residue at the three codes | -0.216/0.233/0.058 | 0.444/0.005/-0.277 | 0.329/-0.397/0.129 | LSB |
-| Trip point through the switches at the three codes | 2.949/3.043/3.399 | 2.125/2.176/2.357 | 4.071/4.181/4.503 | mV |
-| Channel's own CPU time in the agreement bench | 1265 | 1186 | 1200 | s |
+| Sampled noise at the input, TIA and kT/C | 0.119 to 0.120 | 0.097 | 0.140 to 0.141 | LSB |
+| TIA sweep's highest current | 8.85 to 8.89 | 8.06 to 8.09 | 9.98 to 10.03 | µA |
+| Converter offset | -0.58 to 13.09 | -1.25 to 12.09 | 0.68 to 14.88 | LSB |
+| Dead zone | 0 to 0.005 | 0 to 0.010 | 0 | µA |
+| SNDR, fs/24 band, -1 dBFS (model) | 74.40 to 75.35 | 75.82 to 76.57 | 72.95 to 73.74 | dB |
+| CPU time per sample | 43 to 47 | 42 to 43 | 39 to 43 | s |
+| Agreement, largest difference of Y (nominal draw) | 0.625 | 0 | 0.875 | LSB |
+| Agreement codes, transistors (model) | 98/465/831 (98/465/831) | 106/509/911 (106/509/911) | 89/415/740 (90/415/740) | |
+| Ones of 18 at the three codes, transistors (model) | 18/0/9 (18/0/18) | 18/0/18 (18/0/18) | 18/0/14 (0/0/0) | |
+| Model's residue at the three codes | 0.331/-0.355/0.028 | 0.466/-0.045/0.350 | -0.383/-0.230/-0.036 | LSB |
+| Trip point through the switches at the three codes | 4.975/4.972/4.960 | 3.705/3.698/3.580 | 6.748/6.737/6.769 | mV |
+| Channel's own CPU time in the agreement bench | 1295 | 1251 | 1265 | s |
 
-The CPU time includes every simulation, on a machine that ran the other benches at the same time. The SNDR is lowest at ff_hot, where the comparator's noise (0.44 LSB at the input) and the TIA's (0.17 LSB) are highest, and it misses the 72 dB stretch goal in six of the eight draws there. The kT/C figures lie 13 to 23 % below kT/C of the MIM units' nominal capacitance, most at ss_cold. The drawn array's 292 fF between TOP and the bit lines adds about 11 % to the sampling capacitance, which accounts for about 5 % of the difference. We have not traced the rest, and the figures are small beside the TIA's share either way.
+The CPU time includes every simulation, on a machine that ran the other benches at the same time. The SNDR is lowest at ff_hot, where the comparator's noise (0.43 LSB at the input) and the TIA's (0.14 LSB) are highest, and every draw meets the 72 dB stretch goal there. The table's range c = 0.625 LSB and the TIA's lower sampled noise account for the rise from 71.30 dB at the worst draw in the run before (design notes, "The table's range was the ideal residue's"). The kT/C figures lie 13 to 23 % below kT/C of the MIM units' nominal capacitance, most at ss_cold. The drawn array's 292 fF between TOP and the bit lines adds about 11 % to the sampling capacitance, which accounts for about 5 % of the difference. We have not traced the rest, and the figures are small beside the TIA's share either way.
 
-With the trip point at each code, the model and the transistors reach the same code at every conversion and corner, and the same count at every conversion but one. The 50 % conversion at ss_cold has its residue 0.005 LSB above the repeat threshold, where the model fires 18 ones and the transistors 6, so Y differs by 0.625 LSB. Every other residue lies more than 0.05 LSB from the threshold, and there the transistors fire 0 or 18 ones, so no count split on the integration (split_counts is 0 at every corner). On a copy with the table regenerated at c = ¾ and the DAC deck at trtol 1, the same bench gave 0, 0.625 and 0 LSB, with the ss_cold residue at -0.009 LSB (model 0 ones, transistors 6). With CI's counts above, a table at c = ¾ would give 0.875 LSB at ss_cold, which still leaves 0.625 LSB of margin.
+With the trip point at each code, the model and the transistors reach the same code at every conversion but one, and the same count wherever the model's residue lies more than 0.05 LSB from the repeat threshold (split_counts is 0 at every corner). The 90 % conversions at tt and ff_hot have their residues 0.028 and 0.036 LSB from the threshold, where the transistors fire 9 and 14 ones against the model's 18 and 0, so Y differs by 0.625 and 0.875 LSB. At ff_hot the 10 % conversion lies at a code edge. The model reads 90 with no ones (90.5 − c) and the transistors 89 with 18 (89.5 + c), 0.25 LSB apart, which is the 2c − 1 step of a noise-free input. A flip at the threshold costs 2c = 1.25 LSB at most, so the row keeps at least 0.25 LSB of margin by construction, and 0.625 LSB in this run.
 
 ## Comparator memory
 
