@@ -104,7 +104,7 @@ The array, the bottom-plate switch (one cell, used eleven times), the top-plate 
 | top_switch_pedestal, TOP - VMID on the array after top_switch opens, input at VREFN or VREFP | at most 0.5 | 0.218 | 0.214 | 0.201 | 0.189 | 0.195 | 0.157 | LSB |
 | sample_tg_settling, the bus against the input at the end of sampling, from the opposite reference | at most 0.1 | 5e-7 | 6e-7 | 1.4e-6 | 1.5e-6 | 1.4e-6 | 1.1e-6 | LSB |
 
-The schematic columns come from `make views`, which runs each cell's own configuration on its schematic (`signoff sim signoff/CELL.toml BENCH --schematic`, the array with its 8 mismatch draws, where each column gives the worst draw), and the extracted columns are the configurations' own sign-off runs in the summary above. The [views document](doc/views.md) holds the last `make views` at tt, ss_cold and ff_hot beside the CI run to four digits. The settling rows pass by a wide margin, and their benches also print the time to come within 0.1 LSB, at most 5.6 ns for the MSB plate (ss_cold, against the 15.4 ns to the firing edge) and 14.5 ns for the sampling switch (ss_cold, against a 1.125 µs sampling phase). On the whole channel, against the same benches on the schematic core (`signoff sim signoff/tacet.toml channel agree model --schematic`, where the comparator is a schematic too), the drawn core lowers the channel's codes by 1 to 3 LSB (96/462/829 against 98/463/830 at tt), a shift of the reported offset (4.3 against 6.4 LSB at tt) with the linearity rows met as before, and it raised the worst SNDR from 70.91 dB to 71.28 dB in that comparison (71.30 dB in the CI run above). `make views` runs these benches on the schematic core too, on the nominal draw alone (`--samples 0`, into `build/views/tacet`). Its last run, under the decision decks' new integration and with dac_switch's schematic in its new fingers, gave codes 97/464/831 at tt, an offset of 6.375 LSB and an agreement of 0, 1 and 0 LSB at tt, ss_cold and ff_hot, the 1 LSB at ss_cold on a residue 0.011 LSB from the repeat threshold. The views document sets it beside the CI run of the drawn core.
+The schematic columns come from `make views`, which runs each cell's own configuration on its schematic (`signoff sim signoff/CELL.toml BENCH --schematic`, the array with its 8 mismatch draws, where each column gives the worst draw), and the extracted columns are the configurations' own sign-off runs in the summary above. The [views document](doc/views.md) holds the last `make views` at tt, ss_cold and ff_hot beside the CI run to four digits. The settling rows pass by a wide margin, and their benches also print the time to come within 0.1 LSB, at most 5.5 ns for the MSB plate (ss_cold, against the 15.4 ns to the firing edge) and 14.5 ns for the sampling switch (ss_cold, against a 1.125 µs sampling phase). On the whole channel, against the same benches on the schematic core (`signoff sim signoff/tacet.toml channel agree model --schematic`, where the comparator is a schematic too), the drawn core lowers the channel's codes by 1 to 3 LSB (96/462/829 against 98/463/830 at tt), a shift of the reported offset (4.3 against 6.4 LSB at tt) with the linearity rows met as before, and it raised the worst SNDR from 70.91 dB to 71.28 dB in that comparison (71.30 dB in the CI run above). `make views` runs these benches on the schematic core too, on the nominal draw alone (`--samples 0`, into `build/views/tacet`). Its last run, with the redesigned op-amp, the comparator's mirrored tracks and the wider upper PMOS, gave codes 97/464/830 at tt, an offset of 6.55 LSB and an agreement of 0.375, 0 and 0.25 LSB at tt, ss_cold and ff_hot. The views document sets it beside the CI run of the drawn core.
 
 | Cell | Area (µm²) | Wiring (fF) |
 |---|---|---|

@@ -7,7 +7,7 @@ Every drawn cell is signed off on its extracted layout (capacitance only). Here 
 
 Schematic:
 
-    signoff sim signoff/comparator.toml comparator_noise --schematic -j 3 --out build/views/comparator
+    signoff sim signoff/comparator.toml comparator_noise --schematic -j 6 --out build/views/comparator
 
 signoff exited with status 0.
 Its closing line: Not a sign-off. Schematic of sky130_fd_sc_hd__clkbuf_2, comparator, sky130_fd_sc_hd__nor2_1; runs in build/views/comparator/spec
@@ -16,15 +16,17 @@ Extracted: from `signoff run signoff/comparator.toml`, verdict PASS, in `build/s
 
 signoff's netlist column reads schematic on the schematic side and layout on the extracted side.
 
+These inputs have changed since that sign-off run: `build/layout/comparator.gds`, `build/xschem/comparator.spice`.
+
 | Row | Limit | Unit | Schematic tt | Schematic ss_cold | Schematic ff_hot | Extracted tt | Extracted ss_cold | Extracted ff_hot | Schematic status | Extracted status |
 |---|---|---|---|---|---|---|---|---|---|---|
-| comparator_noise | at least 0.25, at most 1 | LSB | 0.3901 | 0.3098 | 0.4624 | 0.3624 | 0.2872 | 0.4313 | met on the schematic | met |
+| comparator_noise | at least 0.25, at most 1 | LSB | 0.3901 | 0.3098 | 0.4624 | 0.3614 | 0.2861 | 0.4305 | met on the schematic | met |
 
 ## signoff/cdac.toml
 
 Schematic:
 
-    signoff sim signoff/cdac.toml cdac --schematic -j 3 --out build/views/cdac
+    signoff sim signoff/cdac.toml cdac --schematic -j 6 --out build/views/cdac
 
 signoff exited with status 0.
 Its closing line: Not a sign-off. Schematic of cdac; runs in build/views/cdac/spec
@@ -32,6 +34,8 @@ Its closing line: Not a sign-off. Schematic of cdac; runs in build/views/cdac/sp
 Extracted: from `signoff run signoff/cdac.toml`, verdict PASS, in `build/signoff/cdac`.
 
 signoff's netlist column reads schematic on the schematic side and layout on the extracted side.
+
+These inputs have changed since that sign-off run: `build/layout/cdac.gds`, `build/xschem/cdac.spice`.
 
 | Row | Limit | Unit | Schematic tt | Schematic ss_cold | Schematic ff_hot | Extracted tt | Extracted ss_cold | Extracted ff_hot | Schematic status | Extracted status |
 |---|---|---|---|---|---|---|---|---|---|---|
@@ -42,7 +46,7 @@ signoff's netlist column reads schematic on the schematic side and layout on the
 
 Schematic:
 
-    signoff sim signoff/dac_switch.toml dac_switch_settling --schematic -j 3 --out build/views/dac_switch
+    signoff sim signoff/dac_switch.toml dac_switch_settling --schematic -j 6 --out build/views/dac_switch
 
 signoff exited with status 0.
 Its closing line: Not a sign-off. Schematic of sky130_fd_sc_hd__buf_1, sky130_fd_sc_hd__buf_4, dac_switch; runs in build/views/dac_switch/spec
@@ -51,15 +55,17 @@ Extracted: from `signoff run signoff/dac_switch.toml`, verdict PASS, in `build/s
 
 signoff's netlist column reads schematic on the schematic side and layout on the extracted side.
 
+These inputs have changed since that sign-off run: `build/layout/dac_switch.gds`, `build/xschem/dac_switch.spice`.
+
 | Row | Limit | Unit | Schematic tt | Schematic ss_cold | Schematic ff_hot | Extracted tt | Extracted ss_cold | Extracted ff_hot | Schematic status | Extracted status |
 |---|---|---|---|---|---|---|---|---|---|---|
-| dac_switch_settling | at most 0.1 | LSB | 0.0001027 | 0.0001731 | 5.579e-05 | 9.892e-05 | 0.0001663 | 5.336e-05 | met on the schematic | met |
+| dac_switch_settling | at most 0.1 | LSB | 5.806e-05 | 9.778e-05 | 3.282e-05 | 5.617e-05 | 9.358e-05 | 3.297e-05 | met on the schematic | met |
 
 ## signoff/top_switch.toml
 
 Schematic:
 
-    signoff sim signoff/top_switch.toml top_switch_pedestal --schematic -j 3 --out build/views/top_switch
+    signoff sim signoff/top_switch.toml top_switch_pedestal --schematic -j 6 --out build/views/top_switch
 
 signoff exited with status 0.
 Its closing line: Not a sign-off. Schematic of sky130_fd_sc_hd__buf_1, top_switch; runs in build/views/top_switch/spec
@@ -67,6 +73,8 @@ Its closing line: Not a sign-off. Schematic of sky130_fd_sc_hd__buf_1, top_switc
 Extracted: from `signoff run signoff/top_switch.toml`, verdict PASS, in `build/signoff/top_switch`.
 
 signoff's netlist column reads schematic on the schematic side and layout on the extracted side.
+
+These inputs have changed since that sign-off run: `build/layout/top_switch.gds`, `build/xschem/top_switch.spice`.
 
 | Row | Limit | Unit | Schematic tt | Schematic ss_cold | Schematic ff_hot | Extracted tt | Extracted ss_cold | Extracted ff_hot | Schematic status | Extracted status |
 |---|---|---|---|---|---|---|---|---|---|---|
@@ -76,7 +84,7 @@ signoff's netlist column reads schematic on the schematic side and layout on the
 
 Schematic:
 
-    signoff sim signoff/sample_tg.toml sample_tg_settling --schematic -j 3 --out build/views/sample_tg
+    signoff sim signoff/sample_tg.toml sample_tg_settling --schematic -j 6 --out build/views/sample_tg
 
 signoff exited with status 0.
 Its closing line: Not a sign-off. Schematic of sky130_fd_sc_hd__buf_4, sky130_fd_sc_hd__inv_2, sample_tg; runs in build/views/sample_tg/spec
@@ -84,6 +92,8 @@ Its closing line: Not a sign-off. Schematic of sky130_fd_sc_hd__buf_4, sky130_fd
 Extracted: from `signoff run signoff/sample_tg.toml`, verdict PASS, in `build/signoff/sample_tg`.
 
 signoff's netlist column reads schematic on the schematic side and layout on the extracted side.
+
+These inputs have changed since that sign-off run: `build/layout/sample_tg.gds`, `build/xschem/sample_tg.spice`.
 
 | Row | Limit | Unit | Schematic tt | Schematic ss_cold | Schematic ff_hot | Extracted tt | Extracted ss_cold | Extracted ff_hot | Schematic status | Extracted status |
 |---|---|---|---|---|---|---|---|---|---|---|
@@ -93,7 +103,7 @@ signoff's netlist column reads schematic on the schematic side and layout on the
 
 Schematic:
 
-    signoff sim signoff/tacet.toml channel agree model --schematic --samples 0 -j 9 --out build/views/tacet
+    signoff sim signoff/tacet.toml channel agree model --schematic --samples 0 -j 6 --out build/views/tacet
 
 signoff exited with status 0.
 Its closing line: Not a sign-off. Schematic of sky130_fd_sc_hd__clkbuf_4, sky130_fd_sc_hd__buf_2, sky130_fd_sc_hd__buf_4, sky130_fd_sc_hd__inv_2, sky130_fd_sc_hd__buf_1 and 10 more; runs in build/views/tacet/spec
@@ -102,16 +112,18 @@ Extracted: from `signoff run signoff/tacet.toml`, verdict PASS, in `build/signof
 
 signoff's netlist column reads schematic on the schematic side and configured, schematic on the extracted side.
 
+These inputs have changed since that sign-off run: `build/layout/cdac.gds`, `build/layout/comparator.gds`, `build/layout/dac_switch.gds`, `build/layout/sample_tg.gds`, `build/layout/top_switch.gds`, `build/rtl/tacet_cosim.vvp`, `build/xschem/bias.spice`, `build/xschem/cdac.spice`, `build/xschem/comparator.spice`, `build/xschem/dac_switch.spice`, `build/xschem/sample_tg.spice`, `build/xschem/tia_amp.spice`, `build/xschem/tia_feedback.spice`, `build/xschem/top_switch.spice`.
+
 The schematic run takes no mismatch sample, so these rows are left out: sndr, sndr_stretch, dac_half_step, dac_carry_dnl, dac_gain, comparator_trip, comparator_trip_sigma, top_pedestal, comparator_noise_draw, tia_offset, converter_offset, converter_offset_sigma, dead_zone, model_cpu.
 
 | Row | Limit | Unit | Schematic tt | Schematic ss_cold | Schematic ff_hot | Extracted tt | Extracted ss_cold | Extracted ff_hot | Schematic status | Extracted status |
 |---|---|---|---|---|---|---|---|---|---|---|
-| agreement | at most 1.5 | LSB | 0 | 1 | 0 | 0 | 0.625 | 0 | met on the schematic | met on the schematic |
-| linearity_tt | at most 3 | LSB | 0.5 |  |  | 5.684e-14 |  |  | met on the schematic | met on the schematic |
-| linearity | at most 3 | LSB | 0.5 | 0.5 | 0.5 | 5.684e-14 | 0.125 | 0.5 | met on the schematic | met on the schematic |
-| gain_error (stretch) | no limit | % | 0.6622 | 10.55 | -10.6 | 0.7996 | 10.55 | -10.6 | measured on the schematic (stretch) | measured on the schematic (stretch) |
-| offset_error (stretch) | no limit | LSB | 6.375 | 5.375 | 7.625 | 4.25 | 4.375 | 5.625 | measured on the schematic (stretch) | measured on the schematic (stretch) |
-| power | at most 0.9 | mW | 0.4741 |  |  | 0.4783 |  |  | met on the schematic | met on the schematic |
+| agreement | at most 1.5 | LSB | 0.375 | 0 | 0.25 | 0.625 | 0 | 0.875 | met on the schematic | met on the schematic |
+| linearity_tt | at most 3 | LSB | 0.5625 |  |  | 0.4375 |  |  | met on the schematic | met on the schematic |
+| linearity | at most 3 | LSB | 0.5625 | 0.75 | 0 | 0.4375 | 0.75 | 0.5625 | met on the schematic | met on the schematic |
+| gain_error | no limit | % | 0.6107 | 10.55 | -10.74 | 0.5764 | 10.55 | -10.65 | measured on the schematic (stretch) | measured on the schematic (stretch) |
+| offset_error | no limit | LSB | 6.547 | 5.25 | 7.625 | 7.578 | 6.5 | 8.797 | measured on the schematic (stretch) | measured on the schematic (stretch) |
+| power | at most 0.9 | mW | 0.5256 |  |  | 0.5301 |  |  | met on the schematic | met on the schematic |
 | half_step | at least 0.45, at most 0.55 | LSB | 0.5 | 0.5 | 0.5 | 0.5 | 0.5 | 0.5 | met on the schematic | met on the schematic |
-| msb_settling | at most 0.1 | LSB | 0.0001138 | 0.0002276 | 0.001707 | 0.001138 | 0.001138 | 0.0005689 | met on the schematic | met on the schematic |
-| sndr_typical | at least 66 | dB | 73.37 |  |  | 73.69 |  |  | met on the schematic | met on the schematic |
+| msb_settling | at most 0.1 | LSB | 0.0001138 | 0.0005689 | 0.0005689 | 0.0003413 | 0.0008533 | 0.0002844 | met on the schematic | met on the schematic |
+| sndr_typical | at least 66 | dB | 74.86 |  |  | 74.96 |  |  | met on the schematic | met on the schematic |
