@@ -4,7 +4,7 @@
 // each vector MSB first. The outputs take two vectors because the Icarus shim of d_cosim
 // carries at most 32 bits a port, and loops forever on a change above bit 31.
 module tacet_cosim (
-    input  logic [2:0]  ins,
+    input  logic [12:0] ins,
     output logic [13:0] controls,
     output logic [30:0] results
 );
@@ -15,7 +15,7 @@ module tacet_cosim (
     logic [4:0]  count;
 
     tacet_ctrl ctrl (
-        .clk(ins[2]), .rst_n(ins[1]), .cmp(ins[0]),
+        .clk(ins[12]), .rst_n(ins[11]), .cmp(ins[10]), .period(ins[9:0]),
         .sample, .sample_top, .cmp_clk, .d, .d_half, .y, .code, .count, .valid
     );
 

@@ -1,14 +1,16 @@
 `timescale 1ps/1ps
 
-// Conversion control of the TACET SAR. One conversion is 64 cycles of CLK: 36 cycles
-// of sampling, ten bit trials MSB first, then 18 repeat firings of the comparator on
-// the frozen residue with the terminating unit moved up by half an LSB. At cycle 0 of
-// the next conversion the code, the count of ones and Y = max(0, 16*code + 8 + E(count))
-// are registered and VALID pulses for one cycle.
+// Conversion control of the TACET SAR. One conversion is P cycles of CLK, with P read
+// from PERIOD at cycle 0 and raised to 64 when below it: P - 28 cycles of sampling, ten
+// bit trials MSB first, then 18 repeat firings of the comparator on the frozen residue
+// with the terminating unit moved up by half an LSB. At cycle 0 of the next conversion
+// the code, the count of ones and Y = max(0, 16*code + 8 + E(count)) are registered and
+// VALID pulses for one cycle.
 module tacet_ctrl (
     input  logic        clk,
     input  logic        rst_n,
     input  logic        cmp,
+    input  logic [9:0]  period,
     output logic        sample,
     output logic        sample_top,
     output logic        cmp_clk,
@@ -22,10 +24,8 @@ module tacet_ctrl (
 
     `include "estimate_table.svh"
 
-    localparam logic [5:0] LAST_SAMPLE = 6'd35;
-    localparam logic [5:0] FIRST_TRIAL = 6'd36;
-    localparam logic [5:0] LAST_TRIAL  = 6'd45;
-    localparam logic [5:0] LAST_CYCLE  = LAST_TRIAL + 6'(ESTIMATE_REPEATS);
+    localparam logic [9:0] SHORTEST = 10'd64;
+    localparam logic [9:0] FIRINGS  = 10'(10 + ESTIMATE_REPEATS);
 
     // Reset synchroniser
     // RST_N clears everything at once but is released through two flops, so no
@@ -42,10 +42,29 @@ module tacet_ctrl (
 
     assign run_n = reset_pipe[1];
 
+    // Conversion length
+    // PERIOD is taken at the edge that ends cycle 0. Cycle 0 compares against nothing that
+    // depends on P, so the new length holds from cycle 1, and a change at any other time
+    // waits for the next conversion.
+    logic [9:0] cycles;
+    logic [9:0] cycle;
+    logic [9:0] last_sample, first_trial, last_trial, last_cycle;
+
+    always_ff @(posedge clk or negedge run_n) begin
+        if (!run_n)
+            cycles <= SHORTEST;
+        else if (cycle == '0)
+            cycles <= period < SHORTEST ? SHORTEST : period;
+    end
+
+    assign last_cycle  = cycles - 10'd1;
+    assign first_trial = cycles - FIRINGS;
+    assign last_sample = first_trial - 10'd1;
+    assign last_trial  = first_trial + 10'd9;
+
     // Cycle counter and phases
-    logic [5:0] cycle;
-    logic       fire_enable;
-    logic       top_open;
+    logic fire_enable;
+    logic top_open;
 
     always_ff @(posedge clk or negedge run_n) begin
         if (!run_n) begin
@@ -53,20 +72,20 @@ module tacet_ctrl (
             sample      <= 1'b1;
             fire_enable <= 1'b0;
         end else begin
-            cycle       <= cycle + 6'd1;
-            sample      <= cycle < LAST_SAMPLE || cycle == LAST_CYCLE;
-            fire_enable <= cycle >= LAST_SAMPLE && cycle != LAST_CYCLE;
+            cycle       <= cycle == last_cycle ? '0 : cycle + 10'd1;
+            sample      <= cycle < last_sample || cycle == last_cycle;
+            fire_enable <= cycle >= last_sample && cycle != last_cycle;
         end
     end
 
     // The top plate opens half a cycle before the bottom plates, so its flop runs
-    // on the falling edge. top_open clears again at the falling edge of cycle 36,
+    // on the falling edge. top_open clears again at the falling edge of the first trial,
     // when SAMPLE is already low, so the gate below cannot pulse.
     always_ff @(negedge clk or negedge run_n) begin
         if (!run_n)
             top_open <= 1'b0;
         else
-            top_open <= cycle == LAST_SAMPLE;
+            top_open <= cycle == last_sample;
     end
 
     assign sample_top = sample & ~top_open;
@@ -83,8 +102,8 @@ module tacet_ctrl (
 
     always_comb begin
         trial = '0;
-        if (cycle >= FIRST_TRIAL && cycle <= LAST_TRIAL)
-            trial = 10'b10_0000_0000 >> (cycle - FIRST_TRIAL);
+        if (cycle >= first_trial && cycle <= last_trial)
+            trial = 10'b10_0000_0000 >> (cycle - first_trial);
     end
 
     // Y = max(0, 16*code + 8 + E); E(0) is below -8 when the table's range is above
@@ -114,14 +133,14 @@ module tacet_ctrl (
             valid  <= 1'b0;
         end else begin
             valid <= 1'b0;
-            if (cycle == LAST_SAMPLE) begin
+            if (cycle == last_sample) begin
                 d <= 10'b10_0000_0000;
             end else if (trial != '0) begin
                 // the decision clears the bit on trial when VIN is below the DAC
                 d <= (cmp ? d : d & ~trial) | (trial >> 1);
-                if (cycle == LAST_TRIAL)
+                if (cycle == last_trial)
                     d_half <= 1'b1;
-            end else if (cycle == LAST_CYCLE) begin
+            end else if (cycle == last_cycle) begin
                 y      <= cmp ? y_if_one : y_if_zero;
                 code   <= d;
                 count  <= ones_final;

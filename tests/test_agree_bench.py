@@ -54,6 +54,23 @@ def test_channel_deck_takes_this_runs_models_corner_and_currents(tmp_path):
     assert lines.index(".param vdd=1.8 vrefp=1.3 vrefn=0.4 vmid=0.85") < len(lines) - 3
 
 
+def test_channel_deck_inlines_its_body(tmp_path):
+    body = DECK.split("\n", 1)[1].replace(".end\n", "")
+    root, sample = project(tmp_path, "TACET channel\n.param period=64\n.include channel_body.spice\n.end\n")
+    (root / "benches" / "channel_body.spice").write_text(body)
+    lines = agree_bench.channel_deck(root, sample).splitlines()
+
+    assert lines[:2] == ["TACET channel", ".param period=64"]
+    assert f".include {sample.folder / 'spice' / 'tacet.spice'}" in lines
+    assert lines.index(".param vdd=1.8 vrefp=1.3 vrefn=0.4 vmid=0.85") < len(lines) - 3
+
+
+def test_channel_deck_without_its_body_is_refused(tmp_path):
+    root, sample = project(tmp_path, "TACET channel\n.include channel_body.spice\n.end\n")
+    with pytest.raises(BenchError, match="channel_body.spice is missing"):
+        agree_bench.channel_deck(root, sample)
+
+
 def test_spice_levels_get_the_root_written_out(tmp_path):
     root, sample = project(tmp_path)
     agree_bench.channel_deck(root, sample)

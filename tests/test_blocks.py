@@ -270,7 +270,7 @@ def test_sar_trip_trial_reads_level_decision_and_pedestal():
 
 
 def test_decision_decks_and_the_channel_share_one_integration():
-    channel = (ROOT / "benches" / "channel.sp").read_text().splitlines()
+    channel = (ROOT / "benches" / "channel_body.spice").read_text().splitlines()
     assert blocks.DECISION_OPTIONS in channel
     ceiling = [line.split()[-1] for line in channel if line.startswith(".tran")]
     assert ceiling == ["1n"] and blocks.DECISION_MAX_STEP == 1e-9

@@ -28,7 +28,9 @@ TRIP_PASSES = 3
 # A residue this far from the repeat threshold must fire the same way every time
 CLEAR_LSB = 0.05
 
-# Lines of the channel deck that this bench replaces
+# Lines of the channel deck that this bench replaces. The deck sets P and includes its
+# body from beside it, which holds the include of the SPICE levels.
+BODY_LINE = re.compile(r"^\.include\s+([\w.-]+\.spice)\s*$", re.MULTILINE)
 INCLUDE_LINE = re.compile(r"^\.include\s+\.\./spice/tacet\.spice\s*$", re.MULTILINE)
 END_LINE = re.compile(r"^\.end\s*$", re.MULTILINE)
 
@@ -44,7 +46,8 @@ def channel_deck(root, sample):
     the later .param wins.
     """
     root = Path(root)
-    text = (root / CHANNEL_DECK).read_text()
+    deck = root / CHANNEL_DECK
+    text = BODY_LINE.sub(lambda match: body(deck.parent / match.group(1)), deck.read_text())
     if len(INCLUDE_LINE.findall(text)) != 1 or len(END_LINE.findall(text)) != 1:
         raise BenchError(f"{CHANNEL_DECK} must include ../spice/tacet.spice once and end once")
 
@@ -61,6 +64,12 @@ def channel_deck(root, sample):
     overrides = [f".param vdd={sample.vdd:.6g} vrefp={sample.vrefp:.6g} vrefn={sample.vrefn:.6g} vmid={sample.vmid:.6g}",
                  " ".join([".param"] + [f"i{share}={current:.6g}" for share, current in currents().items()])]
     return END_LINE.sub(lambda _: "\n".join(overrides + [".end"]), text)
+
+
+def body(path):
+    if not path.is_file():
+        raise BenchError(f"{path} is missing")
+    return path.read_text().rstrip("\n")
 
 
 def start_channel(root, sample):

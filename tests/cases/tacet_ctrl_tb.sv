@@ -13,7 +13,7 @@ module tacet_ctrl_tb;
     string            path;
     int               file, fields, steps = 0, failures = 0, unknown = 0;
 
-    tacet_cosim dut (.ins({clk, rst_n, cmp}), .controls(outs[44:31]), .results(outs[30:0]));
+    tacet_cosim dut (.ins({clk, rst_n, cmp, 10'd64}), .controls(outs[44:31]), .results(outs[30:0]));
 
     initial begin
         if (!$value$plusargs("vectors=%s", path))
