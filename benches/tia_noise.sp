@@ -1,4 +1,4 @@
-TACET TIA noise: input current noise at 125 kHz and integrated output noise, both ranges
+TACET TIA noise: input current noise at 125 kHz and 8.2 kHz and integrated output noise, both ranges
 
 * Include
 .include spice/tia.spice
@@ -70,6 +70,11 @@ foreach range_bit 1 0
   set in_value = "$&in_pa"
   set z_125k_value = "$&z_125k"
 
+  * spot noise at 8.2 kHz, where the pilot tone sits at P = 1023
+  noise v(out) ipd lin 1 8.2k 8.2k
+  let in_8k_pa = inoise_spectrum*1e12
+  set in_8k_value = "$&in_8k_pa"
+
   * feedback resistor alone (body and head) over 120 to 130 kHz, input-referred, against 4kT/R
   noise v(out) ipd lin 3 120k 130k 1
   if $range_bit = 1
@@ -89,11 +94,13 @@ foreach range_bit 1 0
   set z_kohm_value = "$&z_kohm"
   if $range_bit = 1
     echo "in_high_pa = $in_value"
+    echo "in_high_8k_pa = $in_8k_value"
     echo "vout_noise_high_uv = $vout_value"
     echo "rf_high_noise_ratio = $rf_ratio_value"
     echo "z_high_kohm = $z_kohm_value"
   else
     echo "in_low_pa = $in_value"
+    echo "in_low_8k_pa = $in_8k_value"
     echo "vout_noise_low_uv = $vout_value"
     echo "rf_low_noise_ratio = $rf_ratio_value"
     echo "z_low_kohm = $z_kohm_value"
