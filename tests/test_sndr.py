@@ -22,11 +22,38 @@ def sine(frequency, amplitude=AMPLITUDE, phase=0.0):
 # Constants
 def test_tone_and_band():
     assert TONE == 131.25e3
-    assert sndr.tone_frequency(1e6) == 256.25e3
+    assert sndr.tone_frequency(1e6) == 262.5e3
     low, high = sndr.band_edges()
     assert low == pytest.approx(114.583e3, abs=1)
     assert high == pytest.approx(135.417e3, abs=1)
     assert high - low == pytest.approx(sndr.SAMPLE_RATE / 24)
+
+
+@pytest.mark.parametrize("period", [64, 65, 96, 100, 512, 1023])
+def test_tone_and_band_follow_the_period(period):
+    fs = 32e6 / period
+    assert sndr.sample_rate(period) == pytest.approx(fs, rel=1e-15)
+    assert sndr.tone_frequency(sndr.sample_rate(period)) == pytest.approx(fs / 4 + fs / 80, rel=1e-14)
+    low, high = sndr.band_edges(sndr.sample_rate(period))
+    assert (low + high) / 2 == pytest.approx(fs / 4, rel=1e-14)
+    assert high - low == pytest.approx(fs / 24, rel=1e-12)
+
+
+def test_the_specification_rate_is_exact():
+    assert sndr.sample_rate(64) == 500e3 == sndr.SAMPLE_RATE
+    assert sndr.tone_frequency(sndr.sample_rate(64)) == 131.25e3
+
+
+def test_tone_at_the_slowest_rate_measures_in_its_own_band():
+    fs = sndr.sample_rate(1023)
+    tone = sndr.tone_frequency(fs)
+    time = np.arange(sndr.SAMPLES) / fs
+    record = AMPLITUDE * np.sin(2 * np.pi * tone * time) + np.random.default_rng(4).normal(0, 1.0, sndr.SAMPLES)
+    expected = 10 * math.log10(AMPLITUDE ** 2 / 2 / (1.0 / 12))
+    assert sndr.sndr_db(record, fs, tone=tone) == pytest.approx(expected, abs=0.3)
+    assert sndr.sndr_db(record, fs) == pytest.approx(expected, abs=0.3)
+    with pytest.raises(ValueError, match="outside the band"):
+        sndr.sndr_db(record, tone=tone)
 
 
 # Window

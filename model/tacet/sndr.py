@@ -4,9 +4,16 @@ import math
 
 import numpy as np
 
-SAMPLE_RATE = 500e3
 SAMPLES = 2 ** 14
-TONE_OFFSET = 6.25e3
+
+# Conversion rate: P cycles of the 32 MHz clock, from 64 (the specification's 500 kS/s) to 1023
+CLOCK = 32e6
+FASTEST_PERIOD = 64
+SLOWEST_PERIOD = 1023
+
+# The pilot tone sits at fs/4 + fs/80
+TONE_NUMERATOR = 21
+TONE_DENOMINATOR = 80
 
 # Band edges as fractions of fs, fs/24 wide and centred on fs/4
 BAND_LOW = 1 / 4 - 1 / 48
@@ -20,8 +27,18 @@ BLACKMAN_HARRIS = (0.35875, 0.48829, 0.14128, 0.01168)
 FULL_SCALE = 512
 
 
+def sample_rate(period=FASTEST_PERIOD):
+    """fs (Hz) at PERIOD; a PERIOD below 64 runs at 64, as the logic does."""
+    if isinstance(period, bool) or int(period) != period or not 0 <= period <= SLOWEST_PERIOD:
+        raise ValueError(f"PERIOD must be an integer from 0 to {SLOWEST_PERIOD}, got {period!r}")
+    return CLOCK / max(int(period), FASTEST_PERIOD)
+
+
+SAMPLE_RATE = sample_rate()
+
+
 def tone_frequency(fs=SAMPLE_RATE):
-    return fs / 4 + TONE_OFFSET
+    return fs * TONE_NUMERATOR / TONE_DENOMINATOR
 
 
 def band_edges(fs=SAMPLE_RATE):
