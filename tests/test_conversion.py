@@ -9,6 +9,7 @@ from scipy.stats import norm
 
 from tacet import conversion, sndr, table
 from tacet.conversion import Converter, OutOfRange, TiaTransfer
+from tacet.folding import NoiseSpectrum
 from tacet.table import TableError
 
 CASES = Path(__file__).resolve().parent / "cases"
@@ -203,6 +204,67 @@ def test_model_sndr_repeats_with_its_seed(estimate):
     other = conversion.model_sndr(converter, transfer, 100e3, 0.0, VREFP, VREFN, seed=10)
     assert first[0] == again[0] and np.array_equal(first[1], again[1])
     assert not np.array_equal(first[1], other[1])
+
+
+def test_model_sndr_at_p64_is_the_one_before_the_rate_was_programmable(estimate):
+    # SNDR and Y of this converter and seed from the model before PERIOD was added
+    converter = Converter.ideal(estimate, gain=0.98, offset=1.5, comparator_noise=0.36, sampled_noise=0.15)
+    transfer = conversion.linear_transfer(100e3, 2e-3, VREFN, 10e-6)
+    result, output = conversion.model_sndr(converter, transfer, 100e3, 2e-3, VREFP, VREFN, seed=5, period=64)
+    assert result == 74.27035493888495
+    assert output[:5].tolist() == [83.6875, 701.125, 913.4375, 262.9375, 153.0625]
+
+
+@pytest.mark.parametrize("period", [64, 100, 1023])
+def test_model_sndr_tone_follows_the_period(estimate, period):
+    converter = Converter.ideal(estimate, comparator_noise=0.36, sampled_noise=0.15)
+    transfer = conversion.linear_transfer(100e3, 0.0, VREFN, 10e-6)
+    result, output = conversion.model_sndr(converter, transfer, 100e3, 0.0, VREFP, VREFN, seed=2, period=period)
+    fs = sndr.sample_rate(period)
+    frequency, power = sndr.spectrum(output, fs)
+    assert frequency[np.argmax(power)] == pytest.approx(fs * 21 / 80, abs=fs / sndr.SAMPLES)
+    assert result == pytest.approx(sndr.sndr_db(output, fs), abs=1e-9)
+    assert 70 < result < 80
+
+
+@pytest.mark.parametrize("period", [64, 1023])
+def test_white_tia_record_acts_as_white_sampled_noise(estimate, period):
+    # 2 LSB rms either way, from the TIA's record or from the converter's own draw
+    sigma = 2.0
+    white = NoiseSpectrum.white((sigma * LSB) ** 2 / (100e6 - 1))
+    transfer = conversion.linear_transfer(100e3, 2e-3, VREFN, 10e-6)
+    drawn = Converter.ideal(estimate, gain=0.98, sampled_noise=sigma)
+    recorded = Converter.ideal(estimate, gain=0.98)
+    expected = 10 * math.log10((512 * 10 ** (-1 / 20)) ** 2 / 2 / ((sigma ** 2 + 1 / 12) / 12))
+    for converter, spectrum in ((drawn, None), (recorded, white)):
+        results = [conversion.model_sndr(converter, transfer, 100e3, 2e-3, VREFP, VREFN, seed=seed, period=period,
+                                         tia_noise=spectrum)[0] for seed in range(3)]
+        assert np.mean(results) == pytest.approx(expected, abs=0.4)
+
+
+def test_tia_record_repeats_with_its_seed():
+    white = NoiseSpectrum.white(1e-16)
+    first = conversion.tia_record(white, 5e5, seed=3)
+    assert np.array_equal(first, conversion.tia_record(white, 5e5, seed=3))
+    assert not np.array_equal(first, conversion.tia_record(white, 5e5, seed=4))
+
+
+def test_flicker_lowers_the_sndr_at_the_slowest_rate(estimate):
+    # 1/f noise to 100 MHz that outweighs the quantization; its folded in-band power grows by
+    # about 1.3 dB from P = 64 to P = 1023, and the SNDR falls with it
+    frequency = np.logspace(0, 8, 81)
+    flicker = NoiseSpectrum(frequency, 2 * LSB ** 2 / frequency)
+    converter = Converter.ideal(estimate)
+    transfer = conversion.linear_transfer(100e3, 0.0, VREFN, 10e-6)
+    figures, band = {}, {}
+    for period in (64, 1023):
+        fs = sndr.sample_rate(period)
+        figures[period] = np.mean([conversion.model_sndr(converter, transfer, 100e3, 0.0, VREFP, VREFN, seed=seed,
+                                                         period=period, tia_noise=flicker)[0] for seed in range(3)])
+        band[period] = flicker.band_power(fs, *sndr.band_edges(fs))
+    rise = 10 * math.log10(band[1023] / band[64])
+    assert rise > 1
+    assert figures[64] - figures[1023] == pytest.approx(rise, abs=0.4)
 
 
 # Agreement

@@ -253,3 +253,38 @@ def test_worst_sndr_folder(run):
 def test_printed_figures_of_a_bench(run):
     assert datasheet.printed_figures(run, "tia_noise", "ss_cold")["idd_ua"] == 250.0
     assert datasheet.printed_figures(run, "channel", "ff_hot") is None
+
+
+def write_sweep(folder, levels):
+    folder.mkdir(parents=True, exist_ok=True)
+    lines = ["period,fs_hz,pilot_hz,sndr_db,tia_band_uv"]
+    for period, level in zip((64, 256, 1023), levels):
+        fs = 32e6 / period
+        lines.append(f"{period},{fs:.6g},{fs * 21 / 80:.6g},{level},28.7")
+    (folder / "sndr_periods.csv").write_text("\n".join(lines) + "\n")
+
+
+def test_worst_sweep_for_the_pilot_plot(run):
+    model = run.folder / "spec" / "model"
+    write_sweep(model / "tt", (74.0, 74.1, 73.9))
+    write_sweep(model / "ff_hot_sample_3", (72.0, 72.2, 71.5))
+    write_sweep(model / "ss_cold_sample_1", (71.8, 72.0, 72.1))
+    found = plots.sweeps(run)
+    assert sorted(found) == ["ff_hot sample 3", "ss_cold sample 1", "tt"]
+    assert plots.worst_sweep(found) == "ff_hot sample 3"
+    assert [point.period for point in found["tt"]] == [64, 256, 1023]
+    assert found["tt"][-1].pilot_hz == pytest.approx(8211.14, abs=0.01)
+
+
+def test_missing_or_garbled_sweep_fails(run):
+    with pytest.raises(SheetError, match="holds no"):
+        plots.sweeps(run)
+    folder = run.folder / "spec" / "model" / "tt"
+    write_sweep(folder, (74.0, 74.1, 73.9))
+    path = folder / "sndr_periods.csv"
+    path.write_text(path.read_text().replace("73.9", "7x.9"))
+    with pytest.raises(SheetError, match="cannot read"):
+        plots.sweeps(run)
+    path.write_text("period,sndr_db\n64,74\n")
+    with pytest.raises(SheetError, match="header"):
+        plots.sweeps(run)

@@ -5,6 +5,7 @@ import pytest
 from conftest import ROOT
 from tacet import model_bench, plots
 from tacet.datasheet import SheetError
+from tacet.folding import NoiseSpectrum
 from tacet.model_bench import Sample
 
 LSB = 0.9 / 1024
@@ -29,7 +30,7 @@ def test_sar_model_known_answer(tmp_path):
     assert sar.half_step == 0.49
     assert sar.offset == pytest.approx(2.2e-3 / 0.98 / LSB, rel=1e-9)
     assert sar.comparator_noise == pytest.approx(0.36 / 0.98, rel=1e-12)
-    assert sar.sampled_noise == pytest.approx((120.0 ** 2 + 35.0 ** 2) ** 0.5 * 1e-6 / LSB, rel=1e-9)
+    assert sar.sampled_noise == pytest.approx(35.0e-6 / LSB, rel=1e-9)
 
 
 @pytest.mark.parametrize("trip, pedestal, sign", [(2.0, -0.2, 1), (-2.0, 0.2, -1), (0.5, 1.5, -1)])
@@ -39,12 +40,13 @@ def test_sar_offset_follows_trip_less_pedestal(tmp_path, trip, pedestal, sign):
 
 
 def test_sndr_record_reads_back_and_refuses_a_short_or_garbled_one(tmp_path):
-    found = model_bench.sndr_figures(ROOT, figures(), linear(), sample(tmp_path))
+    found = model_bench.sndr_figures(ROOT, figures(), linear(), white(), sample(tmp_path))
     record = plots.read_record(tmp_path / model_bench.RECORD)
     assert len(record) == 2 ** 14
     assert 66 < found["sndr_db"] < 80
 
     lines = (tmp_path / model_bench.RECORD).read_text().splitlines()
+    assert "500000 Hz (P = 64)" in lines[0]
     (tmp_path / "short.txt").write_text("\n".join(lines[:-1]) + "\n")
     with pytest.raises(SheetError):
         plots.read_record(tmp_path / "short.txt")
@@ -55,9 +57,28 @@ def test_sndr_record_reads_back_and_refuses_a_short_or_garbled_one(tmp_path):
         plots.read_record(tmp_path / "missing.txt")
 
 
+def test_sndr_at_each_period_of_the_sweep(tmp_path):
+    found = model_bench.sndr_figures(ROOT, figures(), linear(), white(), sample(tmp_path))
+    sweep = plots.read_sweep(tmp_path / model_bench.SWEEP)
+    assert [row.period for row in sweep] == list(model_bench.PERIOD_SWEEP)
+    assert sweep[0].sndr_db == pytest.approx(found["sndr_db"], abs=1e-4)
+    assert sweep[-1].sndr_db == pytest.approx(found["sndr_slow_db"], abs=1e-4)
+    assert sweep[-1].pilot_hz == pytest.approx(32e6 / 1023 * 21 / 80, rel=1e-5)
+
+    # white TIA noise of 120 uV puts 1/12 of its power in the band at every rate
+    for row in sweep:
+        assert row.tia_band_uv == pytest.approx(120 / 12 ** 0.5, rel=2e-3)
+    assert found["sampled_noise_lsb"] == pytest.approx((120.0 ** 2 + 35.0 ** 2) ** 0.5 * 1e-6 / LSB, rel=1e-6)
+    assert abs(found["sndr_db"] - found["sndr_slow_db"]) < 1
+
+
 def linear():
     from tacet import conversion
     return conversion.linear_transfer(100e3, 1e-3, 0.4, highest=9e-6, points=40)
+
+
+def white():
+    return NoiseSpectrum.white(120e-6 ** 2 / (100e6 - 1))
 
 
 def test_trip_codes_are_read_sorted_once_each():

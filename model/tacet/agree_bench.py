@@ -131,7 +131,7 @@ def settled_conversions(sar, inputs, trip_search, gain, step):
 def model_results(root, sample):
     """Block figures at this corner, then the three conversions with every noise at zero."""
     figures = model_bench.dac_figures(root, sample)
-    tia, transfer = model_bench.tia_figures(root, sample, highest=max(currents().values()))
+    tia, transfer, _ = model_bench.tia_figures(root, sample, highest=max(currents().values()))
     figures.update(tia)
     figures.update(noise_lsb=0.0, ktc_uv=0.0, trip_mv=0.0, pedestal_mv=0.0)
     sar = model_bench.sar_model(root, figures, sample).quiet()

@@ -364,10 +364,19 @@ class TiaBench:
         currents = [top * index / (TIA_SWEEP_POINTS - 1) for index in range(TIA_SWEEP_POINTS)]
         return currents, [self.output(current)[0] for current in currents]
 
-    def noise(self):
-        """Integrated output noise at zero photocurrent, V rms. Ends the session's use."""
+    def noise(self, spectrum_file=None):
+        """Integrated output noise at zero photocurrent, V rms. Ends the session's use.
+
+        With a file name, the density from the same run (frequency and onoise_spectrum in
+        V/rtHz) is written there, in the deck's folder.
+        """
         self.output(0.0)
-        return integrated_noise(self.session, "v(out)", "ipd", TIA_NOISE_BAND)
+        total = integrated_noise(self.session, "v(out)", "ipd", TIA_NOISE_BAND)
+        if spectrum_file:
+            # The integrated plot is the current one, and the density's plot the one before it
+            self.session.command(f"setplot previous\nset wr_singlescale\nset wr_vecnames\n"
+                                 f"wrdata {spectrum_file} onoise_spectrum")
+        return total
 
 
 class DacBench:

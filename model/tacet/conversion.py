@@ -13,6 +13,9 @@ BITS = control.BITS
 LEVELS = 2 ** BITS
 FEWEST_POINTS = 4
 
+# Stream of the TIA's noise record beside the conversion's own
+TIA_STREAM = 1
+
 
 class OutOfRange(ValueError):
     """A photocurrent outside the range where the TIA's transfer was measured."""
@@ -194,18 +197,30 @@ def tone_inputs(transfer, transimpedance, tia_offset, vrefp, vrefn, phase, dbfs=
     return (transfer(current) - vrefn) / (span / LEVELS)
 
 
-def model_sndr(converter, transfer, transimpedance, tia_offset, vrefp, vrefn, seed):
-    """SNDR (dB) of the pilot tone and the record of Y (LSB), from one seed.
+def model_sndr(converter, transfer, transimpedance, tia_offset, vrefp, vrefn, seed, period=sndr.FASTEST_PERIOD,
+               tia_noise=None):
+    """SNDR (dB) of the pilot tone at PERIOD and the record of Y (LSB), from one seed.
 
     The tone is 21/80 of fs, so without noise the quantization error repeats every 80
     samples and lands on a few bins, and the SNDR then moves with the phase by several dB.
     The converter's own noise dithers it away.
+
+    tia_noise, the TIA's output spectrum (V^2/Hz), is folded at fs and added at the
+    converter's input as a record of its own, drawn from a generator seeded from seed.
     """
+    fs = sndr.sample_rate(period)
     rng = np.random.default_rng(seed)
     phase = rng.uniform(0, 2 * np.pi)
-    inputs = tone_inputs(transfer, transimpedance, tia_offset, vrefp, vrefn, phase)
+    inputs = tone_inputs(transfer, transimpedance, tia_offset, vrefp, vrefn, phase, fs=fs)
+    if tia_noise is not None:
+        inputs = inputs + tia_record(tia_noise, fs, seed) / ((vrefp - vrefn) / LEVELS)
     output = converter.convert(inputs, rng).y_lsb
-    return sndr.sndr_db(output, tone=sndr.tone_frequency()), output
+    return sndr.sndr_db(output, fs, tone=sndr.tone_frequency(fs)), output
+
+
+def tia_record(spectrum, fs, seed, samples=sndr.SAMPLES):
+    """The TIA's sampled output noise (V) at fs, seeded from the conversion's seed."""
+    return spectrum.record(fs, np.random.default_rng([seed, TIA_STREAM]), samples)
 
 
 # Agreement with the transistor channel

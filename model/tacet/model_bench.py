@@ -1,6 +1,7 @@
 """Model bench: the converter's block parameters at one corner and mismatch sample."""
 
 import argparse
+import math
 import os
 import resource
 import sys
@@ -10,7 +11,7 @@ from pathlib import Path
 
 import numpy as np
 
-from . import blocks, conversion, converter, sndr
+from . import blocks, conversion, converter, folding, sndr
 from .converter import SearchError, find_trip
 from .table import TableError, read_table
 from .ngspice import Session, SimulationError, pick, prepare, run_batch
@@ -23,6 +24,13 @@ TABLE = Path("rtl/estimate_table.svh")
 
 # The record of Y behind model.sndr_db, for the datasheet's spectrum
 RECORD = "sndr_record.txt"
+
+# The TIA's output noise density, and the SNDR at these PERIOD values for the datasheet's plot
+# against the pilot frequency. sndr_db is the one at P = 64 and sndr_slow_db the one at 1023.
+TIA_SPECTRUM = "tia_noise.txt"
+PERIOD_SWEEP = (64, 80, 96, 128, 160, 256, 384, 512, 768, 1023)
+SWEEP = "sndr_periods.csv"
+SWEEP_HEADER = "period,fs_hz,pilot_hz,sndr_db,tia_band_uv"
 
 
 class BenchError(RuntimeError):
@@ -172,7 +180,8 @@ def memory_figures(root, sample):
 # TIA and the converter's offset
 
 def tia_figures(root, sample, highest=None):
-    """TIA offset, transimpedance, integrated output noise, and the transfer past the highest current.
+    """TIA offset, transimpedance, integrated output noise and its spectrum, and the transfer past
+    the highest current.
 
     Without highest the sweep reaches past the -1 dBFS tone's peak, set from this TIA's own
     transimpedance and offset.
@@ -187,12 +196,12 @@ def tia_figures(root, sample, highest=None):
         if highest is None:
             highest = conversion.tone_peak_current(transimpedance, offset, sample.vrefp, sample.vrefn)
         currents, outputs = bench.transfer(highest)
-        noise = bench.noise()
+        noise = bench.noise(TIA_SPECTRUM)
     figures = {"tia_offset_mv": offset * 1e3,
                "transimpedance_kohm": transimpedance / 1e3,
                "tia_noise_uv": noise * 1e6,
                "transfer_top_ua": currents[-1] * 1e6}
-    return figures, conversion.TiaTransfer(currents, outputs)
+    return figures, conversion.TiaTransfer(currents, outputs), folding.read_spectrum(sample.folder / TIA_SPECTRUM)
 
 
 def offset_figures(figures, sample):
@@ -207,28 +216,45 @@ def offset_figures(figures, sample):
 def sar_model(root, figures, sample):
     """The SAR at this corner and draw, in LSB at its input, from the block figures.
 
-    The comparator's noise and the sampled noise (TIA and kT/C) are input-referred. Its own
-    offset is the trip point less the pedestal, through G; the TIA's offset stays in the
-    transfer.
+    The comparator's noise and the kT/C noise are input-referred. The TIA's noise is not white,
+    so it comes as a record of its own (conversion.model_sndr). The SAR's own offset is the trip
+    point less the pedestal, through G; the TIA's offset stays in the transfer.
     """
     gain = figures["dac_gain"]
     weights = [figures[f"w{bit}_lsb"] for bit in range(blocks.BITS)]
-    sampled = np.hypot(figures["tia_noise_uv"], figures["ktc_uv"]) * 1e-6 / sample.lsb
     offset = converter.sar_offset(figures["trip_mv"] * 1e-3, figures["pedestal_mv"] * 1e-3, gain, sample.lsb)
-    return conversion.Converter(weights, figures["half_step_lsb"], gain, offset,
-                                figures["noise_lsb"] / gain, sampled, read_table(Path(root) / TABLE))
+    return conversion.Converter(weights, figures["half_step_lsb"], gain, offset, figures["noise_lsb"] / gain,
+                                figures["ktc_uv"] * 1e-6 / sample.lsb, read_table(Path(root) / TABLE))
 
 
-def sndr_figures(root, figures, transfer, sample):
+def sndr_figures(root, figures, transfer, spectrum, sample):
+    """SNDR at every PERIOD of the sweep, with the TIA's noise folded at each rate.
+
+    The record of Y at P = 64 and the sweep itself are written to the sample's folder.
+    """
     sar = sar_model(root, figures, sample)
-    sndr_db, record = conversion.model_sndr(sar, transfer, figures["transimpedance_kohm"] * 1e3,
-                                            figures["tia_offset_mv"] * 1e-3, sample.vrefp, sample.vrefn,
-                                            sample.seed)
-    np.savetxt(sample.folder / RECORD, record, fmt="%.4f",
-               header=f"Y in LSB, {len(record)} samples at {sndr.SAMPLE_RATE:g} Hz, pilot tone at "
-                      f"{sndr.tone_frequency():g} Hz, seed {sample.seed}; SNDR {sndr_db:.3f} dB")
+    arguments = (sar, transfer, figures["transimpedance_kohm"] * 1e3, figures["tia_offset_mv"] * 1e-3,
+                 sample.vrefp, sample.vrefn, sample.seed)
+    rows = []
+    for period in PERIOD_SWEEP:
+        fs = sndr.sample_rate(period)
+        sndr_db, record = conversion.model_sndr(*arguments, period=period, tia_noise=spectrum)
+        band = spectrum.band_power(fs, *sndr.band_edges(fs))
+        rows.append((period, fs, sndr.tone_frequency(fs), sndr_db, math.sqrt(band) * 1e6))
+        if period == sndr.FASTEST_PERIOD:
+            np.savetxt(sample.folder / RECORD, record, fmt="%.4f",
+                       header=f"Y in LSB, {len(record)} samples at {fs:g} Hz (P = {period}), pilot tone at "
+                              f"{sndr.tone_frequency(fs):g} Hz, seed {sample.seed}; SNDR {sndr_db:.3f} dB")
+    lines = [SWEEP_HEADER] + [f"{period},{fs:.6g},{pilot:.6g},{value:.4f},{band:.4f}"
+                              for period, fs, pilot, value, band in rows]
+    sample.write(SWEEP, "\n".join(lines) + "\n")
+
+    by_period = {row[0]: row for row in rows}
+    fast, slow = by_period[sndr.FASTEST_PERIOD], by_period[sndr.SLOWEST_PERIOD]
+    sampled = math.hypot(figures["tia_noise_uv"], figures["ktc_uv"]) * 1e-6 / sample.lsb
     return {"sar_offset_lsb": sar.offset, "comparator_noise_input_lsb": sar.comparator_noise,
-            "sampled_noise_lsb": sar.sampled_noise, "sndr_db": sndr_db}
+            "sampled_noise_lsb": sampled, "tia_band_uv": fast[4], "tia_band_slow_uv": slow[4],
+            "sndr_db": fast[3], "sndr_slow_db": slow[3]}
 
 
 def cpu_seconds():
@@ -270,10 +296,10 @@ def main(argv=None):
         else:
             figures = dac_figures(root, sample)
             figures.update(comparator_figures(root, sample))
-            tia, transfer = tia_figures(root, sample)
+            tia, transfer, spectrum = tia_figures(root, sample)
             figures.update(tia)
             figures.update(offset_figures(figures, sample))
-            figures.update(sndr_figures(root, figures, transfer, sample))
+            figures.update(sndr_figures(root, figures, transfer, spectrum, sample))
     except (BenchError, SimulationError, SearchError, TableError, OSError, ValueError) as error:
         print(f"model bench cannot run: {error}", file=sys.stderr)
         return 1

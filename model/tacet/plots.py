@@ -1,7 +1,9 @@
 """Datasheet plots from a signoff run folder."""
 
 import argparse
+import csv
 import sys
+from dataclasses import dataclass
 from pathlib import Path
 
 from . import model_bench, sndr
@@ -14,6 +16,7 @@ NOISE_ROWS = {"high": "tia_noise_high", "low": "tia_noise_low"}
 LOOP_CASES = ("zero_closed", "zero_open", "full_closed", "full_open")
 SPOT_HZ = 125e3
 CORNER_COLOURS = {"tt": "tab:green", "ss_cold": "tab:blue", "ff_hot": "tab:red"}
+PILOT_TICKS_KHZ = (8, 10, 20, 50, 100, 130)
 
 
 def read_columns(path, names):
@@ -209,27 +212,111 @@ def read_record(path):
 def plot_spectrum(run, out):
     folder, worst_figure = worst_sndr_folder(run)
     record = read_record(folder / model_bench.RECORD)
-    frequency, power = sndr.dbfs_spectrum(record)
-    measured = sndr.sndr_db(record, tone=sndr.tone_frequency())
+    fs = sndr.sample_rate(sndr.FASTEST_PERIOD)
+    tone = sndr.tone_frequency(fs)
+    frequency, power = sndr.dbfs_spectrum(record, fs)
+    measured = sndr.sndr_db(record, fs, tone=tone)
     if abs(measured - worst_figure.value) > 0.01:
         raise SheetError(f"{folder}: the record gives {measured:.3f} dB, the run printed {worst_figure.value:.3f} dB")
 
     figure, axes = new_figure(1, 1, f"Output spectrum at the worst draw, behavioural model, {worst_figure.where}", run)
     axis = axes[0][0]
     axis.plot([value / 1e3 for value in frequency], power, color="tab:blue", linewidth=0.6)
-    low, high = (edge * sndr.SAMPLE_RATE / 1e3 for edge in (sndr.BAND_LOW, sndr.BAND_HIGH))
+    low, high = (edge / 1e3 for edge in sndr.band_edges(fs))
     axis.axvspan(low, high, color="tab:orange", alpha=0.15, label=f"fs/24 band, SNDR {measured:.1f} dB")
-    axis.set_xlim(0, sndr.SAMPLE_RATE / 2e3)
+    axis.set_xlim(0, fs / 2e3)
     axis.set_ylim(-160, 5)
     axis.set_xlabel("Frequency (kHz)")
     axis.set_ylabel("Power per bin (dBFS), 4-term Blackman-Harris")
-    axis.set_title(f"2^14 samples, -1 dBFS pilot tone at {sndr.tone_frequency() / 1e3:g} kHz", fontsize=10)
+    axis.set_title(f"2^14 samples, -1 dBFS pilot tone at {tone / 1e3:g} kHz", fontsize=10)
     axis.grid(True, alpha=0.3)
     axis.legend(loc="upper right", fontsize=8)
     return save(figure, Path(out) / "spectrum.png", run)
 
 
-PLOTS = {"sndr": plot_sndr, "spectrum": plot_spectrum, "noise": plot_noise, "loop": plot_loop}
+@dataclass(frozen=True)
+class SweepPoint:
+    period: int
+    fs_hz: float
+    pilot_hz: float
+    sndr_db: float
+    tia_band_uv: float
+
+
+def read_sweep(path):
+    """The model bench's SNDR at each PERIOD of its sweep."""
+    path = Path(path)
+    try:
+        text = path.read_text()
+    except OSError as error:
+        raise SheetError(f"{path}: {error.strerror}") from None
+    lines = list(csv.reader(text.splitlines()))
+    if not lines or ",".join(lines[0]) != model_bench.SWEEP_HEADER:
+        raise SheetError(f"{path}: the header must be {model_bench.SWEEP_HEADER}")
+    points = []
+    for number, fields in enumerate(lines[1:], start=2):
+        try:
+            period, fs_hz, pilot_hz, sndr_db, tia_band_uv = fields
+            points.append(SweepPoint(int(period), float(fs_hz), float(pilot_hz), float(sndr_db), float(tia_band_uv)))
+        except ValueError:
+            raise SheetError(f"{path}:{number}: cannot read {','.join(fields)!r}") from None
+    if len(points) < 2 or any(not sndr.FASTEST_PERIOD <= point.period <= sndr.SLOWEST_PERIOD for point in points):
+        raise SheetError(f"{path}: two periods or more from {sndr.FASTEST_PERIOD} to {sndr.SLOWEST_PERIOD} expected")
+    return points
+
+
+def sweeps(run):
+    """Each model bench run's sweep, by its place (tt, ff_hot sample 3)."""
+    folder = run.folder / "spec" / "model"
+    found = {}
+    for path in sorted(folder.glob(f"*/{model_bench.SWEEP}")):
+        where = path.parent.name.replace("_sample_", " sample ")
+        found[where] = read_sweep(path)
+    if not found:
+        raise SheetError(f"{folder} holds no {model_bench.SWEEP}: the model bench did not run there")
+    return found
+
+
+def worst_sweep(found):
+    """The place whose sweep reaches the lowest SNDR."""
+    return min(found, key=lambda name: min(point.sndr_db for point in found[name]))
+
+
+def plot_pilot(run, out):
+    found = sweeps(run)
+    where = worst_sweep(found)
+    worst_points = found[where]
+
+    figure, axes = new_figure(1, 1, "SNDR against the pilot frequency, behavioural model", run)
+    axis = axes[0][0]
+    for name, points in found.items():
+        if name != where:
+            axis.semilogx([point.pilot_hz / 1e3 for point in points], [point.sndr_db for point in points],
+                          color="lightgrey", linewidth=0.8)
+    axis.semilogx([point.pilot_hz / 1e3 for point in worst_points], [point.sndr_db for point in worst_points], "o-",
+                  color="tab:red", label=f"worst draw, {where}")
+    for point in (worst_points[0], worst_points[-1]):
+        axis.annotate(f"P = {point.period}", (point.pilot_hz / 1e3, point.sndr_db), textcoords="offset points",
+                      xytext=(0, -14), ha="center", fontsize=8)
+
+    levels = [point.sndr_db for points in found.values() for point in points]
+    limit = run.config.rows.get("sndr")
+    if limit is not None and limit.minimum is not None:
+        axis.axhline(limit.minimum, linestyle="-", color="grey", label=f"limit {limit.minimum:g} dB")
+        levels.append(limit.minimum)
+    axis.set_ylim(min(levels) - 2, max(levels) + 1)
+    axis.set_title(f"-1 dBFS tone at fs*21/80, fs = 32 MHz/P, TIA noise folded at each fs ({len(found)} runs)",
+                   fontsize=10)
+    axis.set_xticks(PILOT_TICKS_KHZ, [f"{tick:g}" for tick in PILOT_TICKS_KHZ])
+    axis.set_xlabel("Pilot frequency (kHz)")
+    axis.set_ylabel("SNDR in fs/24 band (dB)")
+    axis.grid(True, which="both", alpha=0.3)
+    axis.legend(loc="lower right", fontsize=8)
+    return save(figure, Path(out) / "sndr_pilot.png", run)
+
+
+PLOTS = {"sndr": plot_sndr, "spectrum": plot_spectrum, "noise": plot_noise, "loop": plot_loop, "pilot": plot_pilot}
+DEFAULT_PLOTS = ("sndr", "spectrum", "noise", "loop")
 
 
 def main(argv=None):
@@ -238,7 +325,7 @@ def main(argv=None):
     parser.add_argument("--run", required=True, help="a signoff run folder (build/signoff/NAME)")
     parser.add_argument("--limits", default="signoff/tacet.toml", help="its configuration")
     parser.add_argument("--out", required=True, help="folder for the PNG files")
-    parser.add_argument("--plot", nargs="+", choices=list(PLOTS), default=list(PLOTS))
+    parser.add_argument("--plot", nargs="+", choices=list(PLOTS), default=list(DEFAULT_PLOTS))
     try:
         arguments = parser.parse_args(argv)
         run = read_run(arguments.run, arguments.limits)

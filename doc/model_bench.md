@@ -1,6 +1,6 @@
 # Model bench
 
-The model bench measures the block parameters that the behavioural model of the converter takes, at each corner and mismatch sample, and then converts the pilot tone with them and prints the SNDR. The parameters are the DAC's steps, the comparator's trip point and noise, the top plate's pedestal, the array's kT/C, and the TIA's offset, transimpedance, DC transfer and integrated output noise. From these it also works out the converter's offset and the dead zone that a negative offset leaves at the bottom of the high range.
+The model bench measures the block parameters that the behavioural model of the converter takes, at each corner and mismatch sample, and then converts the pilot tone with them and prints the SNDR at the specification's rate (P = 64) and at the slowest rate (P = 1023). The parameters are the DAC's steps, the comparator's trip point and noise, the top plate's pedestal, the array's kT/C, and the TIA's offset, transimpedance, DC transfer and integrated output noise. From these it also works out the converter's offset and the dead zone that a negative offset leaves at the bottom of the high range.
 
 It is the command bench `model` in `signoff/tacet.toml`, which runs `PYTHONPATH=model build/venv/bin/python -m tacet.model_bench` once for each sample (seeds 1 to 8) at tt, ss_cold and ff_hot. Each run writes its decks into signoff's run folder, includes `$SIGNOFF_HEADER` and `$SIGNOFF_NETLIST` in them, and drives ngspice one command at a time over a pipe, so that the trip point search can pick its next trial. A failed simulation, a failed measure or an unreadable figure stops the run with a non-zero exit. The decks are in `model/tacet/blocks.py`, the static arithmetic in `model/tacet/converter.py`, the conversion in `model/tacet/conversion.py` and the SNDR measurement in `model/tacet/sndr.py`.
 
@@ -9,7 +9,7 @@ It is the command bench `model` in `signoff/tacet.toml`, which runs `PYTHONPATH=
 | `dac.sp` | the `sar` subcircuit of `spice/sar.spice` (dac_switch, cdac, top_switch, comparator and their kit buffers), input at mid-scale through 100 ohm | `w9_lsb` to `w0_lsb`, `half_step_lsb`, `dac_gain`, `dnl_512_lsb` to `dnl_2_lsb`, `carry_dnl_lsb` |
 | `trip.sp` | comparator, SR latch of kit NOR gates, top_switch and cdac with the SAR's clock and top-plate buffers, every bottom plate on one bench source through 10 ohm | `trip_mv`, `pedestal_mv`, `ktc_uv` |
 | `noise.sp` | `benches/comparator_noise.sp` itself, with the run's header and cells in front | `noise_lsb` |
-| `tia.sp` | TIA in the high range, loaded with the sampling switch and the CDAC: DC points, a DC sweep past the tone's peak, and .noise | `tia_offset_mv`, `transimpedance_kohm`, `transfer_top_ua`, `tia_noise_uv` |
+| `tia.sp` | TIA in the high range, loaded with the sampling switch and the CDAC: DC points, a DC sweep past the tone's peak, and .noise | `tia_offset_mv`, `transimpedance_kohm`, `transfer_top_ua`, `tia_noise_uv`, and the output noise density in `tia_noise.txt` |
 
 References come through 10 ohm with 10 nF of decoupling and controls through 50 ohm with 100 ps edges, as in the channel bench. Every deck runs with `reltol=3e-4`, because steps read on the floating top plate moved by up to 0.1 LSB with the time step at the default tolerance.
 
@@ -43,13 +43,15 @@ A negative offset leaves a dead zone: photocurrents up to -offset·LSB/R_T read 
 
 The TIA deck takes its operating point at zero photocurrent and at 0.8 µA, which give the offset (OUT - VREFN at zero current) and the transimpedance. The tone's peak current follows from these two figures, as below, and the deck then sweeps the photocurrent in 25 equal steps from zero to 5 % past that peak. At ff_hot the peak is near 9.7 µA, above the high range's 8 µA full scale, so the sweep ends near 10 µA (`transfer_top_ua`). The model interpolates the sweep with a monotone cubic and refuses any current outside it, so a tone can never run onto a transfer that was not simulated.
 
-The same deck then runs .noise at zero current, on the sparse solver because KLU gives wrong noise results, and integrates OUT from 1 Hz to 100 MHz (`tia_noise_uv`, the tia_noise bench's figure). Sampling folds all of it into the first Nyquist band, so it enters the model as white noise on each sample.
+The same deck then runs .noise at zero current, on the sparse solver because KLU gives wrong noise results, and integrates OUT from 1 Hz to 100 MHz (`tia_noise_uv`, the tia_noise bench's figure). The density of that run, ten points a decade, is written to `tia_noise.txt` in the run's folder.
+
+Sampling folds the whole density into 0 to fs/2. The model takes it as a power law between the analysis points and adds, for each bin of the record, the power of every image that lands there (S(f + k·fs) and S(k·fs − f) for every k). The total is kept at any fs, so white noise still puts 1/12 of its power into the fs/24 band. The first eight images are folded bin by bin and the rest on a grid of 64 points across 0 to fs/2, where the density is smooth over one fs. The folded density, with a complex Gaussian for each bin, gives a record of 2^14 samples (`folding.py`), which is added to the converter's input. Its seed is the sample's seed with a second stream of its own, so the tone's phase and the converter's draws are the ones they were before the TIA noise got a record of its own. `tia_band_uv` and `tia_band_slow_uv` give the folded TIA noise in the band at P = 64 and 1023.
 
 The array's kT/C (`ktc_uv`) is taken in the trip deck at its operating point, with top_switch closed: the noise of TOP against the bottom plates, integrated from 1 Hz to 100 GHz. The charge on the array freezes when top_switch opens, and it depends only on that difference. TOP alone read 128 µV, nearly all of it the bench's 10 ohm plate driver moving TOP and the plates together, which leaves the charge as it is. Against the plates it reads 35.7 µV at tt, close to kT/C of the 2.7 pF array.
 
 ## Conversion
 
-`model/tacet/conversion.py` converts in LSB at the converter's input. A sample of VIN (the TIA's transfer at the photocurrent) gets one draw of the sampled noise, the TIA's and kT/C together, and the SAR's own offset. At each firing the DAC level is
+`model/tacet/conversion.py` converts in LSB at the converter's input. A sample of VIN (the TIA's transfer at the photocurrent, with the TIA's noise record added) gets one draw of the kT/C noise, which is white, and the SAR's own offset. At each firing the DAC level is
 
     L = ( Σ w_k·d_k + w_half·d_half ) / G
 
@@ -59,13 +61,19 @@ The comparator's noise from the noise deck is referred to TOP, so it enters divi
 
 ## SNDR
 
-The tone is 2^14 samples at fs/4 + 6.25 kHz (131.25 kHz at 500 kS/s), -1 dBFS of the converter's span and centred in it. As an ADC tester would, the bench sets the photocurrent from the transimpedance and offset that it measured at that corner:
+PERIOD sets P, the 32 MHz clock cycles of one conversion, so fs = 32 MHz/P. The tone sits at fs·21/80 (fs/4 + fs/80) and the band is fs/24 wide around fs/4, both relative to fs. At P = 64 that is 131.25 kHz in a band from 114.6 kHz to 135.4 kHz at 500 kS/s, and at P = 1023 it is 8.21 kHz in a band from 7.17 kHz to 8.47 kHz at 31.28 kS/s.
+
+The tone is 2^14 samples, -1 dBFS of the converter's span and centred in it. As an ADC tester would, the bench sets the photocurrent from the transimpedance and offset that it measured at that corner:
 
     I(t) = ( span/2 + 10^(-1/20)·span/2·sin(2π·f·t + φ) - V_offset ) / R_T
 
-with a phase φ and every noise draw from one fixed seed (the sample's number, 0 for the nominal draw). The record of Y in LSB is windowed with the 4-term Blackman-Harris window, and the SNDR is the power of the tone's main lobe (±4 bins) against every other bin of the fs/24 band centred on fs/4, 114.6 kHz to 135.4 kHz. The record lands in `sndr_record.txt` in the run's folder, for the datasheet's spectrum.
+with a phase φ and every noise draw from one fixed seed (the sample's number, 0 for the nominal draw). The record of Y in LSB is windowed with the 4-term Blackman-Harris window, and the SNDR is the power of the tone's main lobe (±4 bins) against every other bin of the band.
+
+The bench converts the tone at ten values of P from 64 to 1023 (64, 80, 96, 128, 160, 256, 384, 512, 768 and 1023) with the same seed, so only the folded TIA noise differs between them. It prints the SNDR at P = 64 as `sndr_db` and at P = 1023 as `sndr_slow_db`, and writes every point to `sndr_periods.csv` in the run's folder (P, fs, the tone's frequency, the SNDR and the TIA's noise in the band), for the datasheet's plot against the pilot frequency. The plot (`python -m tacet.plots --plot pilot`) draws the sweep of the worst corner and draw into `sndr_pilot.png`, with every other run in grey. The record of Y at P = 64 lands in `sndr_record.txt`, for the datasheet's spectrum. The sweep adds about 1.3 CPU-seconds to a sample.
 
 Without noise the tone's 21/80 of fs would make the quantization error repeat every 80 samples, and the SNDR would move with the phase by several dB. The converter's own noise spreads it, so the figure stands for the channel. A record with no window reads 18 dB, because 2^14 samples hold 4300.8 periods.
+
+A user with a pilot at f_p picks P so that f_p lies between fs/4 + fs/144 + (5/3)·fs/2^14 and fs/4 + fs/48 − 5·fs/2^14. The tone's third harmonic folds to fs/4 − 3δ for a tone at fs/4 + δ, so the lower bound keeps that harmonic's lobe one bin below the band, and the upper bound keeps the tone's own lobe one bin inside it. `pilot.usable_periods(f_p)` lists the P that serve a pilot, and `pilot.serves(P, f_p)` checks one. Every pilot from 8.5 kHz to 128 kHz has at least three, for example 65, 66 and 67 at 128 kHz.
 
 ## Agreement bench
 
