@@ -61,6 +61,12 @@ comparator-memory: all $(VENV)/done
 table-range: $(VENV)/done
 	$(VENV)/bin/python -m tacet.table_range
 
+# The SNDR of an ideal array with the estimate applied N conversions late, N = 0, 4, 8 and 24,
+# at each corner's comparator noise
+.PHONY: delayed-estimate
+delayed-estimate: $(VENV)/done
+	$(VENV)/bin/python -m tacet.delayed_estimate
+
 # The trip point through the SAR's own switches at codes 0, 511 and 512, at every locked corner.
 # Each corner searches its three codes side by side.
 .PHONY: trip-codes

@@ -267,6 +267,47 @@ def test_flicker_lowers_the_sndr_at_the_slowest_rate(estimate):
     assert figures[64] - figures[1023] == pytest.approx(rise, abs=0.4)
 
 
+# Delayed estimate
+def test_delayed_estimate_at_zero_is_y(estimate):
+    result = Converter.ideal(estimate, comparator_noise=0.36, sampled_noise=0.15).convert(
+        ramp(5000), np.random.default_rng(6))
+    delayed = conversion.delayed_y(result, estimate, 0)
+    assert np.array_equal(delayed, result.y)
+    low = Converter.ideal(estimate, comparator_noise=0.36).convert(np.full(200, 0.1), np.random.default_rng(1))
+    assert np.array_equal(conversion.delayed_y(low, estimate, 0), low.y)
+    assert low.y.min() == 0
+
+
+@pytest.mark.parametrize("delay", [1, 4, 24])
+def test_delayed_estimate_averages_with_the_one_n_conversions_earlier(estimate, delay):
+    result = Converter.ideal(estimate, comparator_noise=0.36).convert(ramp(300), np.random.default_rng(2))
+    entries = np.array(estimate.entries)[result.count]
+    delayed = conversion.delayed_y(result, estimate, delay)
+    assert len(delayed) == 300 - delay
+    for index in (0, 17, 299 - delay):
+        now = index + delay
+        expected = max(0.0, 16 * result.code[now] + 8 + (entries[now] + entries[index]) / 2)
+        assert delayed[index] == expected
+
+
+def test_delayed_estimate_shapes_the_residue(estimate):
+    # With N = 4 the residue is shaped by (1 - z^-4)/2, which has a notch at fs/4
+    converter = Converter.ideal(estimate, comparator_noise=0.36)
+    vin = 512 + 300 * np.sin(2 * np.pi * 0.2371 * np.arange(sndr.SAMPLES + 4))
+    result = converter.convert(vin, np.random.default_rng(3))
+    error = conversion.delayed_y(result, estimate, 4) / 16 - vin[4:]
+    _, power = sndr.spectrum(error, windowed=False)
+    quarter = sndr.SAMPLES // 4
+    assert power[quarter - 50:quarter + 50].mean() < power[quarter // 2 - 50:quarter // 2 + 50].mean()
+
+
+@pytest.mark.parametrize("delay", [-1, 2.5, True, 10])
+def test_delayed_estimate_refusals(estimate, delay):
+    result = Converter.ideal(estimate).convert(ramp(10))
+    with pytest.raises(ValueError):
+        conversion.delayed_y(result, estimate, delay)
+
+
 # Agreement
 def test_quiet_conversions_of_three_photocurrents(estimate):
     # 0.8 uA at 100 kOhm is 91.02 LSB, close above code 91

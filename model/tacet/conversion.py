@@ -223,6 +223,28 @@ def tia_record(spectrum, fs, seed, samples=sndr.SAMPLES):
     return spectrum.record(fs, np.random.default_rng([seed, TIA_STREAM]), samples)
 
 
+# Delayed estimate
+
+def delayed_y(conversions, table, delay):
+    """Y (1/16 LSB) with the estimate applied through (1 + z^-N)/2, N conversions late.
+
+    This is eq. 5 of "8fJ/Step Bandpass ADC With Digitally Assisted NTF Re-Configuration"
+    (Section II.A). Only the estimate is delayed, not the code: each result takes the mean of
+    its own estimate and the one N conversions earlier, which shapes the residue by
+    (1 - z^-N)/2. The first N conversions have no earlier estimate, so the row comes back N
+    shorter. At N = 0 this is Y as the logic forms it. Results may fall on half steps.
+    """
+    if isinstance(delay, bool) or int(delay) != delay or delay < 0:
+        raise ValueError(f"the delay must be a whole number of conversions, got {delay!r}")
+    delay = int(delay)
+    if delay >= len(conversions.code):
+        raise ValueError(f"a delay of {delay} leaves nothing of {len(conversions.code)} conversions")
+    estimate = np.array(table.entries, dtype=np.int64)[conversions.count]
+    code = np.asarray(conversions.code, dtype=np.int64)[delay:]
+    twice = 2 * (STEPS_PER_LSB * code + STEPS_PER_LSB // 2) + estimate[delay:] + estimate[:len(estimate) - delay]
+    return np.maximum(twice, 0) / 2
+
+
 # Agreement with the transistor channel
 
 def quiet_inputs(transfer, currents, vrefp, vrefn):

@@ -218,4 +218,4 @@ Install what is missing, build everything, run the Python tests and the whole si
 
     bash .ci/run
 
-The Python package (`model/tacet`) needs numpy and scipy, and pytest for its tests. The build installs them in `build/venv`. `make pytest` runs the Python tests alone, `make layout` draws every cell of `layout/` into `build/layout/CELL.gds`, `make layout-picture` redraws the layout pictures with KLayout's Python module, `make cdac-couplings` prints the extracted array's couplings to TOP bit by bit, `make comparator-couplings` prints the extracted comparator's couplings to TAIL, `make tia-noise-trace` writes the TIA's noise device by device in both ranges at tt and ff_hot into `build/tia_noise_trace/table.md` (`TRACE_CORNERS` chooses the corners), `make trip-codes` searches the comparator's trip point through the real switches at codes 0, 511 and 512 at every corner, `make comparator-memory` runs the memory search at tt, `make flow` takes the logic through the stock OpenROAD flow into `build/flow`, `make crossings` runs the crossings, and `make views` runs the drawn cells' rows and the channel's benches on the schematics and writes the [views document](doc/views.md) beside the last sign-off of each configuration (`VIEWS_CONFIGS` chooses the configurations and `VIEWS_JOBS` the cores). After a sign-off, `make datasheet` rewrites the generated tables of the datasheet and this file from `build/signoff/*/spec/values.csv` and redraws the plots, with matplotlib, which it installs in the venv.
+The Python package (`model/tacet`) needs numpy and scipy, and pytest for its tests. The build installs them in `build/venv`. `make pytest` runs the Python tests alone, `make layout` draws every cell of `layout/` into `build/layout/CELL.gds`, `make layout-picture` redraws the layout pictures with KLayout's Python module, `make cdac-couplings` prints the extracted array's couplings to TOP bit by bit, `make comparator-couplings` prints the extracted comparator's couplings to TAIL, `make tia-noise-trace` writes the TIA's noise device by device in both ranges at tt and ff_hot into `build/tia_noise_trace/table.md` (`TRACE_CORNERS` chooses the corners), `make trip-codes` searches the comparator's trip point through the real switches at codes 0, 511 and 512 at every corner, `make delayed-estimate` prints the SNDR with the residue estimate applied N conversions late (N = 0, 4, 8 and 24) at each corner's comparator noise, `make comparator-memory` runs the memory search at tt, `make flow` takes the logic through the stock OpenROAD flow into `build/flow`, `make crossings` runs the crossings, and `make views` runs the drawn cells' rows and the channel's benches on the schematics and writes the [views document](doc/views.md) beside the last sign-off of each configuration (`VIEWS_CONFIGS` chooses the configurations and `VIEWS_JOBS` the cores). After a sign-off, `make datasheet` rewrites the generated tables of the datasheet and this file from `build/signoff/*/spec/values.csv` and redraws the plots, with matplotlib, which it installs in the venv.

@@ -226,6 +226,28 @@ The extracted cell keeps its 56 devices, and its wiring went from 121.1 fF to 12
 | sndr_db | 74.440 | 74.427 |
 | cpu_s | 42.3 | 41.9 |
 
+**The TIA's flicker noise hardly reaches the band at the slowest rate.** With PERIOD programmable, the model folds the TIA's output noise density at each fs instead of drawing it as white noise of one sigma. The tia_noise bench reads the high range's input noise at 0.419 pA/rtHz at 125 kHz and 0.445 pA/rtHz at 8.2 kHz at tt (1.63 and 2.22 pA/rtHz in the low range), yet the TIA's noise in the band hardly moves between P = 64 and P = 1023:
+
+| Corner | In-band TIA noise, P = 64 | P = 1023 | sndr_db (P = 64) | sndr_slow_db (P = 1023) |
+|---|---|---|---|---|
+| tt, nominal draw | 28.697 µV | 28.708 µV | 74.81 dB | 74.80 dB |
+| ff_hot, nominal draw | 33.346 µV | 33.356 µV | 73.05 dB | 73.05 dB |
+| ff_hot, worst of 8 draws (sample 4) | 33.441 µV | 33.451 µV | 72.89 dB | 72.90 dB |
+
+Most of the 99.4 µV at tt lies far above any band (half of its power above 4 MHz, a quarter above 30 MHz), and it folds evenly, so 1/12 of it lands in the band at every rate. Near 8 kHz the density itself gives only about 1.6 µV over the 1.3 kHz band. A 1/f density also puts the same power into any band of fixed ratio, and the fs/24 band around fs/4 always spans 13:11, so the flicker gains nothing as the band moves down. The figures come from `signoff sim signoff/tacet.toml model --corner tt --samples 0` and `--corner ff_hot --samples 8 -j 2`. The tone's samples are the same at every P, because it sits at a fixed share of fs, so the SNDR at each P differs only by the folded TIA noise. Before the change the same tt run gave 74.96 dB with the white draw. The in-band noise is the same, and the 0.15 dB comes from a different draw of the noise.
+
+**The delayed estimate loses SNDR at every N.** The residue paper ("8fJ/Step Bandpass ADC With Digitally Assisted NTF Re-Configuration", Section II.A, eq. 5) applies its estimate through (1 + z⁻ᴺ)/2, N conversions late, which shapes the residue by (1 − z⁻ᴺ)/2 with notches at multiples of fs/N. The logic cancels the residue outright (N = 0). `conversion.delayed_y` forms Y the paper's way on a row of conversions, and `make delayed-estimate` compares the two on an ideal array with each corner's comparator noise and the model bench's sampled noise, with the committed table and six fixed seeds:
+
+```
+Ideal array, committed table (sigma_tt 0.3614 LSB, c = 0.625 LSB), -1 dBFS tone at P = 64, mean of 6 seeds
+corner   sigma  sampled  N = 0     N = 4     N = 8     N = 24    loss at N = 4, 8, 24
+ss_cold  0.289  0.119       75.63     75.30     74.45     70.89  0.3, 1.2, 4.7 dB
+tt       0.366  0.146       74.22     73.92     73.03     69.68  0.3, 1.2, 4.5 dB
+ff_hot   0.446  0.172       72.43     72.11     71.43     68.58  0.3, 1.0, 3.8 dB
+```
+
+The N = 0 column is `make table-range`'s c = 0.625 column. With N above zero the residue is no longer cancelled but shaped, and the part of it that leaks into the band beside the notch at fs/4 costs more than the filter saves on the estimate's own error. The leak grows with N, because the band then spans more of the shaping's period (at N = 24 a whole one, which lets in half the residue's power). The delayed estimate therefore stays out of the logic.
+
 ## Comparator
 
 The drawn comparator has an 11/0.4 input pair in four fingers, 1/0.3 latch NMOS and the first build's PMOS, precharge and output devices. On the extracted layout comparator_noise gives 0.361, 0.286 and 0.431 LSB at tt, ss_cold and ff_hot, and the trip point's spread from mismatch is estimated at 3.0 mV (sigma) against 7.2 mV for the first build.
