@@ -162,7 +162,7 @@ clean:
 # Datasheet tables and plots from the last sign-off of both configurations (signoff run, or bash .ci/run).
 .PHONY: datasheet
 SHEET_DOCS ?= doc/datasheet.md README.md
-SHEET_PLOTS ?= noise loop sndr spectrum
+SHEET_PLOTS ?= noise loop sndr pilot spectrum
 
 SHEET_CONFIGS ?= tacet comparator cdac dac_switch top_switch sample_tg
 

@@ -288,3 +288,22 @@ def test_missing_or_garbled_sweep_fails(run):
     path.write_text("period,sndr_db\n64,74\n")
     with pytest.raises(SheetError, match="header"):
         plots.sweeps(run)
+
+
+# Rate tables
+def test_periods_table_follows_fs():
+    lines = datasheet.periods_block([])
+    assert table_line(lines, "64") == ["64", "500.00", "131.250", "114.58 to 135.42", "128.52 to 135.26"]
+    assert table_line(lines, "1023")[1:3] == ["31.28", "8.211"]
+
+
+def test_power_against_period_from_both_rates(run):
+    slow = run.folder / "spec" / "channel_slow" / "tt"
+    slow.mkdir(parents=True)
+    (slow / "run.log").write_text("power_mw = 0.58\n")
+    lines = datasheet.rate_power_block([run])
+
+    # 0.6 mW at 500 kS/s and 0.58 at 333.3 kS/s: 0.54 mW fixed and 0.12 nJ a conversion
+    assert table_line(lines, "64")[1:3] == ["0.6", "not run"]
+    assert table_line(lines, "96")[1] == "0.58"
+    assert float(table_line(lines, "1023")[1]) == pytest.approx(0.54 + 0.12e-9 * 1e3 * 32e6 / 1023, rel=1e-3)

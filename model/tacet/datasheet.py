@@ -12,6 +12,8 @@ import tomllib
 from dataclasses import dataclass
 from pathlib import Path
 
+from . import pilot, sndr
+
 MODULE_COMMAND = "python -m tacet.datasheet"
 
 VALUES_HEADER = ["row", "where", "value", "unit", "netlist"]
@@ -502,8 +504,55 @@ def power_verdict(channel, logic, logic_text, limit):
     return f"{together}, within the specification's {limit} mW."
 
 
+# Rate blocks
+RATE_TABLE_PERIODS = (64, 65, 67, 96, 128, 192, 256, 384, 512, 768, 1023)
+SLOW_PERIOD = 96
+SLOW_BENCH = "channel_slow"
+POWER_PERIODS = (64, 96, 128, 256, 512, 1023)
+
+
+def periods_block(runs):
+    """fs, the tone, its band and the pilot frequencies that each P serves; no run is read."""
+    lines = []
+    for period in RATE_TABLE_PERIODS:
+        fs = sndr.sample_rate(period)
+        low, high = sndr.band_edges(fs)
+        served = pilot.pilot_range(period)
+        lines.append([str(period), f"{fs / 1e3:.2f}", f"{sndr.tone_frequency(fs) / 1e3:.3f}",
+                      f"{low / 1e3:.2f} to {high / 1e3:.2f}", f"{served[0] / 1e3:.2f} to {served[1] / 1e3:.2f}"])
+    return table(["P", "fs (kS/s)", "Tone (kHz)", "Band (kHz)", "Pilot served (kHz)"], lines)
+
+
+def rate_power_block(runs):
+    """The channel's power at P = 64 and at the slower rate, and the line through them."""
+    run, _ = find_row(runs, POWER_ROW)
+    corners = list(run.config.corners)
+    measured = {}
+    for corner in corners:
+        fast = printed_value(printed_figures(run, "channel", corner), "power_mw")
+        slow = printed_value(printed_figures(run, SLOW_BENCH, corner), "power_mw")
+        measured[corner] = (fast, slow)
+
+    # A fixed part and a part per conversion: power = static + energy * fs
+    lines = []
+    for period in POWER_PERIODS:
+        cells = []
+        for corner in corners:
+            fast, slow = measured[corner]
+            if fast is None or slow is None:
+                cells.append("not run")
+                continue
+            fs_fast, fs_slow = sndr.sample_rate(64), sndr.sample_rate(SLOW_PERIOD)
+            energy = (fast - slow) / (fs_fast - fs_slow)
+            cells.append(number(slow + energy * (sndr.sample_rate(period) - fs_slow)))
+        source = {64: "channel, power_mw", SLOW_PERIOD: f"{SLOW_BENCH}, power_mw"}.get(period, "the line through both")
+        lines.append([str(period), *cells, source])
+    return [describe_run(run), ""] + table(["P", *[f"{corner} (mW)" for corner in corners], "Source"], lines)
+
+
 # Marker blocks
-BLOCKS = {"results": results_block, "summary": summary_block, "offset": offset_block, "power": power_block}
+BLOCKS = {"results": results_block, "summary": summary_block, "offset": offset_block, "power": power_block,
+          "periods": periods_block, "rate_power": rate_power_block}
 
 
 def rewrite(text, blocks, command):
