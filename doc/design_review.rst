@@ -1,7 +1,7 @@
 Design review
 =============
 
-The plan was reviewed before any design work by reviewers who had no part in it and were given only the requirements and the plan. Every finding below was shown with a failing case. A second reading of the plan and the specification, with nothing simulated, added cases C1 and C2. A reading of the first build added B1 to B9 (B7 to B9 are its minor findings), and the mismatch benches of the drawn comparator found D1 and D2. A reading of the second build and one more reviewer of the plan's next part (the table's range, the programmable pilot-tone frequency, the SAR core's layout) added E1 to E9. E7 to E9 concern the drawn SAR core and are covered. E1 to E4 are covered by the table's range, the wider upper PMOS of dac_switch, the comparator's mirrored tracks and Y's clamp. E5 and E6 belong to the programmable rate, which is not built yet. A reading of the drawn SAR core, and one more reviewer of the TIA's layout plan, added F1 to F8. F1, F2 and F8 are covered, and F3 to F7 belong to the datasheet's mismatch rows and the TIA's layout, which are not built yet. The table keeps the failing case, its severity, the fix, and the test or run that covers it. Where nothing covers a fix yet, the table says so and why.
+The plan was reviewed before any design work by reviewers who had no part in it and were given only the requirements and the plan. Every finding below was shown with a failing case. A second reading of the plan and the specification, with nothing simulated, added cases C1 and C2. A reading of the first build added B1 to B9 (B7 to B9 are its minor findings), and the mismatch benches of the drawn comparator found D1 and D2. A reading of the second build and one more reviewer of the plan's next part (the table's range, the programmable pilot-tone frequency, the SAR core's layout) added E1 to E9. E7 to E9 concern the drawn SAR core and are covered. E1 to E4 are covered by the table's range, the wider upper PMOS of dac_switch, the comparator's mirrored tracks and Y's clamp, and E5 and E6 by the programmable rate's benches and its rule for P. A reading of the drawn SAR core, and one more reviewer of the TIA's layout plan, added F1 to F8. F1, F2 and F8 are covered, and F3 to F7 belong to the datasheet's mismatch rows and the TIA's layout, which are not built yet. The table keeps the failing case, its severity, the fix, and the test or run that covers it. Where nothing covers a fix yet, the table says so and why.
 
 .. list-table::
    :header-rows: 1
@@ -141,12 +141,12 @@ The plan was reviewed before any design work by reviewers who had no part in it 
      - The slower rate was to run on transistors at tt alone, while the specification's benches reach both ends of the temperature range.
      - minor
      - The slower channel at P near 96 at every corner.
-     - Not covered yet. The programmable rate is not built.
+     - The channel_slow bench converts the three photocurrents at P = 96 on the transistor channel (extracted SAR core) at tt, ss_cold and ff_hot, and the row linearity_slow holds their line to 3 LSB. The row power_slow prints its power.
    * - E6
      - With δ = fs/144 exactly, the third harmonic folds onto the band's lower edge and half of its window lobe counts as in-band distortion.
      - minor
      - 3δ at least fs/48 + 5 bins, which still leaves three integer P at 128 kHz.
-     - Not covered yet. The programmable rate is not built.
+     - The datasheet's rule for P, from the model's function that lists the usable P for a pilot frequency. Its tests refuse a P whose third harmonic's lobe reaches the band and find at least three P for every pilot from 8.5 to 128 kHz (65, 66 and 67 at 128 kHz). The model bench's SNDR at P = 1023 (row sndr_slow) converts the tone at fs·21/80 at every corner and draw.
    * - E7
      - At ff_hot the array is 2.03 pF, so 50 fF of top-plate parasitics give G = 0.976, below the plan's 0.98 (the second build measured 0.975).
      - minor

@@ -100,3 +100,26 @@ def test_quick_search_agrees_with_every_period():
     for pilot_hz in (8.2e3, 8.5e3, 12345.6, 64e3, 82.222e3, 128e3, 131.25e3, 135e3):
         every = [period for period in ALL_PERIODS if pilot.serves(period, pilot_hz)]
         assert pilot.usable_periods(pilot_hz) == every
+
+
+def sndr_with_third_harmonic(period, pilot_hz):
+    """SNDR of a -1 dBFS tone with a third harmonic at -60 dBc and white noise near 90 dB below it."""
+    fs = sndr.sample_rate(period)
+    time = np.arange(sndr.SAMPLES) / fs
+    amplitude = sndr.FULL_SCALE * 10 ** (-1 / 20)
+    record = amplitude * (np.sin(2 * np.pi * pilot_hz * time) + 1e-3 * np.sin(6 * np.pi * pilot_hz * time))
+    record += np.random.default_rng(7).normal(0, 0.02, sndr.SAMPLES)
+    tone = round(pilot_hz / (fs / sndr.SAMPLES)) * fs / sndr.SAMPLES
+    return sndr.sndr_db(record, fs, tone)
+
+
+def test_third_harmonic_counts_in_band_below_the_rule_and_not_at_it():
+    period = 100
+    fs = sndr.sample_rate(period)
+    lowest = pilot.pilot_range(period)[0]
+    clear = sndr_with_third_harmonic(period, lowest)
+    on_edge = sndr_with_third_harmonic(period, fs / 4 + fs / 144)
+
+    # at delta = fs/144 half the harmonic's lobe falls in the band, and -60 dBc then sets the SNDR
+    assert clear > 75
+    assert on_edge < 66

@@ -10,7 +10,7 @@ TACET is a low-noise monitor-photodiode channel for optical-link transceiver chi
  2 pF | tia_amp      |       +-------------+         +-------+--------+        | top_switch | VMID->| INP        |       +----------+
  (PD) | bias         |                                       | D[9:0], D_HALF  +------------+       +-----+------+            |
       +--------------+                                       |                                            | CMP_CLK           |
-        CLK, RST_N ----------------------------------> tacet_ctrl (SystemVerilog, d_cosim in ngspice) <----+-------------------+
+ CLK, RST_N, PERIOD[9:0] ----------------------------> tacet_ctrl (SystemVerilog, d_cosim in ngspice) <----+-------------------+
                                                         Y[14:0], CODE[9:0], COUNT[4:0], VALID
 ```
 
@@ -185,12 +185,13 @@ The four planted faults are patches in `tests/faults/`: a reversed comparator se
 | VREFN_TIA | in | analog | TIA non-inverting input, 0.40 V from the VREFN source through its own resistance |
 | VMID | in | analog | 0.85 V: top-plate reset, comparator reference and the half-LSB level |
 | CLK, RST_N | in | digital | 32 MHz clock, active-low reset |
+| PERIOD[9:0] | in | digital | clock cycles of one conversion, P, from 64 to 1023 (a value below 64 runs at 64) |
 | Y[14:0] | out | digital | result in 1/16 LSB, Y = max(0, 16·CODE + 8 + E(COUNT)) |
 | CODE[9:0] | out | digital | the plain 10-bit SAR code |
 | COUNT[4:0] | out | digital | ones among the 18 repeat firings |
 | VALID | out | digital | one-cycle strobe when Y, CODE and COUNT are new |
 
-One conversion takes 64 clock cycles (2 µs): 36 cycles of sampling, ten bit trials, and 18 repeat firings with the terminating unit at VMID.
+One conversion takes P clock cycles: P − 28 cycles of sampling, ten bit trials, and 18 repeat firings with the terminating unit at VMID. The specification's mode is P = 64 (2 µs, 500 kS/s, a pilot tone at 131.25 kHz). A slower P moves the sample rate, the pilot tone at fs·21/80, its fs/24 band and its harmonics together, down to 31.3 kS/s and 8.21 kHz at P = 1023. The logic reads PERIOD at cycle 0 of each conversion, so a change takes effect at the next conversion. The [datasheet](doc/datasheet.md) gives the rule for choosing P from a pilot frequency, so that the tone's third harmonic stays out of the band, with a table of P, the SNDR against the pilot frequency and the power against P.
 
 ## Views
 

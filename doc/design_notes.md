@@ -415,3 +415,9 @@ The search resolves 0.018 LSB, and memories of 0.015 LSB came at the 100 ps ceil
 
 **CI's critical path.** Before this change CI took 30.5 minutes on 8 cores, and its critical path was the agreement bench at ff_hot, which ran about 250 s of parameter decks before it started its channel. The bench now starts the channel first and runs its decks beside it, the small configurations run beside tacet.toml, and the Python tests run beside the sign-off. The channel's own cost stays about where it was, because gear costs 1.3 times the defaults' iterations and the new dac_switch layout takes 19 % off each one. In the CI run that this document's figures come from (`bash .ci/run` in a clean clone with an empty HOME, on 8 cores), the whole run took 30 min 39 s (14:09:25 to 14:40:04), and the tacet configuration's spec folder was written from 14:10:31 to 14:38:56. The channel's own CPU time, which the agreement bench now prints, was 1,265, 1,186 and 1,200 s at tt, ss_cold and ff_hot. The 24 model bench samples take the cores for the first three minutes, and the three channels and the agreement bench's three channels then set the end. signoff raises no bench's time-out by itself, and a run of the agreement bench on a more loaded machine went past its 30 minutes, so the two longest benches carry `minutes = 60`.
 
+
+**The slower channel adds about a third of a channel's work for each of its runs.** At P = 96 only the sampling phase grows, from 36 to 68 cycles, so the question was what a microsecond of sampling costs against one of the trials and firings. We ran the channel deck at P = 64 and at P = 96 at tt, alone on the machine, with a breakpoint every 0.25 µs and `rusage time` at each (`stop when time > T`, `resume`, on a copy of the run.sp that `signoff sim signoff/tacet.toml channel_slow --corner tt` wrote). A quarter microsecond of sampling took 720 time points and 15 to 18 CPU-s, and one that holds the trials and the repeat firings took 1,330 to 1,630 points and 40 to 52 CPU-s. Within a sampling cycle about 60 of the 90 points crowd the two clock edges, and the rest are the 1 ns ceiling. So a conversion at P = 64 costs about 240 CPU-s, and one at P = 96 about 70 CPU-s more, and the slower channel's run costs about 1.25 channel runs.
+
+The plan expected the extracted cells to force small time steps. They do not. Over the first 1.2 µs the drawn core took 4,414 time points (846 rejected, 13,017 iterations) and the schematic core 4,407 (842, 12,966), but 56 against 38 CPU-s of analysis, because each point costs more. The extracted SAR holds about 810 transistors, 616 of them in the eleven dac_switch cells (56 each, against 45 in the schematic, since every finger is a device), and loading the devices takes two thirds of the time. PERIOD therefore reaches the logic's input bridge directly instead of through ten kit buffers, which would have added 40 transistors to every channel step.
+
+Two solver settings were tried on the same 1.2 µs (CPU-s of analysis, same time points within 3): KLU 52 s against 56, device bypass 44 s, both 34 s. Bypass reuses a device's last evaluation while its terminal voltages move less than reltol and vntol. With it the channel at P = 64 (`signoff sim signoff/tacet.toml channel --corner tt,ss_cold,ff_hot -j 3` on a copy with `bypass=1` in the option line, against the CI run of 024a455) kept every code apart from the 10 % conversion at ff_hot, whose b0 trial sits 0.12 LSB from its level (code 90 with no ones against 89 with 18), and moved the counts of the 90 % conversions whose residue lies within 0.04 LSB of the threshold (0 against 9 ones at tt, 0 against 14 at ff_hot). At tt the agreement would have read 1.25 LSB against 0.625. A setting that moves decisions at that distance has not been checked against the 100 ps reference, so the channel keeps the decision setting as it was. KLU stopped two CDAC draws on a time step too small, so the channel does not use it either.
