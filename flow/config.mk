@@ -26,8 +26,10 @@ $(foreach lib,$(SLOW_LIB_FILES) $(FAST_LIB_FILES),$(if $(wildcard $(lib)),,$(err
 export HOLD_SLACK_MARGIN = 0.1
 
 # Floorplan
-export DIE_AREA = 0 0 100 100
-export CORE_AREA = 10 10 90 90
+# The core grew from 80 to 90 um a side with PERIOD's counter and register. At 80 um the
+# cells filled 94 % of it after clock tree synthesis and detailed routing took 30 minutes.
+export DIE_AREA = 0 0 110 110
+export CORE_AREA = 10 10 100 100
 export PLACE_DENSITY = 0.6
 
 export NUM_CORES ?= 2

@@ -15,6 +15,15 @@ set_load 0.01 [all_outputs]
 set_input_delay -clock clk -clock_fall -max 8.0 [get_ports cmp]
 set_input_delay -clock clk -clock_fall -min 0.0 [get_ports cmp]
 
+# PERIOD is a static setting from the user's register, driven by a kit buffer as RANGE is, and
+# taken once a conversion at the end of cycle 0. A register on CLK would launch it at the rising
+# edge, so its clock-to-output and wire get half the cycle. Hold is cut as for RST_N, because a
+# change caught an edge early is read one conversion sooner at most, and a mix of old and new
+# bits still runs at 64 or more after the clamp inside.
+set_driving_cell -lib_cell sky130_fd_sc_hd__buf_1 -pin X [get_ports {period[*]}]
+set_input_delay -clock clk 15.6 [get_ports {period[*]}]
+set_false_path -hold -from [get_ports {period[*]}]
+
 # RST_N is asynchronous and released through the two-flop synchroniser inside, so its
 # removal check is cut and only the recovery check is kept.
 set_input_delay -clock clk 0.0 [get_ports rst_n]

@@ -25,7 +25,14 @@ module tacet_ctrl (
     `include "estimate_table.svh"
 
     localparam logic [9:0] SHORTEST = 10'd64;
-    localparam logic [9:0] FIRINGS  = 10'(10 + ESTIMATE_REPEATS);
+
+    // Cycles left in the conversion after the current one, at each step of the sequence
+    localparam logic [9:0] AT_CYCLE_0     = 10'd1023;
+    localparam logic [9:0] AT_CYCLE_1     = 10'd1022;
+    localparam logic [9:0] AT_LAST_SAMPLE = 10'(10 + ESTIMATE_REPEATS);
+    localparam logic [9:0] AT_MSB_TRIAL   = AT_LAST_SAMPLE - 10'd1;
+    localparam logic [9:0] AT_LSB_TRIAL   = 10'(ESTIMATE_REPEATS);
+    localparam logic [9:0] AT_LAST_CYCLE  = 10'd0;
 
     // Reset synchroniser
     // RST_N clears everything at once but is released through two flops, so no
@@ -43,38 +50,42 @@ module tacet_ctrl (
     assign run_n = reset_pipe[1];
 
     // Conversion length
-    // PERIOD is taken at the edge that ends cycle 0. Cycle 0 compares against nothing that
-    // depends on P, so the new length holds from cycle 1, and a change at any other time
-    // waits for the next conversion.
+    // The counter holds the cycles left, so every phase is a compare with a constant. It
+    // reads 1023 in cycle 0, when PERIOD is taken, and 1022 in cycle 1, when the clamped
+    // length is loaded. From cycle 2 on it reads P - 1 - cycle, at most 1020. Cycles 0 and 1
+    // decide nothing that depends on P, so a change at any other time waits for the next
+    // conversion.
+    // The clamp acts on the taken value, not on the pins, because the user's register need
+    // not run on CLK. A change right at the end of cycle 0 can take a mix of old and new bits,
+    // which still runs at 64 or more, and cycle 1 gives a metastable bit a whole cycle to settle.
+    logic [9:0] period_taken;
     logic [9:0] cycles;
-    logic [9:0] cycle;
-    logic [9:0] last_sample, first_trial, last_trial, last_cycle;
+    logic [9:0] left;
+
+    assign cycles = period_taken < SHORTEST ? SHORTEST : period_taken;
 
     always_ff @(posedge clk or negedge run_n) begin
-        if (!run_n)
-            cycles <= SHORTEST;
-        else if (cycle == '0)
-            cycles <= period < SHORTEST ? SHORTEST : period;
+        if (!run_n) begin
+            period_taken <= SHORTEST;
+            left         <= AT_CYCLE_0;
+        end else begin
+            if (left == AT_CYCLE_0)
+                period_taken <= period;
+            left <= left == AT_CYCLE_1 ? cycles - 10'd3 : left - 10'd1;
+        end
     end
 
-    assign last_cycle  = cycles - 10'd1;
-    assign first_trial = cycles - FIRINGS;
-    assign last_sample = first_trial - 10'd1;
-    assign last_trial  = first_trial + 10'd9;
-
-    // Cycle counter and phases
+    // Phases
     logic fire_enable;
     logic top_open;
 
     always_ff @(posedge clk or negedge run_n) begin
         if (!run_n) begin
-            cycle       <= '0;
             sample      <= 1'b1;
             fire_enable <= 1'b0;
         end else begin
-            cycle       <= cycle == last_cycle ? '0 : cycle + 10'd1;
-            sample      <= cycle < last_sample || cycle == last_cycle;
-            fire_enable <= cycle >= last_sample && cycle != last_cycle;
+            sample      <= left > AT_LAST_SAMPLE || left == AT_LAST_CYCLE;
+            fire_enable <= left <= AT_LAST_SAMPLE && left != AT_LAST_CYCLE;
         end
     end
 
@@ -85,7 +96,7 @@ module tacet_ctrl (
         if (!run_n)
             top_open <= 1'b0;
         else
-            top_open <= cycle == last_sample;
+            top_open <= left == AT_LAST_SAMPLE;
     end
 
     assign sample_top = sample & ~top_open;
@@ -102,8 +113,8 @@ module tacet_ctrl (
 
     always_comb begin
         trial = '0;
-        if (cycle >= first_trial && cycle <= last_trial)
-            trial = 10'b10_0000_0000 >> (cycle - first_trial);
+        if (left <= AT_MSB_TRIAL && left >= AT_LSB_TRIAL)
+            trial = 10'd1 << (left - AT_LSB_TRIAL);
     end
 
     // Y = max(0, 16*code + 8 + E); E(0) is below -8 when the table's range is above
@@ -133,14 +144,14 @@ module tacet_ctrl (
             valid  <= 1'b0;
         end else begin
             valid <= 1'b0;
-            if (cycle == last_sample) begin
+            if (left == AT_LAST_SAMPLE) begin
                 d <= 10'b10_0000_0000;
             end else if (trial != '0) begin
                 // the decision clears the bit on trial when VIN is below the DAC
                 d <= (cmp ? d : d & ~trial) | (trial >> 1);
-                if (cycle == last_trial)
+                if (left == AT_LSB_TRIAL)
                     d_half <= 1'b1;
-            end else if (cycle == last_cycle) begin
+            end else if (left == AT_LAST_CYCLE) begin
                 y      <= cmp ? y_if_one : y_if_zero;
                 code   <= d;
                 count  <= ones_final;

@@ -99,6 +99,10 @@ The TIA draws 289.5 µA at tt instead of 261.0 µA. The 28.5 µA more are the si
 
 **Y's clamp broke setup timing from CMP.** The last repeat firing is read at the rising edge that registers Y, and CMP is constrained to arrive 8 ns after the falling edge. With the six-bit table, the 16-bit sum and the clamp after the count's increment, the flow bench gave -0.13 ns of setup slack at ss_n40C_1v60 (CI run of `signoff run signoff/tacet.toml`). The logic now forms Y for both values of the last decision from the count of the first 17 firings, and CMP only selects one of them.
 
+**The first cut of PERIOD did not fit the flow's die.** With the length read from PERIOD, the cycle counter grew to ten bits and every phase became a compare against an end point computed from P, with a shifter for the bit on trial. Synthesis went from 3859 µm² to 5979 µm², and global placement stopped at 101.6 % of the 80 µm core. The counter now holds the cycles left in the conversion, so every phase is a compare with a constant, and the clamped length is loaded once, at cycle 1 (4727 µm² after synthesis). The cells still filled 94 % of that core after clock tree synthesis, and detailed routing took 30 minutes, so the core is now 90 µm a side. The flow bench gives 5.70 ns of setup slack, 0.110 ns of hold slack, no routing violation and 0.288 mW (0.226 mW before PERIOD), in 342 s.
+
+**PERIOD was clamped ahead of its register.** PERIOD comes from the user's register, which need not run on CLK. In the first cut a change that met the end of cycle 0 could be taken while the clamp's select still settled, so the register could hold a value below 64. Going from 128 to 32, for example, it could take 0 or 32. A length of 32 leaves four cycles of sampling, and one of 0 runs for 1024 cycles. The clamp now acts on the register's output, so any mix of old and new bits runs at 64 or more, and the first decision that depends on P comes a whole cycle after the register. The logic bench moves PERIOD at every half cycle of a conversion in turn (64 to 65 and back), and each change takes effect at the conversion that the cycle reference gives.
+
 ## SAR
 
 **The sampling switch could not settle near mid-span at ss_cold.** The first cut of sample_tg used standard-threshold devices (N 4/0.15, P 8/0.15). At ss_cold with 1.62 V and a 0.85 V input, the NMOS has 0.77 V of gate drive and the PMOS 0.85 V, both near threshold, and the gate measured 148 kOhm in a DC sweep. On the 3.54 pF array that is a time constant near 0.5 µs against a 1.125 µs sampling phase, and the whole-channel run at ss_cold put the 50 % code 9.5 LSB below the line through the other two. The switch now uses lvt devices (N 12/0.15, P 24/0.35), which measure 1.0 kOhm at worst in the same sweep.
