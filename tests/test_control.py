@@ -108,3 +108,102 @@ def test_bad_decisions_fail(bad):
 def test_bad_case_fails(code, ones):
     with pytest.raises(ValueError):
         control.decisions_for(code, ones)
+
+
+# Programmable length
+
+@pytest.mark.parametrize("cycles", [65, 96, 1023])
+def test_sampling_takes_all_but_28_cycles(cycles):
+    states = {(state.cycle, state.low): state for state in control.sequence(control.decisions_for(341, 12), cycles)}
+    last_sample = cycles - 29
+    assert len(states) == 2 * cycles
+    assert all(states[(cycle, low)].sample for cycle in range(last_sample + 1) for low in (False, True))
+    assert not any(states[(cycle, low)].sample for cycle in range(last_sample + 1, cycles) for low in (False, True))
+    assert (states[(last_sample, False)].sample_top, states[(last_sample, True)].sample_top) == (1, 0)
+    fired = [cycle for (cycle, low), state in sorted(states.items()) if state.cmp_clk]
+    assert fired == control.firing_cycles(cycles) == list(range(cycles - 28, cycles))
+
+
+def test_trials_follow_the_length():
+    decisions = control.decisions_for(341, 12)
+    states = {(state.cycle, state.low): state for state in control.sequence(decisions, 96)}
+    assert states[(67, True)].d == 0
+    assert states[(68, False)].d == 0b10_0000_0000
+    assert states[(69, False)].d == 0b01_0000_0000
+    assert (states[(77, False)].d_half, states[(78, False)].d_half) == (0, 1)
+    assert states[(78, False)].d == 341 and states[(95, True)].d == 341
+    assert control.dac_state(1000, decisions, 1023) == control.dac_state(64 - 23, decisions)
+
+
+@pytest.mark.parametrize("period, cycles", [(0, 64), (1, 64), (63, 64), (64, 64), (65, 65), (1023, 1023)])
+def test_period_below_64_runs_at_64(period, cycles):
+    assert control.cycles_for(period) == cycles
+
+
+@pytest.mark.parametrize("period", [-1, 1024, 64.0, True])
+def test_bad_period_fails(period):
+    with pytest.raises(ValueError):
+        control.cycles_for(period)
+
+
+@pytest.mark.parametrize("cycles", [63, 1024])
+def test_length_outside_range_fails(cycles):
+    with pytest.raises(ValueError):
+        control.sequence(control.decisions_for(0, 0), cycles)
+
+
+@pytest.mark.parametrize("change, cycles", [(None, 96), ((0, 65), 65), ((1, 65), 65), ((2, 65), 96), ((191, 65), 96),
+                                            ((1, 0), 64)])
+def test_period_is_read_in_cycle_0(change, cycles):
+    assert control.Conversion(control.decisions_for(0, 0), 96, change).cycles == cycles
+
+
+def test_bad_conversion_fails():
+    with pytest.raises(ValueError):
+        control.Conversion([0] * 27)
+    with pytest.raises(ValueError):
+        control.Conversion(control.decisions_for(0, 0), 1024)
+    with pytest.raises(ValueError):
+        control.Conversion(control.decisions_for(0, 0), 64, (2 * 64, 96))
+
+
+def trace_conversions(steps):
+    """Half cycles from each release of SAMPLE (the first sampling half cycle) to the next."""
+    starts = [index for index in range(1, len(steps))
+              if steps[index].outputs["sample"] and not steps[index - 1].outputs["sample"]]
+    return [later - earlier for earlier, later in zip(starts, starts[1:])]
+
+
+def test_change_mid_conversion_waits_for_the_next():
+    first, second = control.decisions_for(341, 12), control.decisions_for(682, 3)
+    steps = control.trace([control.Conversion(first, 64, (40, 96)), control.Conversion(second, 96),
+                           control.Conversion(first, 96)], TABLE)
+    assert trace_conversions(steps) == [2 * 96, 2 * 96]
+    assert len(steps) == 2 * (4 + 1) + 2 * (64 + 96 + 96) + 2
+
+    # PERIOD moves 1 ns into the half cycle that the change names
+    periods = [step.period for step in steps]
+    assert periods[:10 + 40] == [64] * 50 and periods[10 + 40:] == [96] * (len(steps) - 50)
+
+    pulses = [step.outputs for step in steps if step.outputs["valid"]]
+    assert [pulse["code"] for pulse in pulses[::2]] == [341, 682, 341]
+
+
+def test_change_in_cycle_0_sets_that_conversion():
+    decisions = control.decisions_for(1, 17)
+    steps = control.trace([control.Conversion(decisions, 64), control.Conversion(decisions, 64, (1, 1023)),
+                           control.Conversion(decisions, 1023, (1, 63))], TABLE)
+    assert trace_conversions(steps) == [2 * 1023, 2 * 64]
+    reset = 2 * (4 + 1)
+    assert steps[reset + 128].period == 64 and steps[reset + 129].period == 1023
+
+
+def test_vectors_carry_period(tmp_path):
+    steps = control.trace([control.Conversion(control.decisions_for(0, 0), 0, (5, 1023))], TABLE)
+    path = tmp_path / "trace.vec"
+    control.write_vectors(steps, path)
+    lines = path.read_text().splitlines()
+    assert len(lines) == len(steps)
+    assert lines[0].split()[:3] == ["0", "x", "000"]
+    assert lines[-1].split()[2] == "3ff"
+    assert all(len(line.split()[3]) == 12 for line in lines)

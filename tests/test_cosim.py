@@ -41,26 +41,37 @@ def pwl(name, positive, points):
 
 
 def stimulus(steps):
-    """RST_N and CMP as the bench and the SR latch would drive them, away from the clock edges."""
+    """RST_N, PERIOD and CMP as the bench, the user's register and the SR latch would drive them,
+    away from the clock edges."""
     def edge(time, old, new):
         return [(time, f"{{{old}*vdd}}"), (time + EDGE, f"{{{new}*vdd}}")]
 
+    bits = range(control.PERIOD_BITS - 1, -1, -1)
     rst_n, cmp = [(0.0, 0.0)], [(0.0, 0.0)]
     rst_level = cmp_level = 0
+    period_level = steps[0].period
+    periods = {bit: [(0.0, f"{{{(period_level >> bit) & 1}*vdd}}")] for bit in bits}
     for index, step in enumerate(steps):
         start = FIRST_EDGE + index * PERIOD / 2
         if step.rst_n != rst_level:
             rst_n += edge(start + RST_N_LAG, rst_level, step.rst_n)
             rst_level = step.rst_n
+        for bit in bits:
+            old, new = (period_level >> bit) & 1, (step.period >> bit) & 1
+            if new != old:
+                periods[bit] += edge(start + RST_N_LAG, old, new)
+        period_level = step.period
+
         # the SR latch holds its decision, so an unread CMP keeps its last level
         if step.cmp is not None and step.cmp != cmp_level:
             cmp += edge(start + CMP_LAG, cmp_level, step.cmp)
             cmp_level = step.cmp
     stop = FIRST_EDGE + len(steps) * PERIOD / 2
     return "\n".join([
-        "* RST_N and the stored CMP decisions",
+        "* RST_N, PERIOD and the stored CMP decisions",
         f".param period={PERIOD:.6e} first_edge={FIRST_EDGE:.6e}",
         pwl("vrst", "rst_n_source", rst_n),
+        *(pwl(f"vperiod{bit}", f"period{bit}_source", periods[bit]) for bit in bits),
         pwl("vcmp", "cmp_source", cmp),
         f".tran {PERIOD / 4:.6e} {stop:.6e} 0 0.5n",
         "",
@@ -93,13 +104,12 @@ def conversions():
     return cases + [control.ideal_decisions(*ABOVE_MSB)]
 
 
-@pytest.mark.parametrize("corner", list(CORNERS))
-def test_sequence_and_codes(corner, conversions, cosim_image, build_folder, estimate):
+def simulate(corner, steps, folder):
+    """Every output at the middle of every half cycle as logic levels, the expected levels,
+    and the ngspice log."""
     require("ngspice")
-    folder = build_folder / f"cosim_{corner}"
     folder.mkdir(exist_ok=True)
     vdd = CORNERS[corner][2]
-    steps = control.trace(conversions, estimate)
 
     (folder / "setup.spice").write_text(setup(corner))
     # signoff sets $ROOT in a deck; plain ngspice needs it written in
@@ -132,12 +142,27 @@ def test_sequence_and_codes(corner, conversions, cosim_image, build_folder, esti
     wrong = np.argwhere(digital != expected)
     assert wrong.size == 0, "outputs differ from the reference: " + ", ".join(
         f"step {step} {pins[pin]}" for step, pin in wrong[:10])
+    return digital, expected, log
+
+
+def valid_results(digital):
+    words = [int("".join(map(str, row)), 2) for row in digital]
+    return [result for result in map(control.unpack_outputs, words) if result["valid"]]
+
+
+@pytest.mark.parametrize("corner", list(CORNERS))
+def test_sequence_and_codes(corner, conversions, cosim_image, build_folder, estimate):
+    # at tt one more conversion runs at P = 65, through the PERIOD pins, for about 7 s more
+    runs = [control.Conversion(decisions) for decisions in conversions]
+    if corner == "tt":
+        runs.append(control.Conversion(conversions[-1], 65))
+    steps = control.trace(runs, estimate)
+    digital, expected, log = simulate(corner, steps, build_folder / f"cosim_{corner}")
+    pins = [pin.lower() for pin in control.output_pins()]
 
     # the codes read at each VALID pulse
-    words = [int("".join(map(str, row)), 2) for row in digital]
-    results = [control.unpack_outputs(word) for word in words]
-    pulses = [result for result in results if result["valid"]]
-    outcomes = [control.result(decisions, estimate) for decisions in conversions]
+    pulses = valid_results(digital)
+    outcomes = [control.result(run.decisions, estimate) for run in runs]
     assert [(pulse["y"], pulse["code"], pulse["count"]) for pulse in pulses[::2]] == \
         [(outcome.y, outcome.code, outcome.count) for outcome in outcomes]
     assert pulses[-1]["y"] == 16 * 682 + 8 + estimate.estimate(18) and pulses[-1]["code"] == 682
@@ -152,3 +177,4 @@ def test_sequence_and_codes(corner, conversions, cosim_image, build_folder, esti
         delay = found[name] - (FIRST_EDGE + index * PERIOD / 2)
         print(f"{corner} {name} delay = {delay * 1e9:.3f} ns")
         assert 0 < delay < 1e-9, f"{name} at {corner} is {delay * 1e9:.3f} ns after its clock edge"
+

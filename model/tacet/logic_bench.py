@@ -17,6 +17,13 @@ CASES = [(0, 0), (1023, 18), (512, 9), (511, 10), (341, 12), (682, 3), (1, 17), 
 # and the repeat firings all fire, so Y = 16 * 682 + 8 + E(18)
 ABOVE_MSB = (1.00, 0.4, 1.3)
 
+# PERIOD at both ends of its range, one step above the shortest, the slower channel's
+# rate, and two values below 64, which run at 64
+PERIODS = (65, 96, 1023, 0, 63, 64)
+
+# PERIOD moves between these two, at every half cycle of a conversion in turn
+SWEEP_PERIODS = (64, 65)
+
 TESTBENCH = Path("tests/cases/tacet_ctrl_tb.sv")
 SOURCES = [Path("rtl/tacet_ctrl.sv"), Path("rtl/tacet_cosim.sv"), TESTBENCH]
 TABLE = Path("rtl/estimate_table.svh")
@@ -71,10 +78,43 @@ def conversion_steps(estimate):
     return control.trace(conversions + [control.ideal_decisions(*ABOVE_MSB)], estimate)
 
 
+def case(index):
+    return control.decisions_for(*CASES[index % len(CASES)])
+
+
+def period_steps(estimate):
+    """Conversions at each of PERIODS, then PERIOD changes in the middle of a conversion and at cycle 0."""
+    conversions = [control.Conversion(case(index), period) for index, period in enumerate(PERIODS)]
+
+    # PERIOD changes in the sampling phase, at the MSB trial, among the repeat firings and in
+    # the last low half, so each conversion completes at its old P and the next one runs at the new
+    changes = [(96, 40, 1023), (1023, 2 * 995, 0), (63, 2 * 50, 96), (96, 2 * 96 - 1, 65)]
+    for index, (period, half, new) in enumerate(changes):
+        conversions.append(control.Conversion(case(index + 3), period, (half, new)))
+    conversions.append(control.Conversion(case(7), 65))
+
+    # a change in the low half of cycle 0 still sets that conversion's P
+    conversions.append(control.Conversion(case(8), 65, (1, 96)))
+    conversions.append(control.Conversion(case(9), 96, (1, 0)))
+    conversions.append(control.Conversion(control.ideal_decisions(*ABOVE_MSB), 64))
+    return control.trace(conversions, estimate)
+
+
+def change_steps(estimate):
+    """A PERIOD change at each half cycle of a conversion in turn, from one of SWEEP_PERIODS to the other."""
+    conversions = []
+    for old, new in (SWEEP_PERIODS, SWEEP_PERIODS[::-1]):
+        for half in range(2 * control.cycles_for(old)):
+            conversions.append(control.Conversion(case(half), old, (half, new)))
+            conversions.append(control.Conversion(case(half + 1), new))
+    return control.trace(conversions, estimate)
+
+
 def reset_steps(estimate):
-    """Two conversions, cut during the repeat firings of the second one by a new reset."""
-    first = control.trace([control.decisions_for(code, ones) for code, ones in CASES[1:3]], estimate)
-    second = control.trace([control.decisions_for(code, ones) for code, ones in CASES[3:5]], estimate)
+    """Two conversions at P = 96, cut during the repeat firings of the second one by a new
+    reset, and two conversions at P = 65 after it."""
+    first = control.trace([control.Conversion(case(index), 96) for index in (1, 2)], estimate)
+    second = control.trace([control.Conversion(case(index), 65) for index in (3, 4)], estimate)
 
     # D, D_HALF, CMP_CLK and the held result all differ from their reset values here;
     # the cut keeps whole clock cycles because every trace starts with CLK rising
@@ -95,7 +135,8 @@ def main(argv=None):
     try:
         estimate = table.read_table(root / TABLE)
         image = build(root, folder)
-        runs = {"conversions": conversion_steps(estimate), "reset": reset_steps(estimate)}
+        runs = {"conversions": conversion_steps(estimate), "periods": period_steps(estimate),
+                "changes": change_steps(estimate), "reset": reset_steps(estimate)}
         failures = 0
         for name, steps in runs.items():
             counts = play(image, steps, folder / f"{name}.vec")

@@ -2,13 +2,13 @@ TACET ctrl: conversion sequence through d_cosim, kit buffers as load
 
 * Include
 * setup.spice holds the corner (models, temperature, vdd) and the kit's standard cells,
-* stimulus.spice the timing, RST_N and the stored CMP decisions. The test writes both.
+* stimulus.spice the timing, RST_N, PERIOD and the stored CMP decisions. The test writes both.
 .include setup.spice
 .include ctrl.spice
 .include stimulus.spice
 
 * Force
-* The bench drives CLK and RST_N through 50 Ohm. CMP comes from the SR latch, whose
+* The bench drives CLK, RST_N and PERIOD through 50 Ohm. CMP comes from the SR latch, whose
 * output resistance is about 1 kOhm. The capacitors are wire estimates.
 vvdd vdd 0 {vdd}
 vclk clk_source 0 pulse(0 {vdd} {first_edge - 50p} 100p 100p {period/2 - 100p} {period})
@@ -18,10 +18,21 @@ rrst rst_n_source rst_n 50
 crst_wire rst_n 0 10f
 rcmp cmp_source cmp 1k
 ccmp_wire cmp 0 10f
+rperiod9 period9_source period9 50
+rperiod8 period8_source period8 50
+rperiod7 period7_source period7 50
+rperiod6 period6_source period6 50
+rperiod5 period5_source period5 50
+rperiod4 period4_source period4 50
+rperiod3 period3_source period3 50
+rperiod2 period2_source period2 50
+rperiod1 period1_source period1 50
+rperiod0 period0_source period0 50
 
 * DUT
-xctrl vdd 0 clk rst_n cmp sample sample_top cmp_clk d9 d8 d7 d6 d5 d4 d3 d2 d1 d0 d_half y14 y13 y12
-+ y11 y10 y9 y8 y7 y6 y5 y4 y3 y2 y1 y0 code9 code8 code7 code6 code5 code4 code3 code2 code1 code0
+xctrl vdd 0 clk rst_n cmp period9 period8 period7 period6 period5 period4 period3 period2 period1 period0
++ sample sample_top cmp_clk d9 d8 d7 d6 d5 d4 d3 d2 d1 d0 d_half
++ y14 y13 y12 y11 y10 y9 y8 y7 y6 y5 y4 y3 y2 y1 y0 code9 code8 code7 code6 code5 code4 code3 code2 code1 code0
 + count4 count3 count2 count1 count0 valid ctrl
 
 * Load
