@@ -15,8 +15,8 @@ set_load 0.01 [all_outputs]
 set_input_delay -clock clk -clock_fall -max 8.0 [get_ports cmp]
 set_input_delay -clock clk -clock_fall -min 0.0 [get_ports cmp]
 
-# PERIOD is a static setting from the user's register, driven by a kit buffer as RANGE is, and
-# taken once a conversion at the end of cycle 0. A register on CLK would launch it at the rising
+# PERIOD is a static setting from the user's register, with a kit buf_1 standing for its driver,
+# and is taken once a conversion at the end of cycle 0. A register on CLK would launch it at the rising
 # edge, so its clock-to-output and wire get half the cycle. Hold is cut as for RST_N, because a
 # change caught an edge early is read one conversion sooner at most, and a mix of old and new
 # bits still runs at 64 or more after the clamp inside.

@@ -172,7 +172,7 @@ Where the specification leaves the supply or the passives open we took the harde
 
 `signoff/pending` lists what is not met, and CI prints it. Nothing is open now. The SNDR's 72 dB stretch goal is met at every corner and draw (72.95 dB at the worst, ff_hot sample 7), since the table's range went from ½ to 0.625 LSB and the TIA's sampled noise fell by a fifth. The 10 kOhm range's 2.0 pA/rtHz stretch goal is met at every corner and crossing (1.88 pA/rtHz at ff_hot, 1.90 at ff_hot_1v62), since the op-amp's input pair and tail were redesigned. The trip point's dependence on the code fell to 0.11 LSB at most between codes 511 and 512 once dac_switch's upper PMOS matched its lower NMOS, so the model bench's single trip point costs the sndr row less than the seeds resolve. The design notes record each attempt with its figures.
 
-The four planted faults are patches in `tests/faults/`: a reversed comparator sense in the logic (caught by the logic bench), a mislabelled high-range feedback capacitor (caught by pm_high), two CDAC bit lines swapped in the SAR (caught by sndr_typical, 49.4 dB against 73.3 dB at tt) and the layout fault above.
+The five planted faults are patches in `tests/faults/`: a reversed comparator sense in the logic and a PERIOD taken without its clamp at 64 (both caught by the logic bench), a mislabelled high-range feedback capacitor (caught by pm_high), two CDAC bit lines swapped in the SAR (caught by sndr_typical, 49.4 dB against 73.3 dB at tt) and the layout fault above.
 
 ## Pins
 
