@@ -77,7 +77,7 @@ A user with a pilot at f_p picks P so that f_p lies between fs/4 + fs/144 + (5/3
 
 ## Agreement bench
 
-The agreement bench (`model/tacet/agree_bench.py`, bench `agree`) converts 10, 50 and 90 % of the high range's full scale on the transistor channel and on the model, at the same corner, and prints the largest difference of Y in LSB (`max_diff_lsb`) beside each code's frozen residue in the model. It runs the channel bench's own deck, with the run's models and cells in front and the corner's parameters and the three photocurrents after the deck's own, and measures the model's parameters itself, because benches share no results. The model then has every noise source at zero, since device noise is silent in the transient.
+The agreement bench (`model/tacet/agree_bench.py`, bench `agree`) converts 10, 50 and 90 % of the high range's full scale on the transistor channel and on the model, at the same corner, and prints the largest difference of Y in LSB (`max_diff_lsb`) beside each code's frozen residue in the model. It runs the channel bench's own deck at P = 64. The deck's body, `benches/channel_body.spice`, which the slower channel's deck includes too at P = 96, is written in place, with the run's models and cells in front and the corner's parameters and the three photocurrents after the deck's own. The bench measures the model's parameters itself, because benches share no results. The model then has every noise source at zero, since device noise is silent in the transient.
 
 The channel is started first and runs in the background while the model's decks run beside it, so the bench takes about as long as the channel alone.
 
