@@ -98,7 +98,7 @@ def read_figures(work):
 
 # Flow run
 
-def run_flow(root, work, timeout=1800):
+def run_flow(root, work):
     flow_home = os.environ.get("FLOW_HOME")
     if not flow_home or not Path(flow_home, "Makefile").is_file():
         raise FlowError("FLOW_HOME does not point at an ORFS flow folder")
@@ -113,13 +113,10 @@ def run_flow(root, work, timeout=1800):
         shutil.rmtree(work / folder, ignore_errors=True)
 
     log = work / "flow.log"
-    arguments = ["nice", "make", "-C", flow_home, f"DESIGN_CONFIG={root / CONFIG}", f"WORK_HOME={work}"]
+    arguments = ["make", "-C", flow_home, f"DESIGN_CONFIG={root / CONFIG}", f"WORK_HOME={work}"]
     start = time.monotonic()
-    try:
-        with log.open("w") as output:
-            process = subprocess.run(arguments, stdout=output, stderr=subprocess.STDOUT, timeout=timeout)
-    except subprocess.TimeoutExpired:
-        raise FlowError(f"the flow did not finish in {timeout} s, see {log}") from None
+    with log.open("w") as output:
+        process = subprocess.run(arguments, stdout=output, stderr=subprocess.STDOUT)
     if process.returncode != 0:
         tail = "\n".join(read_text(log).splitlines()[-30:])
         raise FlowError(f"the flow exited with {process.returncode}, see {log}\n{tail}")

@@ -425,3 +425,7 @@ The search resolves 0.018 LSB, and memories of 0.015 LSB came at the 100 ps ceil
 The plan expected the extracted cells to force small time steps. They do not. Over the first 1.2 µs the drawn core took 4,414 time points (846 rejected, 13,017 iterations) and the schematic core 4,407 (842, 12,966), but 56 against 38 CPU-s of analysis, because each point costs more. The extracted SAR holds about 810 transistors, 616 of them in the eleven dac_switch cells (56 each, against 45 in the schematic, since every finger is a device), and loading the devices takes two thirds of the time. PERIOD therefore reaches the logic's input bridge directly instead of through ten kit buffers, which would have added 40 transistors to every channel step.
 
 Two solver settings were tried on the same 1.2 µs (CPU-s of analysis, same time points within 3): KLU 52 s against 56, device bypass 44 s, both 34 s. Bypass reuses a device's last evaluation while its terminal voltages move less than reltol and vntol. With it the channel at P = 64 (`signoff sim signoff/tacet.toml channel --corner tt,ss_cold,ff_hot -j 3` on a copy with `bypass=1` in the option line, against the CI run of 024a455) kept every code apart from the 10 % conversion at ff_hot, whose b0 trial sits 0.12 LSB from its level (code 90 with no ones against 89 with 18), and moved the counts of the 90 % conversions whose residue lies within 0.04 LSB of the threshold (0 against 9 ones at tt, 0 against 14 at ff_hot). At tt the agreement would have read 1.25 LSB against 0.625. A setting that moves decisions at that distance has not been checked against the 100 ps reference, so the channel keeps the decision setting as it was. KLU stopped two CDAC draws on a time step too small, so the channel does not use it either.
+
+**The first CI run with the slower channel failed, and took 34 min 46 s.** `bash .ci/run` in a clean clone of 3e8ff5a (empty HOME, 8 cores) ended with one failure: at tt the slower channel's deck read codes 585, 209 and 543, the first conversion's SAMPLE never fell, and the measures that rest on the third conversion found nothing. Y and CODE of the same conversion disagreed (Y of the third conversion gives code 830, CODE read 543), so outputs of the logic had not reached the analog pins. The same run.sp, run again under signoff's start-up file alone and in eight copies side by side, converted correctly every time (SAMPLE falls at 2469.4 ns), and `signoff sim signoff/tacet.toml channel_slow --corner tt` then gave 98, 465 and 831 with a line of 0.375 LSB. The other two corners of that CI run, and the same corners run before the logic's last change, gave the same number of time points to the row (35,289 at ff_hot and 34,127 at ss_cold), but the tt runs gave 35,265, 35,416 and 35,441. The tt deck's trajectory therefore moves between runs, and once it lost the logic's output events. We have not found the cause. The conversions near a threshold at tt (the 90 % conversion, 0.03 LSB from it) changed their count of ones between the runs too (9, 8 and 7).
+
+In the same run the flow bench took 1,771 s of its own 1,800 s limit. It ran the flow under `nice`, which kept the flow's share of the cores small while nine channel runs were busy: global placement took 12.5 minutes of wall time for 109 CPU-s. The bench now runs the flow at normal priority and keeps no time limit of its own, so signoff's limit for a bench is the only one. The tacet configuration's spec took 1,983 s, against 1,481 s before the slower channel, and its nine channel runs ended between 23:23 and 23:29 after starting at 22:59, once the model bench's 24 samples had taken the first three minutes. CI now starts every bench of tacet.toml at once.
