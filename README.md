@@ -27,11 +27,13 @@ From `signoff run signoff/tacet.toml` in `build/signoff/tacet`, verdict PASS, at
 | msb_settling | at most 0.1 | 0.0002844 | 0.0003413 | 0.0008533 | LSB | schematic, cdac, comparator, dac_switch, sample_tg, top_switch extracted | channel |
 | dac_half_step | 0.45 to 0.55 | 0.4841 | 0.4918 (median of 8 draws) | 0.4972 | LSB | schematic, cdac, comparator, dac_switch, sample_tg, top_switch extracted | model |
 | dac_carry_dnl | at most 1 | 0.02856 | 0.1105 (median of 8 draws) | 0.1968 | LSB | schematic, cdac, comparator, dac_switch, sample_tg, top_switch extracted | model |
-| sndr_typical | at least 66 | 74.96 | 74.96 | 74.96 | dB | model, from blocks on the schematic, cdac, comparator, dac_switch, sample_tg, top_switch extracted | model |
-| model_cpu (stretch) | at most 60 | 39.09 | 44.43 (median of 8 draws) | 46.89 | s | schematic, cdac, comparator, dac_switch, sample_tg, top_switch extracted | model |
-| sndr | at least 66 | 72.95 | 74.85 (median of 8 draws) | 76.57 | dB | model, from blocks on the schematic, cdac, comparator, dac_switch, sample_tg, top_switch extracted | model |
-| sndr_stretch (stretch) | at least 72 | 72.95 | 74.85 (median of 8 draws) | 76.57 | dB | model, from blocks on the schematic, cdac, comparator, dac_switch, sample_tg, top_switch extracted | model |
-| agreement | at most 1.5 | 0 | 0.625 | 0.875 | LSB | model against the schematic, cdac, comparator, dac_switch, sample_tg, top_switch extracted | agree |
+| sndr_typical | at least 66 | 74.81 | 74.81 | 74.81 | dB | model, from blocks on the schematic, cdac, comparator, dac_switch, sample_tg, top_switch extracted | model |
+| sndr_slow | at least 66 | 72.9 | 74.94 (median of 8 draws) | 76.53 | dB | schematic, cdac, comparator, dac_switch, sample_tg, top_switch extracted | model |
+| linearity_slow | at most 3 | 0.375 | 0.375 | 0.75 | LSB | schematic, cdac, comparator, dac_switch, sample_tg, top_switch extracted | channel_slow |
+| model_cpu (stretch) | at most 60 | 45.88 | 47.94 (median of 8 draws) | 49.2 | s | schematic, cdac, comparator, dac_switch, sample_tg, top_switch extracted | model |
+| sndr | at least 66 | 72.89 | 74.94 (median of 8 draws) | 76.55 | dB | model, from blocks on the schematic, cdac, comparator, dac_switch, sample_tg, top_switch extracted | model |
+| sndr_stretch (stretch) | at least 72 | 72.89 | 74.94 (median of 8 draws) | 76.55 | dB | model, from blocks on the schematic, cdac, comparator, dac_switch, sample_tg, top_switch extracted | model |
+| agreement | at most 1.5 | 0 | 0.625 | 1 | LSB | model against the schematic, cdac, comparator, dac_switch, sample_tg, top_switch extracted | agree |
 | linearity_tt | at most 3 | 0.4375 | 0.4375 | 0.4375 | LSB | schematic, cdac, comparator, dac_switch, sample_tg, top_switch extracted | channel |
 | linearity | at most 3 | 0.4375 | 0.4375 | 0.75 | LSB | schematic, cdac, comparator, dac_switch, sample_tg, top_switch extracted | channel |
 | power | at most 0.9 | 0.5301 | 0.5301 | 0.5301 | mW | schematic, cdac, comparator, dac_switch, sample_tg, top_switch extracted | channel |
@@ -42,8 +44,8 @@ From `signoff run signoff/tacet.toml` in `build/signoff/tacet`, verdict PASS, at
 | startup | at most 20 | 0.06593 | 0.1151 | 0.1709 | % | schematic, cdac, sample_tg extracted | startup |
 | comparator_noise | 0.25 to 1 | 0.286 | 0.3612 | 0.4302 | LSB | schematic, comparator extracted | comparator_noise |
 | logic_bench | at most 0 | 0 | 0 | 0 |  | RTL in Icarus | logic |
-| flow_setup | at least 0 | 5.129 | 5.129 | 5.129 | ns | routed by the stock flow | flow |
-| flow_hold | at least 0 | 0.1176 | 0.1176 | 0.1176 | ns | routed by the stock flow | flow |
+| flow_setup | at least 0 | 5.697 | 5.697 | 5.697 | ns | routed by the stock flow | flow |
+| flow_hold | at least 0 | 0.1098 | 0.1098 | 0.1098 | ns | routed by the stock flow | flow |
 | flow_drc | at most 0 | 0 | 0 | 0 |  | routed by the stock flow | flow |
 
 From `signoff run signoff/comparator.toml` in `build/signoff/comparator`, verdict PASS, at tt, ss_cold, ff_hot, on the nominal draw.
@@ -140,13 +142,13 @@ From `signoff run signoff/tacet.toml` in `build/signoff/tacet`, verdict PASS, at
 
 | Figure | tt | ss_cold | ff_hot | Unit | Netlist | Bench |
 |---|---|---|---|---|---|---|
-| Offset error of the high range, reported and not bound | 7.578 | 6.5 | 8.797 | LSB | schematic, cdac, comparator, dac_switch, sample_tg, top_switch extracted | channel |
-| Gain error of the high range, reported and not bound | 0.5764 | 10.55 | -10.65 | % | schematic, cdac, comparator, dac_switch, sample_tg, top_switch extracted | channel |
+| Offset error of the high range, reported and not bound | 7.578 | 6.5 | 8.781 | LSB | schematic, cdac, comparator, dac_switch, sample_tg, top_switch extracted | channel |
+| Gain error of the high range, reported and not bound | 0.5764 | 10.55 | -10.63 | % | schematic, cdac, comparator, dac_switch, sample_tg, top_switch extracted | channel |
 | Offset at the converter's input from the trip point, the pedestal and the TIA; positive raises every code | -0.5791 to 13.09 | -1.255 to 12.09 | 0.6786 to 14.88 | LSB | schematic, cdac, comparator, dac_switch, sample_tg, top_switch extracted | model |
 | Spread of the converter's offset over the mismatch samples | 3.847 | 3.767 | 3.987 | LSB | schematic, cdac, comparator, dac_switch, sample_tg, top_switch extracted | model |
 | High-range photocurrent that still reads as zero current, from a negative offset and the measured transimpedance | 0 to 0.005062 | 0 to 0.009984 | 0 | uA | schematic, cdac, comparator, dac_switch, sample_tg, top_switch extracted | model |
 
-The largest offset error is 8.797 LSB at ff_hot. The largest gain error is -10.65 % at ff_hot. The largest converter offset is 14.88 LSB at ff_hot sample 8. The widest dead zone is 0.009984 uA at ss_cold sample 6.
+The largest offset error is 8.781 LSB at ff_hot. The largest gain error is -10.63 % at ff_hot. The largest converter offset is 14.88 LSB at ff_hot sample 8. The widest dead zone is 0.009984 uA at ss_cold sample 6.
 <!-- end offset -->
 
 ### Logic through OpenROAD
@@ -170,7 +172,9 @@ Where the specification leaves the supply or the passives open we took the harde
 
 ### Open items
 
-`signoff/pending` lists what is not met, and CI prints it. Nothing is open now. The SNDR's 72 dB stretch goal is met at every corner and draw (72.95 dB at the worst, ff_hot sample 7), since the table's range went from ½ to 0.625 LSB and the TIA's sampled noise fell by a fifth. The 10 kOhm range's 2.0 pA/rtHz stretch goal is met at every corner and crossing (1.88 pA/rtHz at ff_hot, 1.90 at ff_hot_1v62), since the op-amp's input pair and tail were redesigned. The trip point's dependence on the code fell to 0.11 LSB at most between codes 511 and 512 once dac_switch's upper PMOS matched its lower NMOS, so the model bench's single trip point costs the sndr row less than the seeds resolve. The design notes record each attempt with its figures.
+`signoff/pending` lists what is not met, and CI prints it. No row is open. The SNDR's 72 dB stretch goal is met at every corner and draw (72.89 dB at the worst, ff_hot sample 4), since the table's range went from ½ to 0.625 LSB and the TIA's sampled noise fell by a fifth. The 10 kOhm range's 2.0 pA/rtHz stretch goal is met at every corner and crossing (1.88 pA/rtHz at ff_hot, 1.90 at ff_hot_1v62), since the op-amp's input pair and tail were redesigned. The trip point's dependence on the code fell to 0.11 LSB at most between codes 511 and 512 once dac_switch's upper PMOS matched its lower NMOS, so the model bench's single trip point costs the sndr row less than the seeds resolve. The design notes record each attempt with its figures.
+
+CI takes longer than its 30-minute aim. With the slower channel it took 37 min 23 s on 8 cores (`bash .ci/run` in a clean clone of 692ec78, with an empty HOME). The nine transistor channel runs (the channel, the agreement bench's copy and the slower channel, each at three corners) set the end, and a run of the slower channel costs about 1.25 channel runs. Each run is dear because the extracted SAR costs half as much again per time point as the schematics, with the same number of points. Device bypass would take a fifth off each run but moved decisions within 0.12 LSB of a threshold, so it is not used (see the design notes).
 
 The five planted faults are patches in `tests/faults/`: a reversed comparator sense in the logic and a PERIOD taken without its clamp at 64 (both caught by the logic bench), a mislabelled high-range feedback capacitor (caught by pm_high), two CDAC bit lines swapped in the SAR (caught by sndr_typical, 49.4 dB against 73.3 dB at tt) and the layout fault above.
 

@@ -51,7 +51,12 @@ From `signoff run signoff/tacet.toml` in `build/signoff/tacet`, verdict PASS, at
 | msb_settling | MSB bottom plate's distance from its reference where the comparator fires, as a DAC level in LSB: on the MSB trial, and at the next trial on VREFN where the MSB is cleared (10 % conversion) and on VREFP where it is kept (90 % conversion) | at most 0.1 | 0.0002844 | 0.0003413 | 0.0008533 | LSB | schematic, cdac, comparator, dac_switch, sample_tg, top_switch extracted | channel |
 | dac_half_step | BT's step from VREFN to VMID on TOP at the firing edge, through its own switch, G included; the residue estimate needs half an LSB | 0.45 to 0.55 | 0.4841 | 0.4918 (median of 8 draws) | 0.4972 | LSB | schematic, cdac, comparator, dac_switch, sample_tg, top_switch extracted | model |
 | dac_carry_dnl | largest DNL at the major carries (511 to 512 down to 1 to 2), from the DAC weights on TOP at the firing edge; at 1 LSB a code goes missing | at most 1 | 0.02856 | 0.1105 (median of 8 draws) | 0.1968 | LSB | schematic, cdac, comparator, dac_switch, sample_tg, top_switch extracted | model |
-| sndr_typical | SNDR in the fs/24 band at fs/4, -1 dBFS tone, behavioural model at typical on the nominal draw | at least 66 | 74.96 | 74.96 | 74.96 | dB | model, from blocks on the schematic, cdac, comparator, dac_switch, sample_tg, top_switch extracted | model |
+| sndr_typical | SNDR in the fs/24 band at fs/4, -1 dBFS tone, behavioural model at typical on the nominal draw | at least 66 | 74.81 | 74.81 | 74.81 | dB | model, from blocks on the schematic, cdac, comparator, dac_switch, sample_tg, top_switch extracted | model |
+| sndr_slow | SNDR in the fs/24 band at fs/4 at P = 1023 (31.3 kS/s, pilot tone 8.21 kHz), -1 dBFS tone, TIA noise folded from its spectrum at that fs, behavioural model | at least 66 | 72.9 | 74.94 (median of 8 draws) | 76.53 | dB | schematic, cdac, comparator, dac_switch, sample_tg, top_switch extracted | model |
+| tia_noise_high_8k | TIA input current noise at 8.2 kHz, the pilot tone at P = 1023, high range, schematic .noise | reported | 0.3771 | 0.4447 | 0.5169 | pA/rtHz | schematic, cdac, sample_tg extracted | tia_noise |
+| tia_noise_low_8k | TIA input current noise at 8.2 kHz, the pilot tone at P = 1023, low range, schematic .noise | reported | 1.927 | 2.22 | 2.594 | pA/rtHz | schematic, cdac, sample_tg extracted | tia_noise |
+| linearity_slow | mid-scale error of the 50 % conversion from the line through the 10 % and 90 % ones at P = 96 (333 kS/s), transistor channel | at most 3 | 0.375 | 0.375 | 0.75 | LSB | schematic, cdac, comparator, dac_switch, sample_tg, top_switch extracted | channel_slow |
+| power_slow | channel power over one conversion at P = 96 from every bench source, the logic's apart | reported | 0.3293 | 0.5268 | 0.8275 | mW | schematic, cdac, comparator, dac_switch, sample_tg, top_switch extracted | channel_slow |
 | dac_gain | G, TOP's move for a move of the sampled input, from the sum of the plates' steps | reported | 0.9827 | 0.9865 (median of 8 draws) | 0.9893 |  | schematic, cdac, comparator, dac_switch, sample_tg, top_switch extracted | model |
 | comparator_trip | TOP - VMID at the firing edge where CMP changes, first firing after sampling on the floating top plate with the SR latch at 0; CMP = 1 below it | reported | -1.443 | 4.662 (median of 8 draws) | 13.19 | mV | schematic, cdac, comparator, dac_switch, sample_tg, top_switch extracted | model |
 | comparator_trip_sigma | spread of the comparator's trip point over the mismatch samples | reported | 3.342 | 3.376 (sigma of 8 draws) | 3.472 | mV | schematic, cdac, comparator, dac_switch, sample_tg, top_switch extracted | model |
@@ -61,15 +66,15 @@ From `signoff run signoff/tacet.toml` in `build/signoff/tacet`, verdict PASS, at
 | converter_offset | offset at the converter's input from the trip point, the pedestal and the TIA; positive raises every code | reported | -1.255 | 7.271 (median of 8 draws) | 14.88 | LSB | schematic, cdac, comparator, dac_switch, sample_tg, top_switch extracted | model |
 | converter_offset_sigma | spread of the converter's offset over the mismatch samples | reported | 3.767 | 3.847 (sigma of 8 draws) | 3.987 | LSB | schematic, cdac, comparator, dac_switch, sample_tg, top_switch extracted | model |
 | dead_zone | high-range photocurrent that still reads as zero current, from a negative offset and the measured transimpedance | reported | 0 | 0 (median of 8 draws) | 0.009984 | uA | schematic, cdac, comparator, dac_switch, sample_tg, top_switch extracted | model |
-| model_cpu (stretch) | CPU time of one model bench sample, simulations included | at most 60 | 39.09 | 44.43 (median of 8 draws) | 46.89 | s | schematic, cdac, comparator, dac_switch, sample_tg, top_switch extracted | model |
-| logic_power | tacet_ctrl's total power from the routed flow at its default activity, the larger of its two corners | reported | 0.2263 | 0.2263 | 0.2263 | mW | routed by the stock flow | flow |
-| sndr | SNDR in an fs/24 band at fs/4, -1 dBFS tone, behavioural model, worst corner and mismatch draw | at least 66 | 72.95 | 74.85 (median of 8 draws) | 76.57 | dB | model, from blocks on the schematic, cdac, comparator, dac_switch, sample_tg, top_switch extracted | model |
-| sndr_stretch (stretch) | SNDR stretch goal, same conditions | at least 72 | 72.95 | 74.85 (median of 8 draws) | 76.57 | dB | model, from blocks on the schematic, cdac, comparator, dac_switch, sample_tg, top_switch extracted | model |
-| agreement | model against transistor channel on the 10/50/90 % codes, estimate added, comparator noise zero in the model | at most 1.5 | 0 | 0.625 | 0.875 | LSB | model against the schematic, cdac, comparator, dac_switch, sample_tg, top_switch extracted | agree |
+| model_cpu (stretch) | CPU time of one model bench sample, simulations included | at most 60 | 45.88 | 47.94 (median of 8 draws) | 49.2 | s | schematic, cdac, comparator, dac_switch, sample_tg, top_switch extracted | model |
+| logic_power | tacet_ctrl's total power from the routed flow at its default activity, the larger of its two corners | reported | 0.2884 | 0.2884 | 0.2884 | mW | routed by the stock flow | flow |
+| sndr | SNDR in an fs/24 band at fs/4, -1 dBFS tone, behavioural model, worst corner and mismatch draw | at least 66 | 72.89 | 74.94 (median of 8 draws) | 76.55 | dB | model, from blocks on the schematic, cdac, comparator, dac_switch, sample_tg, top_switch extracted | model |
+| sndr_stretch (stretch) | SNDR stretch goal, same conditions | at least 72 | 72.89 | 74.94 (median of 8 draws) | 76.55 | dB | model, from blocks on the schematic, cdac, comparator, dac_switch, sample_tg, top_switch extracted | model |
+| agreement | model against transistor channel on the 10/50/90 % codes, estimate added, comparator noise zero in the model | at most 1.5 | 0 | 0.625 | 1 | LSB | model against the schematic, cdac, comparator, dac_switch, sample_tg, top_switch extracted | agree |
 | linearity_tt | 50 % code against the line through the 10 % and 90 % codes, high range, transistor channel, typical | at most 3 | 0.4375 | 0.4375 | 0.4375 | LSB | schematic, cdac, comparator, dac_switch, sample_tg, top_switch extracted | channel |
 | linearity | 50 % code against the line through the 10 % and 90 % codes, high range, transistor channel, every corner | at most 3 | 0.4375 | 0.4375 | 0.75 | LSB | schematic, cdac, comparator, dac_switch, sample_tg, top_switch extracted | channel |
-| gain_error | gain error of the high range, reported and not bound | reported | -10.65 | 0.5764 | 10.55 | % | schematic, cdac, comparator, dac_switch, sample_tg, top_switch extracted | channel |
-| offset_error | offset error of the high range, reported and not bound | reported | 6.5 | 7.578 | 8.797 | LSB | schematic, cdac, comparator, dac_switch, sample_tg, top_switch extracted | channel |
+| gain_error | gain error of the high range, reported and not bound | reported | -10.63 | 0.5764 | 10.55 | % | schematic, cdac, comparator, dac_switch, sample_tg, top_switch extracted | channel |
+| offset_error | offset error of the high range, reported and not bound | reported | 6.5 | 7.578 | 8.781 | LSB | schematic, cdac, comparator, dac_switch, sample_tg, top_switch extracted | channel |
 | power | power from every bench source with the clock running, transistor channel | at most 0.9 | 0.5301 | 0.5301 | 0.5301 | mW | schematic, cdac, comparator, dac_switch, sample_tg, top_switch extracted | channel |
 | tia_noise_high | TIA input current noise at 125 kHz, 100 kOhm range, schematic .noise | at most 0.7 | 0.3532 | 0.4192 | 0.4856 | pA/rtHz | schematic, cdac, sample_tg extracted | tia_noise |
 | tia_noise_low (stretch) | TIA input current noise at 125 kHz, 10 kOhm range, stretch goal | at most 2 | 1.378 | 1.625 | 1.876 | pA/rtHz | schematic, cdac, sample_tg extracted | tia_noise |
@@ -78,8 +83,8 @@ From `signoff run signoff/tacet.toml` in `build/signoff/tacet`, verdict PASS, at
 | startup | TIA output error, as a share of span, 20 us after a 20 us supply ramp with half-scale current; shows that the self-biased bias starts | at most 20 | 0.06593 | 0.1151 | 0.1709 | % | schematic, cdac, sample_tg extracted | startup |
 | comparator_noise | comparator input-referred noise, estimated from .noise on the extracted layout | 0.25 to 1 | 0.286 | 0.3612 | 0.4302 | LSB | schematic, comparator extracted | comparator_noise |
 | logic_bench | self-checking RTL bench against the model, and reset test with no unknown output, in Icarus | at most 0 | 0 | 0 | 0 |  | RTL in Icarus | logic |
-| flow_setup | worst setup slack of the routed logic at the slow and fast corners with a 5 % derate | at least 0 | 5.129 | 5.129 | 5.129 | ns | routed by the stock flow | flow |
-| flow_hold | worst hold slack of the routed logic at the slow and fast corners with a 5 % derate | at least 0 | 0.1176 | 0.1176 | 0.1176 | ns | routed by the stock flow | flow |
+| flow_setup | worst setup slack of the routed logic at the slow and fast corners with a 5 % derate | at least 0 | 5.697 | 5.697 | 5.697 | ns | routed by the stock flow | flow |
+| flow_hold | worst hold slack of the routed logic at the slow and fast corners with a 5 % derate | at least 0 | 0.1098 | 0.1098 | 0.1098 | ns | routed by the stock flow | flow |
 | flow_drc | routing violations of the logic after the stock OpenROAD flow | at most 0 | 0 | 0 | 0 |  | routed by the stock flow | flow |
 
 From `signoff run signoff/comparator.toml` in `build/signoff/comparator`, verdict PASS, at tt, ss_cold, ff_hot, on the nominal draw.
@@ -125,13 +130,13 @@ From `signoff run signoff/tacet.toml` in `build/signoff/tacet`, verdict PASS, at
 
 | Figure | tt | ss_cold | ff_hot | Unit | Netlist | Bench |
 |---|---|---|---|---|---|---|
-| Offset error of the high range, reported and not bound | 7.578 | 6.5 | 8.797 | LSB | schematic, cdac, comparator, dac_switch, sample_tg, top_switch extracted | channel |
-| Gain error of the high range, reported and not bound | 0.5764 | 10.55 | -10.65 | % | schematic, cdac, comparator, dac_switch, sample_tg, top_switch extracted | channel |
+| Offset error of the high range, reported and not bound | 7.578 | 6.5 | 8.781 | LSB | schematic, cdac, comparator, dac_switch, sample_tg, top_switch extracted | channel |
+| Gain error of the high range, reported and not bound | 0.5764 | 10.55 | -10.63 | % | schematic, cdac, comparator, dac_switch, sample_tg, top_switch extracted | channel |
 | Offset at the converter's input from the trip point, the pedestal and the TIA; positive raises every code | -0.5791 to 13.09 | -1.255 to 12.09 | 0.6786 to 14.88 | LSB | schematic, cdac, comparator, dac_switch, sample_tg, top_switch extracted | model |
 | Spread of the converter's offset over the mismatch samples | 3.847 | 3.767 | 3.987 | LSB | schematic, cdac, comparator, dac_switch, sample_tg, top_switch extracted | model |
 | High-range photocurrent that still reads as zero current, from a negative offset and the measured transimpedance | 0 to 0.005062 | 0 to 0.009984 | 0 | uA | schematic, cdac, comparator, dac_switch, sample_tg, top_switch extracted | model |
 
-The largest offset error is 8.797 LSB at ff_hot. The largest gain error is -10.65 % at ff_hot. The largest converter offset is 14.88 LSB at ff_hot sample 8. The widest dead zone is 0.009984 uA at ss_cold sample 6.
+The largest offset error is 8.781 LSB at ff_hot. The largest gain error is -10.63 % at ff_hot. The largest converter offset is 14.88 LSB at ff_hot sample 8. The widest dead zone is 0.009984 uA at ss_cold sample 6.
 <!-- end offset -->
 
 ## Pilot-tone frequency
@@ -144,14 +149,37 @@ fs/4 + fs/144 + (5/3)·fs/2^14 ≤ f_p ≤ fs/4 + fs/48 − 5·fs/2^14, with fs 
 
 The lower bound keeps the third harmonic's window lobe out of the band, and the upper one keeps the tone's own lobe inside it. Every pilot from 8.5 kHz to 128 kHz has at least three integer P (65, 66 and 67 at 128 kHz), and `tacet.pilot.usable_periods(f_p)` lists them. For example, a pilot at 87.5 kHz takes P = 95 to 98, and one at 20 kHz takes P = 412 to 432. The table gives the places at some P. The tone is the one that the model bench converts, at fs·21/80.
 
-<!-- begin periods, generated by python -m tacet.datasheet -->
+<!-- begin periods, generated by python -m tacet.datasheet --run build/signoff/tacet --run build/signoff/comparator --run build/signoff/cdac --run build/signoff/dac_switch --run build/signoff/top_switch --run build/signoff/sample_tg --limits signoff/tacet.toml --limits signoff/comparator.toml --limits signoff/cdac.toml --limits signoff/dac_switch.toml --limits signoff/top_switch.toml --limits signoff/sample_tg.toml --write doc/datasheet.md --write README.md -->
+| P | fs (kS/s) | Tone (kHz) | Band (kHz) | Pilot served (kHz) |
+|---|---|---|---|---|
+| 64 | 500.00 | 131.250 | 114.58 to 135.42 | 128.52 to 135.26 |
+| 65 | 492.31 | 129.231 | 112.82 to 133.33 | 126.55 to 133.18 |
+| 67 | 477.61 | 125.373 | 109.45 to 129.35 | 122.77 to 129.21 |
+| 96 | 333.33 | 87.500 | 76.39 to 90.28 | 85.68 to 90.18 |
+| 128 | 250.00 | 65.625 | 57.29 to 67.71 | 64.26 to 67.63 |
+| 192 | 166.67 | 43.750 | 38.19 to 45.14 | 42.84 to 45.09 |
+| 256 | 125.00 | 32.812 | 28.65 to 33.85 | 32.13 to 33.82 |
+| 384 | 83.33 | 21.875 | 19.10 to 22.57 | 21.42 to 22.54 |
+| 512 | 62.50 | 16.406 | 14.32 to 16.93 | 16.07 to 16.91 |
+| 768 | 41.67 | 10.938 | 9.55 to 11.28 | 10.71 to 11.27 |
+| 1023 | 31.28 | 8.211 | 7.17 to 8.47 | 8.04 to 8.46 |
 <!-- end periods -->
 
 The TIA's flicker noise rises at the slow rates' bands (see the TIA's noise at 8.2 kHz in the results), but most of the TIA's sampled noise is wideband and folds evenly at any fs. The model bench draws the TIA's noise as a record folded from its own .noise spectrum at each fs, and its SNDR at P = 1023 (sndr_slow) stays within a few hundredths of a dB of the figure at P = 64. The plot below gives the SNDR against the pilot frequency at the worst corner and draw.
 
 The channel's power hardly depends on P, because the TIA's quiescent current dominates it. The table holds the channel's power at P = 64 and at P = 96 from the two channel benches, and at the other P from the line through them (a fixed part and a charge per conversion). The logic's power from the flow is taken at the flow's default activity and is the same at every P.
 
-<!-- begin rate_power, generated by python -m tacet.datasheet -->
+<!-- begin rate_power, generated by python -m tacet.datasheet --run build/signoff/tacet --run build/signoff/comparator --run build/signoff/cdac --run build/signoff/dac_switch --run build/signoff/top_switch --run build/signoff/sample_tg --limits signoff/tacet.toml --limits signoff/comparator.toml --limits signoff/cdac.toml --limits signoff/dac_switch.toml --limits signoff/top_switch.toml --limits signoff/sample_tg.toml --write doc/datasheet.md --write README.md -->
+From `signoff run signoff/tacet.toml` in `build/signoff/tacet`, verdict PASS, at tt, ss_cold, ff_hot, with 8 mismatch draws a corner where a row takes them.
+
+| P | tt (mW) | ss_cold (mW) | ff_hot (mW) | Source |
+|---|---|---|---|---|
+| 64 | 0.5301 | 0.3319 | 0.8316 | channel, power_mw |
+| 96 | 0.5268 | 0.3293 | 0.8275 | channel_slow, power_mw |
+| 128 | 0.5251 | 0.3281 | 0.8254 | the line through both |
+| 256 | 0.5226 | 0.3262 | 0.8224 | the line through both |
+| 512 | 0.5214 | 0.3252 | 0.8209 | the line through both |
+| 1023 | 0.5208 | 0.3248 | 0.8201 | the line through both |
 <!-- end rate_power -->
 
 ## Power by block
@@ -164,13 +192,13 @@ From `signoff run signoff/tacet.toml` in `build/signoff/tacet`, verdict PASS, at
 | Block (mW) | tt | ss_cold | ff_hot | Source |
 |---|---|---|---|---|
 | TIA (op-amp, bias and feedback) | 0.5211 | 0.3253 | 0.8136 | tia_noise, VDD times idd_ua at zero current |
-| Rest of the channel on VDD | 0.007581 | 0.005186 | 0.01657 | channel, VDD's power less the TIA's |
+| Rest of the channel on VDD | 0.007582 | 0.00519 | 0.01657 | channel, VDD's power less the TIA's |
 | References (VREFP, VREFN, VMID) | 0.001346 | 0.001389 | 0.00133 | channel |
-| Clock, reset and range drivers | 2.75e-05 | 2.193e-05 | 3.11e-05 | channel |
+| Clock, reset and range drivers | 2.756e-05 | 2.194e-05 | 3.111e-05 | channel |
 | Channel, every bench source | 0.5301 | 0.3319 | 0.8316 | channel, power_mw |
-| Logic, routed | 0.2263 |  |  | flow.power_mw |
+| Logic, routed | 0.2884 |  |  | flow.power_mw |
 
-The channel at tt (0.530 mW) and the logic at the flow's corner of higher power (0.226 mW) draw 0.756 mW together, within the specification's 0.9 mW.
+The channel at tt (0.530 mW) and the logic at the flow's corner of higher power (0.288 mW) draw 0.818 mW together, within the specification's 0.9 mW.
 <!-- end power -->
 
 ## Plots

@@ -87,7 +87,7 @@ The model bench itself keeps the 10 ohm deck for every sample, because a search 
 
 ## Results
 
-Eight mismatch samples at each corner, from the last CI run of `signoff run signoff/tacet.toml` (the same figures as `signoff sim signoff/tacet.toml model agree`), with the comparator and the SAR core (cdac, dac_switch, top_switch, sample_tg) on their extracted layouts, the SR latch of kit NOR gates, and the TIA on its schematics. The sigma rows are over the eight samples, and the agreement bench runs on the nominal draw. The datasheet gives the rows' limits and the same figures from the run's values.
+Eight mismatch samples at each corner, from the CI run of 692ec78 (`signoff run signoff/tacet.toml`) (the same figures as `signoff sim signoff/tacet.toml model agree`), with the comparator and the SAR core (cdac, dac_switch, top_switch, sample_tg) on their extracted layouts, the SR latch of kit NOR gates, and the TIA on its schematics. The sigma rows are over the eight samples, and the agreement bench runs on the nominal draw. The datasheet gives the rows' limits and the same figures from the run's values.
 
 | Figure | tt | ss_cold | ff_hot | Unit |
 |---|---|---|---|---|
@@ -106,18 +106,20 @@ Eight mismatch samples at each corner, from the last CI run of `signoff run sign
 | TIA sweep's highest current | 8.85 to 8.89 | 8.06 to 8.09 | 9.98 to 10.03 | µA |
 | Converter offset | -0.58 to 13.09 | -1.25 to 12.09 | 0.68 to 14.88 | LSB |
 | Dead zone | 0 to 0.005 | 0 to 0.010 | 0 | µA |
-| SNDR, fs/24 band, -1 dBFS (model) | 74.40 to 75.35 | 75.82 to 76.57 | 72.95 to 73.74 | dB |
-| CPU time per sample | 43 to 47 | 42 to 43 | 39 to 43 | s |
-| Agreement, largest difference of Y (nominal draw) | 0.625 | 0 | 0.875 | LSB |
+| SNDR, fs/24 band, -1 dBFS (model), P = 64 | 74.68 to 75.24 | 75.79 to 76.55 | 72.89 to 73.42 | dB |
+| SNDR at P = 1023 (model) | 74.67 to 75.24 | 75.77 to 76.53 | 72.90 to 73.44 | dB |
+| TIA noise in the band, folded, P = 64 and 1023 | 28.6 to 28.8 | 23.6 to 23.7 | 33.3 to 33.6 | µV |
+| CPU time per sample | 47 to 49 | 47 to 49 | 46 to 49 | s |
+| Agreement, largest difference of Y (nominal draw) | 0.625 | 0 | 1.0 | LSB |
 | Agreement codes, transistors (model) | 98/465/831 (98/465/831) | 106/509/911 (106/509/911) | 89/415/740 (90/415/740) | |
-| Ones of 18 at the three codes, transistors (model) | 18/0/9 (18/0/18) | 18/0/18 (18/0/18) | 18/0/14 (0/0/0) | |
+| Ones of 18 at the three codes, transistors (model) | 18/0/9 (18/0/18) | 18/0/18 (18/0/18) | 18/0/15 (0/0/0) | |
 | Model's residue at the three codes | 0.331/-0.355/0.028 | 0.466/-0.045/0.350 | -0.383/-0.230/-0.036 | LSB |
 | Trip point through the switches at the three codes | 4.975/4.972/4.960 | 3.705/3.698/3.580 | 6.748/6.737/6.769 | mV |
-| Channel's own CPU time in the agreement bench | 1295 | 1251 | 1265 | s |
+| Channel's own CPU time in the agreement bench | 1138 | 1116 | 1142 | s |
 
-The CPU time includes every simulation, on a machine that ran the other benches at the same time. The SNDR is lowest at ff_hot, where the comparator's noise (0.43 LSB at the input) and the TIA's (0.14 LSB) are highest, and every draw meets the 72 dB stretch goal there. The table's range c = 0.625 LSB and the TIA's lower sampled noise account for the rise from 71.30 dB at the worst draw in the run before (design notes, "The table's range was the ideal residue's"). The kT/C figures lie 13 to 23 % below kT/C of the MIM units' nominal capacitance, most at ss_cold. The drawn array's 292 fF between TOP and the bit lines adds about 11 % to the sampling capacitance, which accounts for about 5 % of the difference. We have not traced the rest, and the figures are small beside the TIA's share either way.
+The CPU time includes every simulation, on a machine that ran the other benches at the same time. The SNDR is lowest at ff_hot, where the comparator's noise (0.43 LSB at the input) and the TIA's (0.14 LSB) are highest, and every draw meets the 72 dB stretch goal there. The SNDR at P = 1023 lies within 0.02 dB of the figure at P = 64 at every draw, because the TIA's noise in the band hardly moves with the rate (design notes, "The TIA's flicker noise hardly reaches the band at the slowest rate"). The figures at P = 64 moved by up to 0.32 dB from the run before, where the TIA's noise was a white draw, because the folded record is a different draw of the same in-band noise. The kT/C figures lie 13 to 23 % below kT/C of the MIM units' nominal capacitance, most at ss_cold. The drawn array's 292 fF between TOP and the bit lines adds about 11 % to the sampling capacitance, which accounts for about 5 % of the difference. We have not traced the rest, and the figures are small beside the TIA's share either way.
 
-With the trip point at each code, the model and the transistors reach the same code at every conversion but one, and the same count wherever the model's residue lies more than 0.05 LSB from the repeat threshold (split_counts is 0 at every corner). The 90 % conversions at tt and ff_hot have their residues 0.028 and 0.036 LSB from the threshold, where the transistors fire 9 and 14 ones against the model's 18 and 0, so Y differs by 0.625 and 0.875 LSB. At ff_hot the 10 % conversion lies at a code edge. The model reads 90 with no ones (90.5 − c) and the transistors 89 with 18 (89.5 + c), 0.25 LSB apart, which is the 2c − 1 step of a noise-free input. A flip at the threshold costs 2c = 1.25 LSB at most, so the row keeps at least 0.25 LSB of margin by construction, and 0.625 LSB in this run.
+With the trip point at each code, the model and the transistors reach the same code at every conversion but one, and the same count wherever the model's residue lies more than 0.05 LSB from the repeat threshold (split_counts is 0 at every corner). The 90 % conversions at tt and ff_hot have their residues 0.028 and 0.036 LSB from the threshold, where the transistors fire 9 and 15 ones against the model's 18 and 0, so Y differs by 0.625 and 1.0 LSB. At ff_hot the 10 % conversion lies at a code edge. The model reads 90 with no ones (90.5 − c) and the transistors 89 with 18 (89.5 + c), 0.25 LSB apart, which is the 2c − 1 step of a noise-free input. A flip at the threshold costs 2c = 1.25 LSB at most, so the row keeps at least 0.25 LSB of margin by construction, and 0.5 LSB in this run.
 
 ## Comparator memory
 
