@@ -19,7 +19,8 @@ MODULE_COMMAND = "python -m tacet.datasheet"
 VALUES_HEADER = ["row", "where", "value", "unit", "netlist"]
 NETLIST_NAMES = {"layout": "extracted", "configured": "command"}
 COMMAND_SOURCES = {"logic": "RTL in Icarus", "flow": "routed by the stock flow"}
-BEHAVIOURAL = {"model.sndr_db": "model, from blocks on the {}", "agree.max_diff_lsb": "model against the {}"}
+BEHAVIOURAL = {"model.sndr_db": "model, from blocks on the {}", "model.sndr_slow_db": "model, from blocks on the {}",
+               "agree.max_diff_lsb": "model against the {}"}
 
 OFFSET_ROWS = {"offset_error": ("abs", "largest offset error"), "gain_error": ("abs", "largest gain error"),
                "converter_offset": ("abs", "largest converter offset"), "converter_offset_sigma": (None, ""),

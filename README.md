@@ -28,7 +28,7 @@ From `signoff run signoff/tacet.toml` in `build/signoff/tacet`, verdict PASS, at
 | dac_half_step | 0.45 to 0.55 | 0.4841 | 0.4918 (median of 8 draws) | 0.4972 | LSB | schematic, cdac, comparator, dac_switch, sample_tg, top_switch extracted | model |
 | dac_carry_dnl | at most 1 | 0.02856 | 0.1105 (median of 8 draws) | 0.1968 | LSB | schematic, cdac, comparator, dac_switch, sample_tg, top_switch extracted | model |
 | sndr_typical | at least 66 | 74.81 | 74.81 | 74.81 | dB | model, from blocks on the schematic, cdac, comparator, dac_switch, sample_tg, top_switch extracted | model |
-| sndr_slow | at least 66 | 72.9 | 74.94 (median of 8 draws) | 76.53 | dB | schematic, cdac, comparator, dac_switch, sample_tg, top_switch extracted | model |
+| sndr_slow | at least 66 | 72.9 | 74.94 (median of 8 draws) | 76.53 | dB | model, from blocks on the schematic, cdac, comparator, dac_switch, sample_tg, top_switch extracted | model |
 | linearity_slow | at most 3 | 0.375 | 0.375 | 0.75 | LSB | schematic, cdac, comparator, dac_switch, sample_tg, top_switch extracted | channel_slow |
 | model_cpu (stretch) | at most 60 | 45.88 | 47.94 (median of 8 draws) | 49.2 | s | schematic, cdac, comparator, dac_switch, sample_tg, top_switch extracted | model |
 | sndr | at least 66 | 72.89 | 74.94 (median of 8 draws) | 76.55 | dB | model, from blocks on the schematic, cdac, comparator, dac_switch, sample_tg, top_switch extracted | model |

@@ -52,7 +52,7 @@ From `signoff run signoff/tacet.toml` in `build/signoff/tacet`, verdict PASS, at
 | dac_half_step | BT's step from VREFN to VMID on TOP at the firing edge, through its own switch, G included; the residue estimate needs half an LSB | 0.45 to 0.55 | 0.4841 | 0.4918 (median of 8 draws) | 0.4972 | LSB | schematic, cdac, comparator, dac_switch, sample_tg, top_switch extracted | model |
 | dac_carry_dnl | largest DNL at the major carries (511 to 512 down to 1 to 2), from the DAC weights on TOP at the firing edge; at 1 LSB a code goes missing | at most 1 | 0.02856 | 0.1105 (median of 8 draws) | 0.1968 | LSB | schematic, cdac, comparator, dac_switch, sample_tg, top_switch extracted | model |
 | sndr_typical | SNDR in the fs/24 band at fs/4, -1 dBFS tone, behavioural model at typical on the nominal draw | at least 66 | 74.81 | 74.81 | 74.81 | dB | model, from blocks on the schematic, cdac, comparator, dac_switch, sample_tg, top_switch extracted | model |
-| sndr_slow | SNDR in the fs/24 band at fs/4 at P = 1023 (31.3 kS/s, pilot tone 8.21 kHz), -1 dBFS tone, TIA noise folded from its spectrum at that fs, behavioural model | at least 66 | 72.9 | 74.94 (median of 8 draws) | 76.53 | dB | schematic, cdac, comparator, dac_switch, sample_tg, top_switch extracted | model |
+| sndr_slow | SNDR in the fs/24 band at fs/4 at P = 1023 (31.3 kS/s, pilot tone 8.21 kHz), -1 dBFS tone, TIA noise folded from its spectrum at that fs, behavioural model | at least 66 | 72.9 | 74.94 (median of 8 draws) | 76.53 | dB | model, from blocks on the schematic, cdac, comparator, dac_switch, sample_tg, top_switch extracted | model |
 | tia_noise_high_8k | TIA input current noise at 8.2 kHz, the pilot tone at P = 1023, high range, schematic .noise | reported | 0.3771 | 0.4447 | 0.5169 | pA/rtHz | schematic, cdac, sample_tg extracted | tia_noise |
 | tia_noise_low_8k | TIA input current noise at 8.2 kHz, the pilot tone at P = 1023, low range, schematic .noise | reported | 1.927 | 2.22 | 2.594 | pA/rtHz | schematic, cdac, sample_tg extracted | tia_noise |
 | linearity_slow | mid-scale error of the 50 % conversion from the line through the 10 % and 90 % ones at P = 96 (333 kS/s), transistor channel | at most 3 | 0.375 | 0.375 | 0.75 | LSB | schematic, cdac, comparator, dac_switch, sample_tg, top_switch extracted | channel_slow |
