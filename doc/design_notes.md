@@ -426,8 +426,10 @@ The plan expected the extracted cells to force small time steps. They do not. Ov
 
 Two solver settings were tried on the same 1.2 µs (CPU-s of analysis, same time points within 3): KLU 52 s against 56, device bypass 44 s, both 34 s. Bypass reuses a device's last evaluation while its terminal voltages move less than reltol and vntol. With it the channel at P = 64 (`signoff sim signoff/tacet.toml channel --corner tt,ss_cold,ff_hot -j 3` on a copy with `bypass=1` in the option line, against the CI run of 024a455) kept every code apart from the 10 % conversion at ff_hot, whose b0 trial sits 0.12 LSB from its level (code 90 with no ones against 89 with 18), and moved the counts of the 90 % conversions whose residue lies within 0.04 LSB of the threshold (0 against 9 ones at tt, 0 against 14 at ff_hot). At tt the agreement would have read 1.25 LSB against 0.625. A setting that moves decisions at that distance has not been checked against the 100 ps reference, so the channel keeps the decision setting as it was. KLU stopped two CDAC draws on a time step too small, so the channel does not use it either.
 
-**The first CI run with the slower channel failed, and took 34 min 46 s.** `bash .ci/run` in a clean clone of 3e8ff5a (empty HOME, 8 cores) ended with one failure: at tt the slower channel's deck read codes 585, 209 and 543, the first conversion's SAMPLE never fell, and the measures that rest on the third conversion found nothing. Y and CODE of the same conversion disagreed (Y of the third conversion gives code 830, CODE read 543), so outputs of the logic had not reached the analog pins. The same run.sp, run again under signoff's start-up file alone and in eight copies side by side, converted correctly every time (SAMPLE falls at 2469.4 ns), and `signoff sim signoff/tacet.toml channel_slow --corner tt` then gave 98, 465 and 831 with a line of 0.375 LSB. The other two corners of that CI run, and the same corners run before the logic's last change, gave the same number of time points to the row (35,289 at ff_hot and 34,127 at ss_cold), but the tt runs gave 35,265, 35,416 and 35,441. The tt deck's trajectory therefore moves between runs, and once it lost the logic's output events. We have not found the cause. The conversions near a threshold at tt (the 90 % conversion, 0.03 LSB from it) changed their count of ones between the runs too (9, 8 and 7).
+**The first CI run with the slower channel failed, and took 34 min 46 s.** `bash .ci/run` in a clean clone of 3e8ff5a (empty HOME, 8 cores) ended with one failure: at tt the slower channel's deck read codes 585, 209 and 543, the first conversion's SAMPLE never fell, and the measures that rest on the third conversion found nothing. Y and CODE of the same conversion disagreed (Y of the third conversion gives code 830, CODE read 543), so outputs of the logic had not reached the analog pins. The same run.sp, run again under signoff's start-up file alone and in eight copies side by side, converted correctly every time (SAMPLE falls at 2469.4 ns), and `signoff sim signoff/tacet.toml channel_slow --corner tt` then gave 98, 465 and 831 with a line of 0.375 LSB. The other two corners of that CI run, and the same corners run before the logic's last change, gave the same number of time points to the row (35,289 at ff_hot and 34,127 at ss_cold), but the tt runs gave 35,265, 35,416 and 35,441. The tt deck's trajectory therefore moves between runs, and once it lost the logic's output events. The conversions near a threshold at tt (the 90 % conversion, 0.03 LSB from it) changed their count of ones between the runs too (9, 8 and 7).
 
 In the same run the flow bench took 1,771 s of its own 1,800 s limit. It ran the flow under `nice`, which kept the flow's share of the cores small while nine channel runs were busy: global placement took 12.5 minutes of wall time for 109 CPU-s. The bench now runs the flow at normal priority and keeps no time limit of its own, so signoff's limit for a bench is the only one. The tacet configuration's spec took 1,983 s, against 1,481 s before the slower channel, and its nine channel runs ended between 23:23 and 23:29 after starting at 22:59, once the model bench's 24 samples had taken the first three minutes. CI now starts every bench of tacet.toml at once.
 
 **The second CI run passed in 37 min 23 s.** `bash .ci/run` in a clean clone of 692ec78 (empty HOME, 8 cores) ended SIGNOFF PASS for every configuration, with the flow at normal priority (797 s, against 1,771 s under `nice`) and the slower channel's tt run correct (35,416 time points, codes 98, 465 and 831, line 0.375 LSB). With 32 jobs for tacet.toml, the model bench's samples and the first benches filled every slot, so the three slower channel runs started at 00:26:42, four minutes after the other channel runs, and they set the end at 00:59. The tacet configuration's spec took 2,146 s. With a job for each of the configuration's 47 runs they would have started with the others, which we estimate at about 33 minutes in all, still above the aim.
+
+**The lost events come from memory that ngspice's cosim path reads before writing.** The tt run.sp of the second CI run, which passed there, was run again with plain `ngspice -b` under signoff's start-up file, in folders of its own. Three copies in folders of one name length all lost the events exactly as the first CI run had (35,265 time points, codes 585, 209 and 543). A fourth copy, in a folder of another length, did the same. Three more in folders of that length, with glibc's MALLOC_PERTURB_ set to 85, 170 and 7 (which fills freshly allocated memory with a pattern), all converted correctly (35,416 points, codes 98, 465 and 831, 7 ones at 90 %). The result therefore depends on what freshly allocated memory holds, and that moves with the environment and the run's paths, not with the load. The reading is an uninitialised value somewhere between ngspice's event-driven XSPICE code, d_cosim and its Icarus shim. The shim reports an output only when it differs from a stored previous value, so a stored value that starts as garbage can hide a change, which fits what the first CI run showed. The deck, the logic and the circuit are the same in the passing and the failing runs. The fault is in the tools, so it is not fixed here. Every channel deck of the project can meet it, and it shows as codes that make no sense and measures that find nothing, so it fails its row rather than passing one.
