@@ -4,12 +4,14 @@ import math
 
 import numpy as np
 
+from . import control
+
 SAMPLES = 2 ** 14
 
 # Conversion rate: P cycles of the 32 MHz clock, from 64 (the specification's 500 kS/s) to 1023
-CLOCK = 32e6
-FASTEST_PERIOD = 64
-SLOWEST_PERIOD = 1023
+CLOCK = control.CLOCK_HZ
+FASTEST_PERIOD = control.CYCLES
+SLOWEST_PERIOD = control.LONGEST
 
 # The pilot tone sits at fs/4 + fs/80
 TONE_NUMERATOR = 21
@@ -29,9 +31,9 @@ FULL_SCALE = 512
 
 def sample_rate(period=FASTEST_PERIOD):
     """fs (Hz) at PERIOD; a PERIOD below 64 runs at 64, as the logic does."""
-    if isinstance(period, bool) or int(period) != period or not 0 <= period <= SLOWEST_PERIOD:
-        raise ValueError(f"PERIOD must be an integer from 0 to {SLOWEST_PERIOD}, got {period!r}")
-    return CLOCK / max(int(period), FASTEST_PERIOD)
+    if isinstance(period, bool) or int(period) != period:
+        raise ValueError(f"PERIOD must be an integer, got {period!r}")
+    return CLOCK / control.cycles_for(int(period))
 
 
 SAMPLE_RATE = sample_rate()
