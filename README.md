@@ -186,7 +186,7 @@ The five planted faults are patches in `tests/faults/`: a reversed comparator se
 |---|---|---|---|
 | VDD, VSS | supply | | 1.8 V (1.62 V to 1.98 V) |
 | IPD | in | analog | photodiode cathode and TIA inverting input (anode at VSS) |
-| RANGE | in | digital | 1 selects 100 kOhm (8 µA full scale), 0 selects 10 kOhm (75 µA) |
+| RANGE | in | digital | 1 selects 100 kOhm (8 µA nominal full scale), 0 selects 10 kOhm (75 µA) |
 | VREFP, VREFN | in | analog | DAC references, 1.30 V and 0.40 V |
 | VREFN_TIA | in | analog | TIA non-inverting input, 0.40 V from the VREFN source through its own resistance |
 | VMID | in | analog | 0.85 V: top-plate reset, comparator reference and the half-LSB level |
