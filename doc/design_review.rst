@@ -238,7 +238,7 @@ The plan was reviewed before any design work by reviewers who had no part in it 
      - Low-range full scale is 75 µA.
      - tia_loop runs the low range at 75 µA.
    * - m8
-     - At the hot crossings with resistors high, 8 µA in the high range reads full scale.
+     - At ss_hot, sf_hot, fs_hot and ff_cold, 8 µA in the high range reaches full scale.
      - minor
      - 8 µA is stated as nominal, and the datasheet gives the crossings' figures.
      - The Crossings document's gain_error and offset_error rows.

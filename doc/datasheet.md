@@ -36,7 +36,7 @@ The table E(k) holds the maximum-likelihood estimate of the residue for k ones, 
 | Full-scale photocurrent, 100 kOhm range | | 8 | | µA |
 | Full-scale photocurrent, 10 kOhm range | | 75 | | µA |
 
-The span ends where OUT reaches VREFP, so the full-scale photocurrent moves with the gain error. At the three hot crossings with resistors high (ss_hot, sf_hot and fs_hot, at 1.62 V and 85 °C), the last `make crossings` run ([Crossings](crossings.md), nominal draw) measured a high-range gain error of +17.66 %, +18.45 % and +18.55 % with offsets of 6.0 to 7.0 LSB. The line through the run's 10 % and 90 % conversions reaches code 1023 at about 7.6 µA at ss_hot and 7.5 µA at the other two, so 8 µA reads full scale there.
+The span ends where OUT reaches VREFP, so the full-scale photocurrent moves with the gain error. The last `make crossings` run ([Crossings](crossings.md), nominal draw) measured a high-range gain error of +17.66 %, +18.45 % and +18.55 % at the three hot crossings with resistors high (ss_hot, sf_hot and fs_hot, at 1.62 V and 85 °C), with offsets of 6.0 to 7.0 LSB. The line through the run's 10 % and 90 % conversions reaches code 1023 at about 7.6 µA at ss_hot and 7.5 µA at the other two, so 8 µA reads full scale there. At ff_cold (ff, 1.98 V, -40 °C, resistors high, +11.92 % and 7.25 LSB) the line reaches code 1023 at about 8.0 µA, which leaves 8 µA at the end of the span.
 
 The results below are taken at three corners: tt (1.8 V, 27 °C), ss_cold (ss, 1.62 V, -40 °C, resistors and capacitors high) and ff_hot (ff, 1.98 V, 85 °C, resistors and capacitors low). The model bench adds 8 fixed-seed mismatch draws at each corner.
 
