@@ -434,4 +434,4 @@ In the same run the flow bench took 1,771 s of its own 1,800 s limit. It ran the
 
 **The lost events come from memory that ngspice's cosim path reads before writing.** The tt run.sp of the second CI run, which passed there, was run again with plain `ngspice -b` under signoff's start-up file, in folders of its own. Three copies in folders of one name length all lost the events exactly as the first CI run had (35,265 time points, codes 585, 209 and 543). A fourth copy, in a folder of another length, did the same. Three more in folders of that length, with glibc's MALLOC_PERTURB_ set to 85, 170 and 7 (which fills freshly allocated memory with a pattern), all converted correctly (35,416 points, codes 98, 465 and 831, 7 ones at 90 %). The result therefore depends on what freshly allocated memory holds, and that moves with the environment and the run's paths, not with the load. The reading is an uninitialised value somewhere between ngspice's event-driven XSPICE code, d_cosim and its Icarus shim. The shim reports an output only when it differs from a stored previous value, so a stored value that starts as garbage can hide a change, which fits what the first CI run showed. The deck, the logic and the circuit are the same in the passing and the failing runs. The fault is in the tools, so it is not fixed here. Every channel deck of the project can meet it. Both CI runs that met it gave codes that make no sense and measures that found nothing, so the row failed, but a smaller loss could move a code and still pass.
 
-**The cosim fault failed a second CI run.** `bash .ci/run` in a clean clone of 75eed29 (empty HOME from mktemp, 8 cores) failed at the slower channel's tt run with the first failure's codes (585, 209 and 543), and the measures on the third conversion found nothing. Every other run in it passed. Half an hour earlier a clean clone of 8501a48 at the same path, whose decks, logic and circuit are the same (the two commits differ in documents alone), had passed in 16 min 22 s with HOME at /tmp/ci-home. HOME's path differed between the two runs, and whether that decides the outcome was not tested. Both CI runs that met the fault failed at that deck and corner. It is not fixed.
+**The cosim fault failed two more CI runs.** `bash .ci/run` in a clean clone of 75eed29 (empty HOME from mktemp, 8 cores) failed at the slower channel's tt run with the first failure's codes (585, 209 and 543), and the measures on the third conversion found nothing. Every other run in it passed. Half an hour earlier a clean clone of 8501a48 at the same path, whose decks, logic and circuit are the same (the two commits differ in documents alone), had passed in 16 min 22 s with HOME at /tmp/ci-home. The CI run of 57f0fb7, a documents-only commit after it, failed the same way. HOME's path differed between the passing run and the failing two, so the failing run's deck was run again with plain `ngspice -b` under signoff's start-up file, in four copies side by side in folders of the same path length, with HOME at /tmp/ci-home, at another path of that length and at two mktemp folders. All four converted correctly (codes 98, 465 and 831), so HOME's path alone does not decide the outcome, and the failure was not reproduced outside CI this time. Every CI run that met the fault failed at that deck and corner. It is not fixed.
