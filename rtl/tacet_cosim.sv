@@ -19,7 +19,15 @@ module tacet_cosim (
         .sample, .sample_top, .cmp_clk, .d, .d_half, .y, .code, .count, .valid
     );
 
-    assign controls = {sample, sample_top, cmp_clk, d, d_half};
-    assign results  = {y, code, count, valid};
+    // d_cosim sends a bit only where it differs from its copy of the last outputs, which
+    // ngspice 45 never initialises, so a first value that matches stale bytes is lost. Every
+    // output is z for the first picosecond, which writes the copy before the logic drives.
+    // They are variables so that the move from x to z at time 0 reaches the shim, and
+    // dac_bridge reads z's state, 0, so the pins stay low.
+    logic started = 1'b0;
+    initial #1 started = 1'b1;
+
+    always_comb controls = started ? {sample, sample_top, cmp_clk, d, d_half} : 'z;
+    always_comb results  = started ? {y, code, count, valid} : 'z;
 
 endmodule

@@ -21,8 +21,8 @@ def require(tool):
     return path
 
 
-def run(command, cwd, timeout):
-    process = subprocess.run(command, cwd=cwd, capture_output=True, text=True, timeout=timeout)
+def run(command, cwd, timeout, env=None):
+    process = subprocess.run(command, cwd=cwd, capture_output=True, text=True, timeout=timeout, env=env)
     if process.returncode != 0:
         pytest.fail(f"{' '.join(map(str, command))} exited with {process.returncode}:\n"
                     f"{process.stdout[-3000:]}\n{process.stderr[-3000:]}")

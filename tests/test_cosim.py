@@ -2,6 +2,7 @@
 
 import os
 import re
+import shutil
 from pathlib import Path
 
 import numpy as np
@@ -104,9 +105,9 @@ def conversions():
     return cases + [control.ideal_decisions(*ABOVE_MSB)]
 
 
-def simulate(corner, steps, folder):
+def simulate(corner, steps, folder, image=None, env=None):
     """Every output at the middle of every half cycle as logic levels, the expected levels,
-    and the ngspice log."""
+    and the ngspice log. image replaces the project's Icarus image, env ngspice's environment."""
     require("ngspice")
     folder.mkdir(exist_ok=True)
     vdd = CORNERS[corner][2]
@@ -114,12 +115,14 @@ def simulate(corner, steps, folder):
     (folder / "setup.spice").write_text(setup(corner))
     # signoff sets $ROOT in a deck; plain ngspice needs it written in
     subcircuit = (ROOT / "spice" / "ctrl.spice").read_text()
+    if image is not None:
+        subcircuit = subcircuit.replace("$ROOT/build/rtl/tacet_cosim.vvp", str(image))
     (folder / "ctrl.spice").write_text(subcircuit.replace("$ROOT", str(ROOT)))
     (folder / "stimulus.spice").write_text(stimulus(steps))
     (folder / "ctrl_sequence.sp").write_text(DECK.read_text())
     output = folder / "outputs.txt"
     output.unlink(missing_ok=True)
-    log = run(["ngspice", "-b", "ctrl_sequence.sp"], folder, 900)
+    log = run(["ngspice", "-b", "ctrl_sequence.sp"], folder, 900, env)
     (folder / "ngspice.log").write_text(log)
     if re.search(r"^\s*error", log, re.IGNORECASE | re.MULTILINE) or not output.is_file():
         pytest.fail(f"ngspice failed at {corner}:\n{log[-3000:]}")
@@ -178,3 +181,48 @@ def test_sequence_and_codes(corner, conversions, cosim_image, build_folder, esti
         print(f"{corner} {name} delay = {delay * 1e9:.3f} ns")
         assert 0 < delay < 1e-9, f"{name} at {corner} is {delay * 1e9:.3f} ns after its clock edge"
 
+
+# What d_cosim's unset copy of its last outputs may hold, as the word that realloc_fill.c writes:
+# {ONE, STRONG} hides a first change to 1, {ZERO, HI_IMPEDANCE} the wrapper's first z
+STALE_COPIES = {"one": 0x1, "z": 0x200000000}
+PLANTED = ROOT / "tests" / "faults" / "cosim_no_z_start.patch"
+
+
+@pytest.fixture(scope="module")
+def realloc_fill(build_folder):
+    require("gcc")
+    library = build_folder / "realloc_fill.so"
+    run(["gcc", "-O2", "-Wall", "-shared", "-fPIC", "-o", str(library),
+         str(ROOT / "tests" / "cases" / "realloc_fill.c"), "-ldl"], build_folder, 120)
+    return library
+
+
+def stale(library, word):
+    return {**os.environ, "LD_PRELOAD": str(library), "REALLOC_FILL": hex(word)}
+
+
+@pytest.fixture(scope="module")
+def full_scale_steps(conversions, estimate):
+    # code 1023 with 18 ones: every output moves to 1 at least once
+    return control.trace([control.Conversion(conversions[1])], estimate)
+
+
+@pytest.mark.parametrize("copy", list(STALE_COPIES))
+def test_outputs_whatever_the_stale_copy_holds(copy, full_scale_steps, cosim_image, build_folder, realloc_fill):
+    simulate("tt", full_scale_steps, build_folder / f"cosim_stale_{copy}",
+             env=stale(realloc_fill, STALE_COPIES[copy]))
+
+
+def test_planted_wrapper_without_z_start_loses_edges(full_scale_steps, build_folder, realloc_fill):
+    """The planted wrapper under a stale {ONE, STRONG}: the test above has to see it fail."""
+    require("patch")
+    require("iverilog")
+    copy = build_folder / "cosim_planted"
+    shutil.rmtree(copy, ignore_errors=True)
+    shutil.copytree(ROOT / "rtl", copy / "rtl")
+    run(["patch", "-p1", "-i", str(PLANTED)], copy, 60)
+    image = copy / "tacet_cosim.vvp"
+    run(["iverilog", "-g2012", "-Wall", "-I", "rtl", "-s", "tacet_cosim", "-o", str(image),
+         "rtl/tacet_ctrl.sv", "rtl/tacet_cosim.sv"], copy, 120)
+    with pytest.raises(AssertionError, match="outputs differ from the reference"):
+        simulate("tt", full_scale_steps, copy / "run", image=image, env=stale(realloc_fill, STALE_COPIES["one"]))

@@ -176,9 +176,9 @@ Where the specification leaves the supply or the passives open we took the harde
 
 CI's wall time against its 30-minute aim moves between runs on the same 8 cores. With the slower channel it took 37 min 23 s in a clean clone of 692ec78 and 16 min 22 s in one of 8501a48 (`bash .ci/run` with an empty HOME). The nine transistor channel runs (the channel, the agreement bench's copy and the slower channel, each at three corners) set the end, and a run of the slower channel costs about 1.25 channel runs. Each run is dear because the extracted SAR costs half as much again per time point as the schematics, with the same number of points. Device bypass would take a fifth off each run but moved decisions within 0.12 LSB of a threshold, so it is not used (see the design notes).
 
-The CI runs of 3e8ff5a, 75eed29 and 57f0fb7 failed at the slower channel's tt run because the logic's output events did not reach the pins. The same deck fails or passes with the contents of freshly allocated memory, so the fault lies in ngspice's cosim path (XSPICE, d_cosim and its Icarus shim), not in the design. It is not fixed here, and any channel deck can meet it (see the design notes).
+d_cosim in ngspice 45 sends an output bit only where it differs from its copy of the last value sent, and it never initialises that copy. A bit whose stale bytes happened to equal its first value lost that change, which failed the CI runs of 3e8ff5a, 75eed29 and 57f0fb7 at the slower channel's tt run. The cosim wrapper (`rtl/tacet_cosim.sv`) therefore holds every output at z for the first picosecond, which writes the copy before the logic's first value, and the cosim test fills the copy with chosen bytes through a preloaded realloc and checks every output (see the design notes).
 
-The five planted faults are patches in `tests/faults/`: a reversed comparator sense in the logic and a PERIOD taken without its clamp at 64 (both caught by the logic bench), a mislabelled high-range feedback capacitor (caught by pm_high), two CDAC bit lines swapped in the SAR (caught by sndr_typical, 49.4 dB against 73.3 dB at tt) and the layout fault above.
+The six planted faults are patches in `tests/faults/`: a reversed comparator sense in the logic and a PERIOD taken without its clamp at 64 (both caught by the logic bench), a mislabelled high-range feedback capacitor (caught by pm_high), two CDAC bit lines swapped in the SAR (caught by sndr_typical, 49.4 dB against 73.3 dB at tt), the layout fault above, and a cosim wrapper without its z start (caught by the cosim test, which signoff does not run).
 
 ## Pins
 
@@ -215,7 +215,7 @@ One conversion takes P clock cycles: P − 28 cycles of sampling, ten bit trials
 
 ## Getting started
 
-The project needs the tools of the `chip` machine image: ngspice 45 with d_cosim, xschem, Icarus Verilog, Magic, Netgen, KLayout, OpenROAD and Yosys with OpenROAD-flow-scripts under `$FLOW_HOME`, the sky130A PDK under `$PDK_ROOT`, Python 3 with venv, and `signoff`, the project's sign-off command. signoff runs every bench at the locked corners and judges each figure against the specification. Its last line is the verdict, and only SIGNOFF PASS is signed off. SIGNOFF OPEN means that everything that failed is on the list of open items, `signoff/pending`.
+The project needs the tools of the `chip` machine image: ngspice 45 with d_cosim, xschem, Icarus Verilog, Magic, Netgen, KLayout, OpenROAD and Yosys with OpenROAD-flow-scripts under `$FLOW_HOME`, the sky130A PDK under `$PDK_ROOT`, Python 3 with venv, gcc and patch (for the cosim test), and `signoff`, the project's sign-off command. signoff runs every bench at the locked corners and judges each figure against the specification. Its last line is the verdict, and only SIGNOFF PASS is signed off. SIGNOFF OPEN means that everything that failed is on the list of open items, `signoff/pending`.
 
 Run the transistor channel at typical and print its codes:
 

@@ -432,6 +432,10 @@ In the same run the flow bench took 1,771 s of its own 1,800 s limit. It ran the
 
 **The second CI run passed in 37 min 23 s.** `bash .ci/run` in a clean clone of 692ec78 (empty HOME, 8 cores) ended SIGNOFF PASS for every configuration, with the flow at normal priority (797 s, against 1,771 s under `nice`) and the slower channel's tt run correct (35,416 time points, codes 98, 465 and 831, line 0.375 LSB). With 32 jobs for tacet.toml, the model bench's samples and the first benches filled every slot, so the three slower channel runs started at 00:26:42, four minutes after the other channel runs, and they set the end at 00:59. The tacet configuration's spec took 2,146 s. With a job for each of the configuration's 47 runs they would have started with the others, which we estimate at about 33 minutes in all, still above the aim.
 
-**The lost events come from memory that ngspice's cosim path reads before writing.** The tt run.sp of the second CI run, which passed there, was run again with plain `ngspice -b` under signoff's start-up file, in folders of its own. Three copies in folders of one name length all lost the events exactly as the first CI run had (35,265 time points, codes 585, 209 and 543). A fourth copy, in a folder of another length, did the same. Three more in folders of that length, with glibc's MALLOC_PERTURB_ set to 85, 170 and 7 (which fills freshly allocated memory with a pattern), all converted correctly (35,416 points, codes 98, 465 and 831, 7 ones at 90 %). The result therefore depends on what freshly allocated memory holds, and that moves with the environment and the run's paths, not with the load. The reading is an uninitialised value somewhere between ngspice's event-driven XSPICE code, d_cosim and its Icarus shim. The shim reports an output only when it differs from a stored previous value, so a stored value that starts as garbage can hide a change, which fits what the first CI run showed. The deck, the logic and the circuit are the same in the passing and the failing runs. The fault is in the tools, so it is not fixed here. Every channel deck of the project can meet it. Both CI runs that met it gave codes that make no sense and measures that found nothing, so the row failed, but a smaller loss could move a code and still pass.
+**The lost events come from memory that ngspice's cosim path reads before writing.** The tt run.sp of the second CI run, which passed there, was run again with plain `ngspice -b` under signoff's start-up file, in folders of its own. Three copies in folders of one name length all lost the events exactly as the first CI run had (35,265 time points, codes 585, 209 and 543). A fourth copy, in a folder of another length, did the same. Three more in folders of that length, with glibc's MALLOC_PERTURB_ set to 85, 170 and 7 (which fills freshly allocated memory with a pattern), all converted correctly (35,416 points, codes 98, 465 and 831, 7 ones at 90 %). The result therefore depends on what freshly allocated memory holds, and that moves with the environment and the run's paths, not with the load. The deck, the logic and the circuit are the same in the passing and the failing runs. Both CI runs that met it gave codes that make no sense and measures that found nothing, so the row failed, but a smaller loss could move a code and still pass. The value that is read before it is written was found later (below).
 
-**The cosim fault failed two more CI runs.** `bash .ci/run` in a clean clone of 75eed29 (empty HOME from mktemp, 8 cores) failed at the slower channel's tt run with the first failure's codes (585, 209 and 543), and the measures on the third conversion found nothing. Every other run in it passed. Half an hour earlier a clean clone of 8501a48 at the same path, whose decks, logic and circuit are the same (the two commits differ in documents alone), had passed in 16 min 22 s with HOME at /tmp/ci-home. The CI run of 57f0fb7, a documents-only commit after it, failed the same way. HOME's path differed between the passing run and the failing two, so the failing run's deck was run again with plain `ngspice -b` under signoff's start-up file, in four copies side by side in folders of the same path length, with HOME at /tmp/ci-home, at another path of that length and at two mktemp folders. All four converted correctly (codes 98, 465 and 831), so HOME's path alone does not decide the outcome, and the failure was not reproduced outside CI this time. Every CI run that met the fault failed at that deck and corner. It is not fixed.
+**The cosim fault failed two more CI runs.** `bash .ci/run` in a clean clone of 75eed29 (empty HOME from mktemp, 8 cores) failed at the slower channel's tt run with the first failure's codes (585, 209 and 543), and the measures on the third conversion found nothing. Every other run in it passed. Half an hour earlier a clean clone of 8501a48 at the same path, whose decks, logic and circuit are the same (the two commits differ in documents alone), had passed in 16 min 22 s with HOME at /tmp/ci-home. The CI run of 57f0fb7, a documents-only commit after it, failed the same way. HOME's path differed between the passing run and the failing two, so the failing run's deck was run again with plain `ngspice -b` under signoff's start-up file, in four copies side by side in folders of the same path length, with HOME at /tmp/ci-home, at another path of that length and at two mktemp folders. All four converted correctly (codes 98, 465 and 831), so HOME's path alone does not decide the outcome, and the failure was not reproduced outside CI this time. Every CI run that met the fault failed at that deck and corner.
+
+**The lost events are d_cosim's unset copy of its outputs, and the cosim wrapper now writes it first.** A short deck of the ctrl subcircuit alone, run under valgrind's memcheck, reported 5,950 conditional jumps on uninitialised bytes, all in d_cosim and all on a block that ngspice's realloc had grown in cm_event_alloc. d_cosim asks for two blocks of event memory at its start, the inputs' copy and then the outputs' copy, and ngspice allocates the first with calloc and grows it for the second with realloc. Nothing sets the outputs' copy, and d_cosim sends an output bit only where the new value differs from it. A bit whose stale bytes read as its first value ({ONE, STRONG} for a first rise) therefore loses that change, and its pin stays wrong until the bit moves again. To choose the stale bytes instead of leaving them to the heap's history, a small library preloaded into ngspice fills every byte that realloc adds with a given Digital_t. With {ONE, STRONG}, the slower channel's tt run.sp of the 57f0fb7 CI run read codes 0, 0 and none, and the measures on the third conversion found nothing. With {ZERO, STRONG} it converted as the passing runs had (codes 98, 465 and 831, 35,416 time points).
+
+The cosim wrapper now holds every output at z for the first picosecond and then follows the logic. After that picosecond the copy holds z, either sent or already there, and the logic's first 0, 1 or x differs from it, so it is always sent. The outputs are variables that go from x to z at time 0, because a continuous assignment starts at z and the Icarus shim would send nothing. dac_bridge reads only the state, and z's state is 0, so the pins stay low through that picosecond. Under valgrind the uninitialised reads fell to 90, the 45 bits' state and strength in the first send alone. The same run.sp with the new wrapper gave the same run with the copy filled with {ONE, STRONG}, {ZERO, STRONG} and {ZERO, HI_IMPEDANCE}: codes 98, 465 and 831, 7 ones at 90 % and 35,436 time points each time. That is 20 time points more than the old wrapper's passing run, with the same codes and figures, and where the points were added was not looked at. The cosim test runs the ctrl subcircuit through a full-scale conversion with the copy filled with {ONE, STRONG} and with {ZERO, HI_IMPEDANCE} and checks every output at every half cycle. The planted wrapper without the z start fails that check, because SAMPLE and SAMPLE_TOP miss their first rise.
