@@ -68,15 +68,15 @@ From `signoff run signoff/tacet.toml` in `build/signoff/tacet`, verdict PASS, at
 | converter_offset | offset at the converter's input from the trip point, the pedestal and the TIA; positive raises every code | reported | -1.255 | 7.271 (median of 8 draws) | 14.88 | LSB | schematic, cdac, comparator, dac_switch, sample_tg, top_switch extracted | model |
 | converter_offset_sigma | spread of the converter's offset over the mismatch samples | reported | 3.767 | 3.847 (sigma of 8 draws) | 3.987 | LSB | schematic, cdac, comparator, dac_switch, sample_tg, top_switch extracted | model |
 | dead_zone | high-range photocurrent that still reads as zero current, from a negative offset and the measured transimpedance | reported | 0 | 0 (median of 8 draws) | 0.009984 | uA | schematic, cdac, comparator, dac_switch, sample_tg, top_switch extracted | model |
-| model_cpu (stretch) | CPU time of one model bench sample, simulations included | at most 60 | 45.88 | 47.94 (median of 8 draws) | 49.2 | s | schematic, cdac, comparator, dac_switch, sample_tg, top_switch extracted | model |
+| model_cpu (stretch) | CPU time of one model bench sample, simulations included | at most 60 | 22.36 | 23.52 (median of 8 draws) | 23.95 | s | schematic, cdac, comparator, dac_switch, sample_tg, top_switch extracted | model |
 | logic_power | tacet_ctrl's total power from the routed flow at its default activity, the larger of its two corners | reported | 0.2884 | 0.2884 | 0.2884 | mW | routed by the stock flow | flow |
 | sndr | SNDR in an fs/24 band at fs/4, -1 dBFS tone, behavioural model, worst corner and mismatch draw | at least 66 | 72.89 | 74.94 (median of 8 draws) | 76.55 | dB | model, from blocks on the schematic, cdac, comparator, dac_switch, sample_tg, top_switch extracted | model |
 | sndr_stretch (stretch) | SNDR stretch goal, same conditions | at least 72 | 72.89 | 74.94 (median of 8 draws) | 76.55 | dB | model, from blocks on the schematic, cdac, comparator, dac_switch, sample_tg, top_switch extracted | model |
-| agreement | model against transistor channel on the 10/50/90 % codes, estimate added, comparator noise zero in the model | at most 1.5 | 0 | 0.625 | 1 | LSB | model against the schematic, cdac, comparator, dac_switch, sample_tg, top_switch extracted | agree |
-| linearity_tt | 50 % code against the line through the 10 % and 90 % codes, high range, transistor channel, typical | at most 3 | 0.4375 | 0.4375 | 0.4375 | LSB | schematic, cdac, comparator, dac_switch, sample_tg, top_switch extracted | channel |
-| linearity | 50 % code against the line through the 10 % and 90 % codes, high range, transistor channel, every corner | at most 3 | 0.4375 | 0.4375 | 0.75 | LSB | schematic, cdac, comparator, dac_switch, sample_tg, top_switch extracted | channel |
-| gain_error | gain error of the high range, reported and not bound | reported | -10.63 | 0.5764 | 10.55 | % | schematic, cdac, comparator, dac_switch, sample_tg, top_switch extracted | channel |
-| offset_error | offset error of the high range, reported and not bound | reported | 6.5 | 7.578 | 8.781 | LSB | schematic, cdac, comparator, dac_switch, sample_tg, top_switch extracted | channel |
+| agreement | model against transistor channel on the 10/50/90 % codes, estimate added, comparator noise zero in the model | at most 1.5 | 0 | 0.5625 | 1 | LSB | model against the schematic, cdac, comparator, dac_switch, sample_tg, top_switch extracted | agree |
+| linearity_tt | 50 % code against the line through the 10 % and 90 % codes, high range, transistor channel, typical | at most 3 | 0.4688 | 0.4688 | 0.4688 | LSB | schematic, cdac, comparator, dac_switch, sample_tg, top_switch extracted | channel |
+| linearity | 50 % code against the line through the 10 % and 90 % codes, high range, transistor channel, every corner | at most 3 | 0.4688 | 0.4688 | 0.75 | LSB | schematic, cdac, comparator, dac_switch, sample_tg, top_switch extracted | channel |
+| gain_error | gain error of the high range, reported and not bound | reported | -10.63 | 0.585 | 10.55 | % | schematic, cdac, comparator, dac_switch, sample_tg, top_switch extracted | channel |
+| offset_error | offset error of the high range, reported and not bound | reported | 6.5 | 7.57 | 8.781 | LSB | schematic, cdac, comparator, dac_switch, sample_tg, top_switch extracted | channel |
 | power | power from every bench source with the clock running, transistor channel | at most 0.9 | 0.5301 | 0.5301 | 0.5301 | mW | schematic, cdac, comparator, dac_switch, sample_tg, top_switch extracted | channel |
 | tia_noise_high | TIA input current noise at 125 kHz, 100 kOhm range, schematic .noise | at most 0.7 | 0.3532 | 0.4192 | 0.4856 | pA/rtHz | schematic, cdac, sample_tg extracted | tia_noise |
 | tia_noise_low (stretch) | TIA input current noise at 125 kHz, 10 kOhm range, stretch goal | at most 2 | 1.378 | 1.625 | 1.876 | pA/rtHz | schematic, cdac, sample_tg extracted | tia_noise |
@@ -132,8 +132,8 @@ From `signoff run signoff/tacet.toml` in `build/signoff/tacet`, verdict PASS, at
 
 | Figure | tt | ss_cold | ff_hot | Unit | Netlist | Bench |
 |---|---|---|---|---|---|---|
-| Offset error of the high range, reported and not bound | 7.578 | 6.5 | 8.781 | LSB | schematic, cdac, comparator, dac_switch, sample_tg, top_switch extracted | channel |
-| Gain error of the high range, reported and not bound | 0.5764 | 10.55 | -10.63 | % | schematic, cdac, comparator, dac_switch, sample_tg, top_switch extracted | channel |
+| Offset error of the high range, reported and not bound | 7.57 | 6.5 | 8.781 | LSB | schematic, cdac, comparator, dac_switch, sample_tg, top_switch extracted | channel |
+| Gain error of the high range, reported and not bound | 0.585 | 10.55 | -10.63 | % | schematic, cdac, comparator, dac_switch, sample_tg, top_switch extracted | channel |
 | Offset at the converter's input from the trip point, the pedestal and the TIA; positive raises every code | -0.5791 to 13.09 | -1.255 to 12.09 | 0.6786 to 14.88 | LSB | schematic, cdac, comparator, dac_switch, sample_tg, top_switch extracted | model |
 | Spread of the converter's offset over the mismatch samples | 3.847 | 3.767 | 3.987 | LSB | schematic, cdac, comparator, dac_switch, sample_tg, top_switch extracted | model |
 | High-range photocurrent that still reads as zero current, from a negative offset and the measured transimpedance | 0 to 0.005062 | 0 to 0.009984 | 0 | uA | schematic, cdac, comparator, dac_switch, sample_tg, top_switch extracted | model |
@@ -167,9 +167,9 @@ The lower bound keeps the third harmonic's window lobe out of the band, and the 
 | 1023 | 31.28 | 8.211 | 7.17 to 8.47 | 8.04 to 8.46 |
 <!-- end periods -->
 
-The TIA's flicker noise rises at the slow rates' bands (see the TIA's noise at 8.2 kHz in the results), but most of the TIA's sampled noise is wideband and folds evenly at any fs. The model bench draws the TIA's noise as a record folded from its own .noise spectrum at each fs, and in the CI run of 692ec78 its SNDR at P = 1023 (sndr_slow) stayed within 0.02 dB of the figure at P = 64 at every corner and draw. The plot below gives the SNDR against the pilot frequency at the worst corner and draw.
+The TIA's flicker noise rises at the slow rates' bands (see the TIA's noise at 8.2 kHz in the results), but most of the TIA's sampled noise is wideband and folds evenly at any fs. The model bench draws the TIA's noise as a record folded from its own .noise spectrum at each fs, and in the CI run of f5d4d92 its SNDR at P = 1023 (sndr_slow) stayed within 0.06 dB of the figure at P = 64 at every corner and draw (0.053 dB at the most, ff_hot sample 5). The plot below gives the SNDR against the pilot frequency at the worst corner and draw.
 
-The channel's power hardly depends on P, because the TIA's quiescent current dominates it. The table, from the CI run of 692ec78, holds the channel's power at P = 64 and at P = 96 from the two channel benches, and at the other P from the line through them (a fixed part and a charge per conversion). The logic's power from the flow is taken at the flow's default activity and is the same at every P.
+The channel's power hardly depends on P, because the TIA's quiescent current dominates it. The table, from the CI run of f5d4d92, holds the channel's power at P = 64 and at P = 96 from the two channel benches, and at the other P from the line through them (a fixed part and a charge per conversion). The logic's power from the flow is taken at the flow's default activity and is the same at every P.
 
 <!-- begin rate_power, generated by python -m tacet.datasheet --run build/signoff/tacet --run build/signoff/comparator --run build/signoff/cdac --run build/signoff/dac_switch --run build/signoff/top_switch --run build/signoff/sample_tg --limits signoff/tacet.toml --limits signoff/comparator.toml --limits signoff/cdac.toml --limits signoff/dac_switch.toml --limits signoff/top_switch.toml --limits signoff/sample_tg.toml --write doc/datasheet.md --write README.md -->
 From `signoff run signoff/tacet.toml` in `build/signoff/tacet`, verdict PASS, at tt, ss_cold, ff_hot, with 8 mismatch draws a corner where a row takes them.
@@ -194,9 +194,9 @@ From `signoff run signoff/tacet.toml` in `build/signoff/tacet`, verdict PASS, at
 | Block (mW) | tt | ss_cold | ff_hot | Source |
 |---|---|---|---|---|
 | TIA (op-amp, bias and feedback) | 0.5211 | 0.3253 | 0.8136 | tia_noise, VDD times idd_ua at zero current |
-| Rest of the channel on VDD | 0.007582 | 0.00519 | 0.01657 | channel, VDD's power less the TIA's |
+| Rest of the channel on VDD | 0.007581 | 0.005189 | 0.01657 | channel, VDD's power less the TIA's |
 | References (VREFP, VREFN, VMID) | 0.001346 | 0.001389 | 0.00133 | channel |
-| Clock, reset and range drivers | 2.756e-05 | 2.194e-05 | 3.111e-05 | channel |
+| Clock, reset and range drivers | 2.757e-05 | 2.193e-05 | 3.11e-05 | channel |
 | Channel, every bench source | 0.5301 | 0.3319 | 0.8316 | channel, power_mw |
 | Logic, routed | 0.2884 |  |  | flow.power_mw |
 

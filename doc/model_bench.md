@@ -117,7 +117,7 @@ Eight mismatch samples at each corner, from the CI run of 692ec78 (`signoff run 
 | Trip point through the switches at the three codes | 4.975/4.972/4.960 | 3.705/3.698/3.580 | 6.748/6.737/6.769 | mV |
 | Channel's own CPU time in the agreement bench | 1138 | 1116 | 1142 | s |
 
-The CPU time includes every simulation, on a machine that ran the other benches at the same time. The SNDR is lowest at ff_hot, where the comparator's noise (0.43 LSB at the input) and the TIA's (0.14 LSB) are highest, and every draw meets the 72 dB stretch goal there. The SNDR at P = 1023 lies within 0.02 dB of the figure at P = 64 at every draw, because the TIA's noise in the band hardly moves with the rate (design notes, "The TIA's flicker noise hardly reaches the band at the slowest rate"). The figures at P = 64 moved by up to 0.32 dB from the run before, where the TIA's noise was a white draw, because the folded record is a different draw of the same in-band noise. The kT/C figures lie 13 to 23 % below kT/C of the MIM units' nominal capacitance, most at ss_cold. The drawn array's 292 fF between TOP and the bit lines adds about 11 % to the sampling capacitance, which accounts for about 5 % of the difference. We have not traced the rest, and the figures are small beside the TIA's share either way.
+The CPU time includes every simulation, on a machine that ran the other benches at the same time. The SNDR is lowest at ff_hot, where the comparator's noise (0.43 LSB at the input) and the TIA's (0.14 LSB) are highest, and every draw meets the 72 dB stretch goal there. The SNDR at P = 1023 lies within 0.06 dB of the figure at P = 64 at every draw (0.053 dB at the most, ff_hot sample 5, in the CI run of f5d4d92, whose SNDR ranges are those of the table), because the TIA's noise in the band hardly moves with the rate (design notes, "The TIA's flicker noise hardly reaches the band at the slowest rate"). The figures at P = 64 moved by up to 0.32 dB from the run before, where the TIA's noise was a white draw, because the folded record is a different draw of the same in-band noise. The kT/C figures lie 13 to 23 % below kT/C of the MIM units' nominal capacitance, most at ss_cold. The drawn array's 292 fF between TOP and the bit lines adds about 11 % to the sampling capacitance, which accounts for about 5 % of the difference. We have not traced the rest, and the figures are small beside the TIA's share either way.
 
 With the trip point at each code, the model and the transistors reach the same code at every conversion but one, and the same count wherever the model's residue lies more than 0.05 LSB from the repeat threshold (split_counts is 0 at every corner). The 90 % conversions at tt and ff_hot have their residues 0.028 and 0.036 LSB from the threshold, where the transistors fire 9 and 15 ones against the model's 18 and 0, so Y differs by 0.625 and 1.0 LSB. At ff_hot the 10 % conversion lies at a code edge. The model reads 90 with no ones (90.5 − c) and the transistors 89 with 18 (89.5 + c), 0.25 LSB apart, which is the 2c − 1 step of a noise-free input. A flip at the threshold costs 2c = 1.25 LSB at most, so the row keeps at least 0.25 LSB of margin by construction, and 0.5 LSB in this run.
 
