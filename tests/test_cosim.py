@@ -8,7 +8,7 @@ from pathlib import Path
 import numpy as np
 import pytest
 
-from conftest import ROOT, figures, require, run
+from conftest import COSIM_IMAGE, ROOT, figures, require, run
 from tacet import control
 from tacet.logic_bench import ABOVE_MSB
 
@@ -203,7 +203,7 @@ def stale(library, word):
 
 @pytest.fixture(scope="module")
 def full_scale_steps(conversions, estimate):
-    # code 1023 with 18 ones: every output moves to 1 at least once
+    # code 1023 with 18 ones: SAMPLE, SAMPLE_TOP, CMP_CLK and every bit of D and CODE rise
     return control.trace([control.Conversion(conversions[1])], estimate)
 
 
@@ -216,13 +216,13 @@ def test_outputs_whatever_the_stale_copy_holds(copy, full_scale_steps, cosim_ima
 def test_planted_wrapper_without_z_start_loses_edges(full_scale_steps, build_folder, realloc_fill):
     """The planted wrapper under a stale {ONE, STRONG}: the test above has to see it fail."""
     require("patch")
+    require("make")
     require("iverilog")
     copy = build_folder / "cosim_planted"
     shutil.rmtree(copy, ignore_errors=True)
     shutil.copytree(ROOT / "rtl", copy / "rtl")
     run(["patch", "-p1", "-i", str(PLANTED)], copy, 60)
-    image = copy / "tacet_cosim.vvp"
-    run(["iverilog", "-g2012", "-Wall", "-I", "rtl", "-s", "tacet_cosim", "-o", str(image),
-         "rtl/tacet_ctrl.sv", "rtl/tacet_cosim.sv"], copy, 120)
+    run(["make", "-f", "rtl/rtl.mk", "rtl"], copy, 120)
+    image = copy / COSIM_IMAGE.relative_to(ROOT)
     with pytest.raises(AssertionError, match="outputs differ from the reference"):
         simulate("tt", full_scale_steps, copy / "run", image=image, env=stale(realloc_fill, STALE_COPIES["one"]))

@@ -436,6 +436,6 @@ In the same run the flow bench took 1,771 s of its own 1,800 s limit. It ran the
 
 **The cosim fault failed two more CI runs.** `bash .ci/run` in a clean clone of 75eed29 (empty HOME from mktemp, 8 cores) failed at the slower channel's tt run with the first failure's codes (585, 209 and 543), and the measures on the third conversion found nothing. Every other run in it passed. Half an hour earlier a clean clone of 8501a48 at the same path, whose decks, logic and circuit are the same (the two commits differ in documents alone), had passed in 16 min 22 s with HOME at /tmp/ci-home. The CI run of 57f0fb7, a documents-only commit after it, failed the same way. HOME's path differed between the passing run and the failing two, so the failing run's deck was run again with plain `ngspice -b` under signoff's start-up file, in four copies side by side in folders of the same path length, with HOME at /tmp/ci-home, at another path of that length and at two mktemp folders. All four converted correctly (codes 98, 465 and 831), so HOME's path alone does not decide the outcome, and the failure was not reproduced outside CI this time. Every CI run that met the fault failed at that deck and corner.
 
-**The lost events are d_cosim's unset copy of its outputs, and the cosim wrapper now writes it first.** A short deck of the ctrl subcircuit alone, run under valgrind's memcheck, reported 5,950 conditional jumps on uninitialised bytes, all in d_cosim and all on a block that ngspice's realloc had grown in cm_event_alloc. d_cosim asks for two blocks of event memory at its start, the inputs' copy and then the outputs' copy, and ngspice allocates the first with calloc and grows it for the second with realloc. Nothing sets the outputs' copy, and d_cosim sends an output bit only where the new value differs from it. A bit whose stale bytes read as its first value ({ONE, STRONG} for a first rise) therefore loses that change, and its pin stays wrong until the bit moves again. To choose the stale bytes instead of leaving them to the heap's history, a small library preloaded into ngspice fills every byte that realloc adds with a given Digital_t. With {ONE, STRONG}, the slower channel's tt run.sp of the 57f0fb7 CI run read codes 0, 0 and none, and the measures on the third conversion found nothing. With {ZERO, STRONG} it converted as the passing runs had (codes 98, 465 and 831, 35,416 time points).
+**The lost events are d_cosim's unset copy of its outputs, and the cosim wrapper now writes it first.** A short deck of the ctrl subcircuit alone, run under valgrind's memcheck, reported 5,950 conditional jumps on uninitialised bytes, all in the digital code models' library and all on a block that realloc had grown while d_cosim started. ngspice's source explains it. d_cosim asks cm_event_alloc for two blocks of event memory at its start, the inputs' copy and then the outputs' copy, and cm_event_alloc allocates the first with calloc and grows it for the second with realloc. Nothing sets the outputs' copy, and d_cosim sends an output bit only where the new value differs from it. A bit whose stale bytes read as its first value ({ONE, STRONG} for a first rise) therefore loses that change, and its pin stays wrong until the bit moves again. To choose the stale bytes instead of leaving them to the heap's history, a small library preloaded into ngspice fills every byte that realloc adds with a given Digital_t. With {ONE, STRONG}, the slower channel's tt run.sp of the 57f0fb7 CI run read codes 0, 0 and none, and the measures on the third conversion found nothing. With {ZERO, STRONG} it converted as the passing runs had (codes 98, 465 and 831, 35,416 time points).
 
 The cosim wrapper now holds every output at z for the first picosecond and then follows the logic. After that picosecond the copy holds z, either sent or already there, and the logic's first 0, 1 or x differs from it, so it is always sent. The outputs are variables that go from x to z at time 0, because a continuous assignment starts at z and the Icarus shim would send nothing. dac_bridge reads only the state, and z's state is 0, so the pins stay low through that picosecond. Under valgrind the uninitialised reads fell to 90, the 45 bits' state and strength in the first send alone. The same run.sp with the new wrapper gave the same run with the copy filled with {ONE, STRONG}, {ZERO, STRONG} and {ZERO, HI_IMPEDANCE}: codes 98, 465 and 831, 7 ones at 90 % and 35,436 time points each time. That is 20 time points more than the old wrapper's passing run, with the same codes and figures, and where the points were added was not looked at. The cosim test runs the ctrl subcircuit through a full-scale conversion with the copy filled with {ONE, STRONG} and with {ZERO, HI_IMPEDANCE} and checks every output at every half cycle. The planted wrapper without the z start fails that check, because SAMPLE and SAMPLE_TOP miss their first rise.
